@@ -1,0 +1,40 @@
+# Mulra build
+
+CELLS := lna_core bias_trim gm_replica strongarm
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+NETLIST_DIR := build/netlist
+RTL_DIR := build/rtl
+export PDK := ihp-sg13g2
+
+.PHONY: all netlists logic run test clean
+.NOTPARALLEL:
+
+all: netlists logic
+
+netlists: $(CELLS:%=$(NETLIST_DIR)/%.spice)
+
+# Netlist one leaf cell as a subcircuit
+$(NETLIST_DIR)/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p $(NETLIST_DIR) $(HOME)/.xschem
+	@echo "netlisting $*"
+	@xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(abspath $(NETLIST_DIR)) $< >$(NETLIST_DIR)/$*.log 2>&1 \
+	  || { cat $(NETLIST_DIR)/$*.log; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* holds no subcircuit $*"; rm -f $@; exit 1; }
+
+logic: $(RTL_DIR)/mulra_cal_cosim.vvp
+
+# Compile the logic for ngspice d_cosim (Icarus)
+$(RTL_DIR)/mulra_cal_cosim.vvp: rtl/mulra_cal.sv rtl/mulra_cal_cosim.sv
+	@mkdir -p $(RTL_DIR)
+	iverilog -g2012 -o $@ $^
+
+run: all
+	signoff sim signoff/mulra.toml whole --corner tt
+
+test: all
+	bash scripts/run_signoff.sh
+
+clean:
+	rm -rf build
