@@ -34,7 +34,8 @@ run: all
 	signoff sim signoff/mulra.toml whole --corner tt
 
 test: all
-	bash scripts/run_signoff.sh
+	signoff run signoff/mulra.toml
+	@echo "open items (signoff/pending):"; cat signoff/pending
 
 clean:
 	rm -rf build
