@@ -34,8 +34,8 @@ run: all
 	signoff sim signoff/mulra.toml whole --corner tt
 
 test: all
-	signoff run signoff/mulra.toml
 	@echo "open items (signoff/pending):"; cat signoff/pending
+	signoff run signoff/mulra.toml
 
 clean:
 	rm -rf build

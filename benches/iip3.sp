@@ -1,0 +1,45 @@
+Mulra two-tone IIP3 at 2.44 GHz
+.include benches/lna_fixture.inc
+
+vdd vdd 0 {vdd}
+.include benches/trim_search.inc
+
+* Two tones of -25 dBm available power each, through the 50 ohm source
+.param tone_dbm=-25
+.param tone_amplitude={sqrt(8 * 50 * 1e-3 * pwr(10, tone_dbm / 10))}
+vtone1 tone1 0 dc 0 sin(0 {tone_amplitude} 2.440G)
+vtone2 tone2 tone1 dc 0 sin(0 {tone_amplitude} 2.445G)
+rsource tone2 rf_in 50
+btone_level tone_level 0 v={tone_dbm}
+
+* Tight tolerance: at 1e-4 the products read 3 to 4 times too high.
+.options method=gear reltol=1e-6
+
+.control
+* The record starts after 10 ns of settling and spans exactly one 5 MHz
+* beat, so that every tone and product falls on a whole number of cycles.
+tran 12.5p 210n 10n 12.5p
+let level = v(tone_level)[0]
+set tone_dbm = "$&level"
+linearize v(mix_gate)
+let samples = length(time) - 1
+let record = v(mix_gate)[0, samples - 1]
+let t = time[0, samples - 1]
+
+* single-bin DFT at each tone and third-order product
+let f1 = 2.440e9
+let f2 = 2.445e9
+let im_low = 2 * f1 - f2
+let im_high = 2 * f2 - f1
+let a1 = 2 * sqrt(mean(record * cos(2 * pi * f1 * t))^2 + mean(record * sin(2 * pi * f1 * t))^2)
+let a2 = 2 * sqrt(mean(record * cos(2 * pi * f2 * t))^2 + mean(record * sin(2 * pi * f2 * t))^2)
+let a3 = 2 * sqrt(mean(record * cos(2 * pi * im_low * t))^2 + mean(record * sin(2 * pi * im_low * t))^2)
+let a4 = 2 * sqrt(mean(record * cos(2 * pi * im_high * t))^2 + mean(record * sin(2 * pi * im_high * t))^2)
+let fundamental_db = 10 * log10(a1 * a2)
+let product_db = 10 * log10(a3 * a4)
+let iip3_dbm = $tone_dbm + (fundamental_db - product_db) / 2
+print a1 a2 a3 a4
+print iip3_dbm
+rusage time
+.endc
+.end

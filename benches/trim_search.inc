@@ -1,0 +1,54 @@
+* Trim search on bias_trim and gm_replica
+
+* own supply, reference, code and enable drives
+.param ts_code=16 ts_rep=1
+vts_vdd ts_vdd 0 {vdd}
+vts_vref ts_vref_src 0 1.0
+rts_vref ts_vref_src ts_vref 100
+vts_code4 ts_code4_src 0 {vdd*floor(ts_code/16)}
+vts_code3 ts_code3_src 0 {vdd*(floor(ts_code/8)-2*floor(ts_code/16))}
+vts_code2 ts_code2_src 0 {vdd*(floor(ts_code/4)-2*floor(ts_code/8))}
+vts_code1 ts_code1_src 0 {vdd*(floor(ts_code/2)-2*floor(ts_code/4))}
+vts_code0 ts_code0_src 0 {vdd*(ts_code-2*floor(ts_code/2))}
+vts_rep ts_rep_src 0 {vdd*ts_rep}
+rts_code4 ts_code4_src ts_code4 1k
+rts_code3 ts_code3_src ts_code3 1k
+rts_code2 ts_code2_src ts_code2 1k
+rts_code1 ts_code1_src ts_code1 1k
+rts_code0 ts_code0_src ts_code0 1k
+rts_rep ts_rep_src ts_rep_en 1k
+
+* bias, replica and a stand-in comparator tail diode
+xbias ts_vref ts_code4 ts_code3 ts_code2 ts_code1 ts_code0 vbias ts_itail ts_itail_cmp ts_vdd 0 bias_trim
+xrep ts_vref ts_itail ts_rep_en ts_dp ts_dn ts_sp ts_sn ts_vdd 0 gm_replica
+xts_cmp ts_itail_cmp ts_itail_cmp 0 0 sg13_lv_nmos w=4u l=1u ng=2
+
+.control
+* search MSB first, clear a bit when the replica gain is above one
+echo trim search
+set ts_found = 0
+set ts_weight = 16
+repeat 5
+  let ts_trial = $ts_found + $ts_weight
+  alterparam ts_code = $&ts_trial
+  alterparam ts_rep = 1
+  reset
+  op
+  let ts_out = v(ts_dp) - v(ts_dn)
+  let ts_in = v(ts_sp) - v(ts_sn)
+  if ts_out le ts_in
+    set ts_found = $&ts_trial
+  end
+  echo trial $&ts_trial out $&ts_out in $&ts_in
+  let ts_next = $ts_weight / 2
+  set ts_weight = $&ts_next
+end
+
+* hold the code with the replica off
+alterparam ts_code = $ts_found
+alterparam ts_rep = 0
+reset
+op
+set trim_code = $ts_found
+echo trim_code = $trim_code
+.endc

@@ -1,0 +1,87 @@
+#!/usr/bin/env python3
+"""Measurement tests"""
+import os
+import re
+import subprocess
+import sys
+import tempfile
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+CASES = os.path.join(HERE, "cases")
+ROOT = os.path.dirname(HERE)
+
+
+def run_deck(text):
+    """Run a deck in a scratch folder and return the printed figures and the log."""
+    with tempfile.TemporaryDirectory() as work:
+        deck = os.path.join(work, "case.sp")
+        with open(deck, "w") as handle:
+            handle.write(text.replace("ROOT_DIR", ROOT))
+        result = subprocess.run(["ngspice", "-b", deck], cwd=work, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    figures = {}
+    for line in log.splitlines():
+        match = re.match(r"^(\w+) = (\S+)$", line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures, log
+
+
+def check(name, figures, expected, tolerance=0.01):
+    """Compare figures with their known answers; a missing figure fails."""
+    problems = []
+    for key, value in expected.items():
+        if key not in figures:
+            problems.append(f"{key} missing")
+        elif abs(figures[key] - value) > tolerance * max(abs(value), 1.0):
+            problems.append(f"{key} = {figures[key]}, expected {value}")
+    print(f"{'pass' if not problems else 'FAIL'}  {name}" + ("" if not problems else ": " + "; ".join(problems)))
+    return not problems
+
+
+def main():
+    base = open(os.path.join(CASES, "whole_measure_known.sp")).read()
+    base = base.replace("../../benches/", "ROOT_DIR/benches/")
+    results = []
+
+    # Known answers
+    figures, _ = run_deck(base)
+    results.append(check("whole figures, known signals", figures, {
+        "done_cycles": 43, "code": 22, "code_error_lsb": 1, "power_mw": 6,
+        "gm1_ms": 40, "gm_error_pct": -5, "rf_gain_db": 20}))
+
+    # Reverse the code bits and the reference
+    reversed_bits = base
+    for bit, level in (("vc4 c4 0", "0"), ("vc3 c3 0", "1.2"), ("vc2 c2 0", "1.2"), ("vc1 c1 0", "0"), ("vc0 c0 0", "1.2")):
+        reversed_bits = re.sub(rf"^{bit} \S+$", f"{bit} {level}", reversed_bits, flags=re.M)
+    reversed_bits = reversed_bits.replace("set reference_code = 21", "set reference_code = 15")
+    figures, _ = run_deck(reversed_bits)
+    results.append(check("code bits in the other order", figures, {"code": 13, "code_error_lsb": 2}))
+
+    # Halve the conductance and raise the gate swing
+    halved = base.replace("rprobe vgs 0 25", "rprobe vgs 0 50").replace("- 0.6/25", "- 0.6/50")
+    halved = halved.replace("sin(0.55 30m", "sin(0.55 15m")
+    figures, _ = run_deck(halved)
+    results.append(check("half the conductance, half the gain", figures, {"gm1_ms": 20, "rf_gain_db": 14}, 0.02))
+
+    # Done never rises: the cycle count must not be printed
+    missing = base.replace("vdone done 0 pwl(0 0 5.3u 0 5.301u 1.2)", "vdone done 0 0")
+    figures, log = run_deck(missing)
+    ok = "done_cycles" not in figures and re.search(r"error", log, re.I) is not None
+    print(f"{'pass' if ok else 'FAIL'}  missing done fails the run")
+    results.append(ok)
+
+    # Garbled probe: no current through the probe gives no gm
+    garbled = base.replace("let sig_ids = -i(vprobe) - 0.6/25", "let sig_ids = 0*v(vgs)")
+    figures, log = run_deck(garbled)
+    ok = not (0.5 < abs(figures.get("gm1_ms", 0.0)) < 1e3)
+    print(f"{'pass' if ok else 'FAIL'}  probe with no current gives no gm")
+    results.append(ok)
+
+    passed = sum(1 for result in results if result)
+    print(f"measures: {passed} passed, {len(results) - passed} failed")
+    return 0 if passed == len(results) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
