@@ -30,12 +30,14 @@ $(RTL_DIR)/mulra_cal_cosim.vvp: rtl/mulra_cal.sv rtl/mulra_cal_cosim.sv
 	@mkdir -p $(RTL_DIR)
 	iverilog -g2012 -o $@ $^
 
+# The whole circuit and the noise bench at tt: code, done cycles, gain, gm error, power, noise figure
 run: all
-	signoff sim signoff/mulra.toml whole --corner tt
+	signoff sim signoff/mulra.toml whole noise --corner tt --samples 0
 
 test: all
 	@echo "open items (signoff/pending):"; cat signoff/pending
-	signoff run signoff/mulra.toml
+	python3 tests/test_measures.py
+	status=0; signoff run signoff/mulra.toml || status=$$?; python3 tests/bench_times.py; exit $$status
 
 clean:
 	rm -rf build

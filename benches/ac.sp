@@ -8,9 +8,9 @@ vsource source_emf 0 dc 0 ac 1
 rsource source_emf rf_in 50
 
 .control
-* bias point, I1 from the drop across the Ls model
+* bias point, I1 through the Ls model
 op
-let i1_ma = 1e3 * v(src) / (2 * pi * 2.44e9 * v(ls_henry) / 10)
+let i1_ma = 1e3 * i(l.xrf.xls.l1)
 print i1_ma
 
 * gain at the band centre

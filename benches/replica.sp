@@ -3,7 +3,7 @@ vdd vdd 0 {vdd}
 .include benches/trim_search.inc
 
 * second copy with forced taps for the large-signal factor
-.param c_code=10 c_cm=0.92 c_step=0.1
+.param c_code=10 c_cm=0.82 c_step=0.1
 vc_vref c_vref_src 0 1.0
 rc_vref c_vref_src c_vref 100
 vc_code4 c_code4 0 {vdd*floor(c_code/16)}
@@ -118,5 +118,6 @@ let r_rep = v(r_rep_n) / 1m
 echo r_rep_ohm = $&r_rep
 let r_rep_target = 4 / (c_large * 38e-3)
 echo r_rep_target_ohm = $&r_rep_target
+rusage time
 .endc
 .end

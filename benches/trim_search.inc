@@ -18,10 +18,23 @@ rts_code1 ts_code1_src ts_code1 1k
 rts_code0 ts_code0_src ts_code0 1k
 rts_rep ts_rep_src ts_rep_en 1k
 
-* bias, replica and a stand-in comparator tail diode
+* bias and replica
 xbias ts_vref ts_code4 ts_code3 ts_code2 ts_code1 ts_code0 vbias ts_itail ts_itail_cmp ts_vdd 0 bias_trim
 xrep ts_vref ts_itail ts_rep_en ts_dp ts_dn ts_sp ts_sn ts_vdd 0 gm_replica
-xts_cmp ts_itail_cmp ts_itail_cmp 0 0 sg13_lv_nmos w=4u l=1u ng=2
+
+* The comparator joins only where a bench sets ts_comparator; elsewhere a diode takes its tail current
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param ts_comparator=0 ts_clock=0
+.if (ts_comparator == 1)
+xcmp ts_cmp_clk ts_itail_cmp ts_dp ts_dn ts_sp ts_sn ts_cmp ts_vdd 0 strongarm
+cts_cmp ts_cmp 0 5f
+
+* comparator clock through the logic's output driver, held low unless a bench sets ts_clock
+vts_clock ts_clock_src 0 pulse(0 {vdd*ts_clock} 5n 100p 100p 100n 1u)
+xts_clock_buffer ts_cmp_clk ts_clock_src ts_vdd 0 sg13g2_buf_2
+.else
+xts_tail_load ts_itail_cmp ts_itail_cmp 0 0 sg13_lv_nmos w=12u l=4u ng=2
+.endif
 
 .control
 * search MSB first, clear a bit when the replica gain is above one

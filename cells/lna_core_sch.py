@@ -44,12 +44,12 @@ note(200, 270, "M1: fixed input device, 128 um in four instances of 16 fingers o
 
 # cascode M2, four instances
 for k, suffix in enumerate("abcd"):
-    nmos(200 + 160 * k, -100, f"M2{suffix}", "out", "vdd", "cascode", "vss", "32u", 16)
-note(200, -30, "M2: as wide as M1, so M1 keeps about 0.55 V of Vds and the cascode adds about 0.03 to the noise factor.")
+    nmos(200 + 160 * k, -100, f"M2{suffix}", "out", "vdd", "cascode", "vss", "64u", 32)
+note(200, -30, "M2: twice M1, so the cascode node's 1/(gm2 + gmb2) takes M1's gds share of its current from 5.5% to about 4% and M1 keeps about 0.5 V of Vds.")
 
 # input network
-two_pin("sg13g2_pr/cap_cmim.sym", -300, 200, "name=Cin model=cap_cmim w=80u l=80u m=1 spiceprefix=X", "in", "gate")
-note(-280, 250, "Cin 9.6 pF: DC block, 6.8 ohm at 2.44 GHz, so it adds little to Lg.")
+two_pin("sg13g2_pr/cap_cmim.sym", -300, 200, "name=Cin model=cap_cmim w=56.6u l=56.6u m=2 spiceprefix=X", "in", "gate")
+note(-280, 250, "Cin 9.6 pF in two 4.8 pF instances (one cap_cmim holds at most 8 pF): DC block, 6.8 ohm at 2.44 GHz, so it adds little to Lg.")
 two_pin("sg13g2_pr/cap_cmim.sym", -300, 400, "name=Ce model=cap_cmim w=14u l=14u m=1 spiceprefix=X", "gate", "src")
 note(-280, 450, "Ce 0.30 pF across gate and source: with Cgs it sets Re = gm Ls / (Cgs + Ce) = 50 ohm at Ls = 0.63 nH, so Lg is 8.1 nH, not 16.3 nH, at the fixed current.")
 two_pin("sg13g2_pr/rppd.sym", -300, 600, "name=RG model=rppd w=0.5e-6 l=48e-6 b=0 m=1 body=vss spiceprefix=X", "vbias", "gate")

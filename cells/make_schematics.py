@@ -59,8 +59,8 @@ class Sheet:
         props = f"name={name} w={w} l={l} model=rppd body=vss spiceprefix=X b=0 m=1"
         self.place("rppd", props, {"p": p, "m": m}, text)
 
-    def cap(self, name, p, m, w, l, text):
-        props = f"name={name} model=cap_cmim w={w} l={l} spiceprefix=X m=1"
+    def cap(self, name, p, m, w, l, text, count=1):
+        props = f"name={name} model=cap_cmim w={w} l={l} spiceprefix=X m={count}"
         self.place("cmim", props, {"p": p, "m": m}, text)
 
     def wire_load(self, name, net, value):
@@ -176,8 +176,9 @@ def gm_replica():
     sheet.column(1600)
     sheet.mos("nmos", "M_AP", "na", "dp", "ota", "8u", "0.5u", 2, "senses drain common mode")
     sheet.mos("nmos", "M_AN", "na", "dn", "ota", "8u", "0.5u", 2, "senses drain common mode")
-    sheet.mos("nmos", "M_RP", "ncm", "sp", "ota", "8u", "0.5u", 2, "reference with M_RN: drains held 25 mV above sn, about 0.9 V")
-    sheet.mos("nmos", "M_RN", "ncm", "tlow", "ota", "8u", "0.5u", 2, "reference 50 mV under sn")
+    sheet.mos("nmos", "M_RP", "ncm", "sp", "ota", "8u", "0.5u", 2,
+              "reference with M_RN: drains held at the taps' midpoint, so both comparator pairs share one common mode")
+    sheet.mos("nmos", "M_RN", "ncm", "sn", "ota", "8u", "0.5u", 2, "reference, the other tap")
     sheet.mos("pmos", "M_LA", "na", "na", "vdd", "20u", "0.5u", 4, "mirror load, wide so that na stays above ota at 1.08 V")
     sheet.mos("pmos", "M_LB", "ncm", "na", "vdd", "20u", "0.5u", 4, "mirror load, output to M_CM")
     sheet.res("R_OTA", "ota", "nota", "1e-6", "40e-6", "tail resistor, about 40 uA")
@@ -186,15 +187,19 @@ def gm_replica():
 
     # gate taps from vref
     sheet.column(2400)
-    sheet.res("R_TA", "vref", "spt", "4e-6", "7.3e-6", "500 ohm, puts sp 20 mV under vref")
+    sheet.res("R_TA", "vref", "spt", "1e-6", R_TA_L,
+              "3.25 kohm, puts sp 130 mV under vref: taps near 0.82 V, so that the drains can reach them at 1.08 V")
     sheet.res("R_TD1", "spt", "tcm", "1e-6", "4.55e-6", "half of the 100 mV step, 40 uA")
     sheet.res("R_TD2", "tcm", "sn", "1e-6", "4.55e-6", "half of the 100 mV step, 40 uA")
-    sheet.res("R_TB1", "sn", "tlow", "1e-6", "4.55e-6", "50 mV under sn for the common-mode reference")
-    sheet.res("R_TB2", "tlow", "ntb", "1e-6", R_TB_L, "sets 40 uA in the string and the taps near 0.92 V")
+    sheet.res("R_TB1", "sn", "tlow", "1e-6", "4.55e-6", "part of the string under sn")
+    sheet.res("R_TB2", "tlow", "ntb", "1e-6", R_TB_L, "sets 40 uA in the string and the taps near 0.82 V")
     sheet.mos("nmos", "M_TEN", "ntb", "rep_en", "vss", "10u", "0.13u", 5, "replica enable, low drop")
-    sheet.res("R_TX", "spt", "sp", "1e-6", "8.1e-6", "makes the Thevenin resistance of sp that of sn")
+    sheet.res("R_TX", "spt", "sp", "1e-6", R_TX_L, "makes the Thevenin resistance of sp that of sn, about 4.4 kohm")
     sheet.cap("C_SP", "sp", "vss", "52e-6", "52e-6", "4 pF: holds kickback under 1 mV")
     sheet.cap("C_SN", "sn", "vss", "52e-6", "52e-6", "4 pF: holds kickback under 1 mV")
+    sheet.cap("C_SPN", "sp", "sn", "60e-6", "60e-6",
+              "2 x 5.4 pF across the taps: the pair on sp and sn enters triode unevenly "
+              "and kicks about 7 fC differential, so 4 pF to ground alone left 1.9 mV", count=2)
 
     # tail mirror, diode held at the tail voltage
     sheet.column(3200)
@@ -211,7 +216,9 @@ def gm_replica():
 
 
 R_REF_L = "139e-6"
-R_TB_L = "78e-6"
+R_TB_L = "70e-6"
+R_TA_L = "11.8e-6"
+R_TX_L = "5.8e-6"
 R_REP_L = "3.9e-6"
 C_LARGE = "0.975"
 

@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who worked concrete cases through it by hand. The table
-keeps each fault that they could show, the fix taken into the plan, and the bench or row of ``signoff/mulra.toml``
-that covers it now. A case marked *not built yet* stands on the pending list under the key given.
+The plan went through two reviews that worked concrete cases through it by reading and hand arithmetic, with
+nothing simulated: the first before any design work, the second after the first cut was planned. The tables keep
+each case, the fix, and the bench or row of the project's sign-off configuration that covers it now. Where a
+case was simulated here, the entry says what was run.
 
 First review
 ------------
@@ -23,7 +24,9 @@ First review
      - serious
      - Each comparator pair has its own current-source tail, and the shared R_CM drops the drains' common mode
        towards the taps'.
-     - comparator bench, rows comparator_trip and code_error
+     - comparator bench, rows comparator_trip and code_error. At 1.08 V the drains first sat 73 mV under the taps
+       and the trip point was 8.6% low; the taps moved to 0.82 V and the loop now holds the drains at their
+       midpoint (Design failures, "Comparator trip point at 1.08 V")
    * - R2
      - The RF benches found their code by an ideal comparison, so they judged a code that the circuit may never hold.
      - serious
@@ -96,8 +99,14 @@ Second review
      - R_CM carries the whole replica tail, so its drop grows with the trial code. At 1.08 V a trial near code 24
        pushes the drains down until the device on sp leaves saturation, the drain difference falls under the step,
        the bit is wrongly kept, and the search runs away to 11111. The reference search shares the same replica.
+       Run here on a copy of this replica with the plan's fixed R_CM (84 ohm, the loop's pMOS off) at 1.08 V: the
+       ratio still rose over all 32 codes at -40 C and at 85 C, but at 85 C its step fell from 0.034 to 0.007 a
+       code between codes 2 and 29, with the drains down to 0.57 V, so the margin that the case describes runs
+       out even where the runaway did not show.
      - serious
-     - FIX_S1
+     - A common-mode loop holds the drains: an amplifier compares the drains' midpoint with a point of the tap
+       string and drives a wide pMOS M_CM beside R_CM, so the drop above R_REP no longer follows the code. At 1.08 V
+       and -40 C the loop reaches the end of its range (see the comparator row on the pending list).
      - row replica_monotonic at every corner
    * - S2
      - The large-signal factor c was applied upside down. The loop trips at c*(gm1/4)*delta*R_REP = delta, so

@@ -1,5 +1,96 @@
 Design failures
 ===============
 
-Each entry is a failure met while the design was built, with its cause and the fix that was made.
+Each entry is a failure met while the design was built, with its cause and the fix that was made. A failure
+that is still open says so and names its row on the pending list.
 
+Comparator kickback over its budget
+-----------------------------------
+
+Seen: the comparator bench at tt, with the real replica, read kickback_mv = 1.89 against the budget of 1 mV,
+while the taps had 4 pF each to ground.
+
+Cause: when x and y fall, the two devices of the tap pair leave saturation at different moments, because their
+gates are 100 mV apart, so they draw unequal charge from sp and sn (about 7 fC between them). The drains follow the
+taps through the replica, so both differences moved by about 1.7 mV before the latch decided.
+
+Fix: C_SPN, two 5.4 pF cap_cmim instances across sp and sn in gm_replica, which raises the differential
+capacitance of the taps from 2 pF to about 13 pF. The same bench then read 0.51 mV at tt and 0.63 mV at fast.
+
+Input capacitor larger than one kit capacitor
+---------------------------------------------
+
+Seen: Cin was one 80 um by 80 um cap_cmim, 9.6 pF; the kit's cmim cell allows at most 8 pF.
+
+Fix: two instances of 56.6 um by 56.6 um, 4.8 pF each. The match and the RF figures are unchanged.
+
+Calibration logic spent before the transient
+--------------------------------------------
+
+Seen: the whole bench ended with no done_cycles, code 0 and warnings that the co-simulated logic had 0 inputs
+and 0 outputs; the log said that the Icarus simulation had already run and could not be reused.
+
+Cause: Icarus runs once in an ngspice process. The reference trim search on the copy of bias_trim and
+gm_replica loads the circuit several times before the transient, and its first operating point took the one run
+of the logic. Each later load, and even a second analysis without a reload, found it spent.
+
+Fix: the logic instance and its bridges stand under ``.if (cal_logic == 1)`` in the co-simulation netlist. The
+whole bench sets cal_logic to 0 for its operating points and to 1 for its last load, so the logic joins only
+the transient. With cal_logic at 0 the outputs are held low through the same buffers.
+
+Core gm read low against the replica
+------------------------------------
+
+Seen: the whole bench at tt read gm_error_pct = -10.45 (code 9), outside the project row of +/-10%.
+
+Cause: the probe reads the current through Ls against the gate-source voltage, so it sees M1's gds acting on
+the cascode node, whose impedance is 1/(gm2 + gmb2). With M2 as wide as M1, gds1/(gm2 + gmb2 + gds2) was 5.5%
+(from an operating point at code 10), a loss that the replica, loaded by only 108 ohm, does not have. The rest
+came from the bias mirror: MB's diode runs at Vds = Vgs (0.66 V) while M1 sits under the cascode at 0.50 V, so
+M1 carried 8.5% less than eight times MB's current.
+
+Fix: M2 twice as wide as M1. Its gm rose only by about a fifth, so the share fell from 5.5% to 4.1%, and the
+whole bench at tt then read -7.45% at code 9. The gain, noise figure and match at tt moved by under 0.1 dB,
+0.03 dB and 4 dB (S11 from -25.4 to -21.9 dB). The mirror error is still open: at 1.08 V it reaches 15 to 17%
+in current, and the row gm_error misses at slow and slow_cold (pending list).
+
+Comparator trip point at 1.08 V
+-------------------------------
+
+Seen: the comparator bench at slow_cold read trip_error_pct = -8.63, against +/-3%, and one side of the 0.1 mV
+overdrive test did not decide within 300 ns; at slow the same side did not decide either. The whole bench at
+slow held code 8 where the reference search found 14, and read gm_error_pct = -21.9.
+
+Cause: at 1.08 V the replica's common-mode loop ran out of range: its pMOS source M_CM was fully on and the
+drains sat at 0.85 V, 73 mV under the taps' 0.92 V (slow_cold). The latch's nMOS engage only when x and y fall
+near 0.5 V, and by then both input pairs are close to triode, where a pair's gain depends on its common mode, so
+the pair on the drains and the pair on the taps no longer weighed the same difference alike. The drop on R_REP
+is about I1/(c gm1), 0.1 V, so drains at 0.92 V needed the top of R_REP above 1.02 V, out of reach at 1.08 V.
+
+Fix: the taps moved down to 0.82 V (R_TA of 3.25 kohm from vref, R_TB2 and R_TX resized), and the loop now
+holds the drains at the taps' midpoint (its reference pair sits on sp and sn) instead of 25 mV under it. At the
+calibrated code the drains then sat 12 mV under the taps at slow_cold and 27 mV under at slow, and the
+comparator bench read +0.59% at slow_cold, -1.50% at slow, +0.02% at tt and +0.07% at fast, with every
+overdrive decided (18.5 ns at slow_cold). Both corners still show the loop at the end of its range at the
+highest codes (drains down to 0.77 V at code 31), which the monotonic-ratio row watches.
+
+Netlister exit status
+---------------------
+
+Seen: ``xschem -n`` returned exit status 10 on a leaf cell whose netlist looked complete.
+
+Cause: the symbol declared some pins as in or out while the schematic's pins were inout, and the netlister
+reports the mismatch only through its exit status.
+
+Fix: every symbol pin and every schematic pin is inout; the Makefile fails on any non-zero status and checks
+that the netlist holds the subcircuit.
+
+Third-order products below the simulator's accuracy
+---------------------------------------------------
+
+Seen: with reltol 1e-4 the two-tone bench read the third-order products 3 to 4 times too high, and IIP3 too low.
+
+Cause: at -25 dBm a tone's products are about 60 dB under the fundamentals, under what the time-step control
+resolves at that tolerance.
+
+Fix: the iip3 bench sets reltol 1e-6 for its own run, which makes it the slowest of the small-signal benches.

@@ -1,0 +1,122 @@
+StrongARM comparator on the real replica: trip point, kickback and resolution
+
+vdd vdd 0 {vdd}
+.include benches/trim_search.inc
+.param ts_comparator=1
+
+* Differential current into the replica drains moves dp - dn by about 2*I*R_REP
+.param trip_current=0
+itrip ts_dn ts_dp {trip_current}
+
+.csparam half_supply = {vdd/2}
+
+.control
+save v(ts_cmp) v(ts_cmp_clk) v(ts_dp) v(ts_dn) v(ts_sp) v(ts_sn) v(xcmp.outp) v(xcmp.outn)
+
+* Hold the found code with the replica on, and clock the comparator once
+alterparam ts_code = $trim_code
+alterparam ts_rep = 1
+alterparam ts_clock = 1
+set sweep_low = -100u
+set sweep_high = 100u
+
+* Check that the sweep brackets the trip point
+alterparam trip_current = $sweep_low
+reset
+tran 20p 120n 0 50p
+let tap_diff = v(ts_sp) - v(ts_sn)
+let drain_diff = v(ts_dp) - v(ts_dn)
+meas tran out_low find v(ts_cmp) at=115n
+meas tran delta find tap_diff at=4n
+meas tran drain_low find drain_diff at=4n
+set delta = "$&delta"
+set drain_low = "$&drain_low"
+set bracket = 1
+if out_low gt half_supply
+  set bracket = 0
+end
+alterparam trip_current = $sweep_high
+reset
+tran 20p 120n 0 50p
+let drain_diff = v(ts_dp) - v(ts_dn)
+meas tran out_high find v(ts_cmp) at=115n
+meas tran drain_high find drain_diff at=4n
+set drain_high = "$&drain_high"
+if out_high lt half_supply
+  set bracket = 0
+end
+let slope = ($drain_high - $drain_low)/($sweep_high - $sweep_low)
+set slope = "$&slope"
+
+* Bisect the drain difference at which out flips
+if $bracket eq 0
+  echo "error: the drain sweep does not bracket the trip point"
+  quit 1
+end
+repeat 14
+  let trial = ($sweep_low + $sweep_high)/2
+  set trial = "$&trial"
+  alterparam trip_current = $trial
+  reset
+  tran 20p 120n 0 50p
+  let drain_diff = v(ts_dp) - v(ts_dn)
+  meas tran out_trial find v(ts_cmp) at=115n
+  meas tran drain_trial find drain_diff at=4n
+  if out_trial gt half_supply
+    set sweep_high = $trial
+    set drain_high = "$&drain_trial"
+  else
+    set sweep_low = $trial
+    set drain_low = "$&drain_trial"
+  end
+end
+let trip = ($drain_low + $drain_high)/2
+let trip_error_pct = 100*(trip - $delta)/$delta
+let delta_mv = 1e3*$delta
+let trip_mv = 1e3*trip
+echo "delta_mv = $&delta_mv"
+echo "trip_mv = $&trip_mv"
+echo "trip_error_pct = $&trip_error_pct"
+
+* Decide 0.1 mV either side of the trip point; a side that has not decided
+* within 300 ns leaves resolve_ns and kickback_mv unprinted, so their rows fail
+set resolve_worst = 0
+set kick_worst = 0
+set unresolved = 0
+foreach sign 1 -1
+  let overdrive = ($sweep_low + $sweep_high)/2 + $sign*0.1m/$slope
+  alterparam trip_current = $&overdrive
+  reset
+  tran 20p 300n 0 20p
+  let tap_diff = v(ts_sp) - v(ts_sn)
+  let drain_diff = v(ts_dp) - v(ts_dn)
+  let latch_diff = v(xcmp.outp) - v(xcmp.outn)
+  meas tran clock_edge when v(ts_cmp_clk)=half_supply rise=1
+  let latch_level = $sign*half_supply
+  let decided = -1
+  meas tran decided when latch_diff=$&latch_level cross=1
+  if decided lt 0
+    echo "unresolved: no decision within 300 ns at 0.1 mV overdrive, sign $sign"
+    let unresolved_next = $unresolved + 1
+    set unresolved = $&unresolved_next
+  else
+    meas tran tap_before find tap_diff at=4n
+    meas tran drain_before find drain_diff at=4n
+    meas tran tap_at find tap_diff at=decided
+    meas tran drain_at find drain_diff at=decided
+    let resolve = (decided - clock_edge)*1e9
+    let kick = 1e3*max(abs(tap_at - tap_before), abs(drain_at - drain_before))
+    let resolve_worst = max(resolve, $resolve_worst)
+    let kick_worst = max(kick, $kick_worst)
+    set resolve_worst = "$&resolve_worst"
+    set kick_worst = "$&kick_worst"
+  end
+end
+echo "unresolved_sides = $unresolved"
+if $unresolved eq 0
+  echo "resolve_ns = $resolve_worst"
+  echo "kickback_mv = $kick_worst"
+end
+rusage time
+.endc
+.end

@@ -22,7 +22,42 @@ switched off, done is asserted and the comparator clock stops.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic netlists (no layout is drawn yet), with the calibration code that each bench
+finds itself. Each was printed by `signoff sim signoff/mulra.toml BENCH --corner CORNER`, one bench at one
+corner, on the circuits of the commit that holds this table. The corners are those of the specification: tt (1.2 V, 27 C), slow
+(ss, 1.08 V, 85 C), fast (ff, 1.32 V, -40 C) and slow_cold (ss, 1.08 V, -40 C), with the passives at their own
+corners.
+
+| Figure | Bench | tt | slow | fast | slow_cold | Limit |
+|---|---|---|---|---|---|---|
+| Calibrated code (trim search) | ac | 9 | 13 | 6 | 10 | 2 to 29 |
+| Core current I1 (mA) | ac | 4.27 | 3.92 | 4.70 | 3.00 | |
+| Gain, input pin to mixer gate (dB) | ac | 20.47 | 19.88 | 20.35 | 19.97 | at least 14 |
+| Noise figure at 2.44 GHz (dB) | noise | 2.05 | 2.49 | 1.61 | 1.77 | at most 3.5 |
+| Worst S11, 2.40 to 2.48 GHz (dB) | sparam | -22.3 | -21.9 | -16.6 | -19.8 | at most -8 |
+| Least Rollett K, 0.1 to 10 GHz | sparam | 20.9 | 22.3 | 21.6 | 28.8 | at least 1 |
+| Tone gain after calibration (dB) | whole | 20.38 | 19.68 | 20.29 | 19.85 | at least 14 |
+| Cycles from reset to done | whole | 41.0 | 41.0 | 41.0 | 41.0 | at most 60 |
+| Held code, reference code | whole | 9, 9 | 12, 13 | 6, 6 | 10, 10 | within 1 LSB |
+| Core gm error against 4/(c R_REP) (%) | whole | -7.4 | -13.3 | -4.0 | -14.1 | within +/-10 (project row) |
+| Sigma of the gm error, 30 mismatch samples (%) | whole | 8.5 (mean -6.6) | | | | at most 10 |
+| Supply power after done (mW) | whole | 6.27 | 4.98 | 7.62 | 3.88 | at most 10 at tt |
+| Comparator trip error (%) | comparator | +0.02 | -1.50 | +0.07 | +0.59 | within +/-3 (project row) |
+| Kickback at the decision (mV) | comparator | 0.45 | 0.69 | 0.41 | 0.45 | at most 1 (project row) |
+| Resolution of 0.1 mV (ns) | comparator | 12.0 | 16.7 | 9.0 | 18.5 | |
+| Large-signal factor c | replica | 0.982 | 0.987 | 0.975 | 0.980 | |
+| Ratio rises over all 32 codes | replica | yes | yes | yes | yes | yes (project row) |
+| IIP3 (dBm) | iip3 | -0.7 | | | | at least -10 (stretch, tt only) |
+
+The gm error misses its project row at slow and slow_cold. The bias diode MB runs at a drain voltage equal to its
+gate voltage (0.66 V at tt, 0.71 V at slow_cold), while M1 sits under the cascode at 0.50 V at tt and at 0.40 to
+0.44 V at 1.08 V. At L = 0.13 um M1 then carries 8.5% (tt) to 17% (slow_cold) less than eight times MB's current,
+and M1's output conductance acting on the cascode node takes another 4 to 5% off the gm seen at the output. The
+row stays on the pending list until MB sees M1's drain voltage. The mismatch sigma of 8.5% (samples with fixed seeds, `--samples 30` at tt) meets
+its row but not the plan's budget of 5.5%.
+
+The note *Input match with Ce* in doc/ shows the technique on the same benches: at tt, Ce lets Lg
+fall from 17.4 nH to 8.1 nH and the noise figure from 2.92 dB to 2.04 dB at the same calibrated current.
 
 ## Commands
 
@@ -31,8 +66,13 @@ You build the netlists and the logic, then run the whole circuit at the typical 
     make all
     make run
 
-`make run` prints the calibration code, the cycles to done, the tone gain, the gm error and the supply power. `make test`
-is what CI runs: it prints the open items of `signoff/pending` and then runs `signoff run signoff/mulra.toml`.
+`make run` runs the whole circuit and the noise bench at tt and prints the calibration code, the cycles to done, the
+tone gain, the gm error, the supply power and the noise figure. `make test` is what CI runs (`bash .ci/run`): it
+prints the open items of `signoff/pending`, runs the measurement tests on signals with known answers, runs
+`signoff run signoff/mulra.toml` and then lists each bench run's simulation time.
+
+One run of the whole bench takes about 100 s of ngspice time on one thread, over the 60 s aimed at in the plan.
+The 10 MHz clock's edges, not the tone, set most of its 24,000 time points.
 
 ## Tools
 
@@ -43,15 +83,17 @@ is what CI runs: it prints the open items of `signoff/pending` and then runs `si
 | ngspice 45 with XSPICE d_cosim | every bench |
 | Icarus Verilog | compiles the calibration logic for co-simulation |
 | IHP SG13G2 PDK | devices, corners and standard cells, from $PDK_ROOT/ihp-sg13g2 |
-| make, patch, git, python3 | build and planted faults; `.ci/run` installs them from Debian where they are missing |
+| make, patch, git, python3 | build, tests and planted faults; `.ci/run` installs them from Debian where they are missing |
+| numpy | only for `python3 doc/ce_compare.py`, which CI does not run |
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| cells/ | xschem leaf cells lna_core, bias_trim, gm_replica and strongarm |
+| cells/ | xschem leaf cells lna_core, bias_trim, gm_replica and strongarm, each typed out by the Python script beside it |
 | spice/ | hand-written top level, lumped inductors, mixer input model and the co-simulation netlist |
 | rtl/ | calibration logic and its co-simulation wrapper |
 | benches/ | ngspice testbenches |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design failures and the Ce match note |
+| doc/ | design review, design failures, the Ce match note and its script |
+| tests/ | measurement tests on known signals (cases in tests/cases/) and the run-time listing |
