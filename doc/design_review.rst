@@ -45,7 +45,8 @@ First review
    * - R5
      - StrongARM kickback on high-impedance taps reached about 140 mV against a 100 mV step.
      - serious
-     - The taps are decoupled by cap_cmim with equal Thevenin resistance. Kickback budget 1 mV.
+     - The taps are decoupled by cap_cmim to ground with equal Thevenin resistance, and by a larger cap_cmim
+       across them (C_SPN), since the measured kick is mostly differential. Kickback budget 1 mV.
      - row comparator_kickback
    * - R6
      - One 2.44 GHz tone held a 16 ps step over the whole 6.5 us run, which would take 22 to 54 minutes of CI.
