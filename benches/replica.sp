@@ -18,9 +18,8 @@ xbias_c c_vref c_code4 c_code3 c_code2 c_code1 c_code0 c_vbias c_itail c_itail_c
 xrep_c c_vref c_itail c_rep_en c_dp c_dn c_sp c_sn vdd 0 gm_replica
 xc_cmp c_itail_cmp c_itail_cmp 0 0 sg13_lv_nmos w=4u l=1u ng=2
 
-* sample of the R_REP load geometry
-ir_rep 0 r_rep_n 1m
-xr_rep r_rep_n 0 0 rppd w=10e-6 l=3.9e-6 m=1 b=0
+* R_REP of the copy itself
+.include benches/rrep_measure.inc
 
 .control
 * gain ratio at every code
@@ -114,8 +113,7 @@ let c_large = gain_large / gain_small
 echo replica_gain_large = $&gain_large
 echo replica_gain_small = $&gain_small
 echo c_large = $&c_large
-let r_rep = v(r_rep_n) / 1m
-echo r_rep_ohm = $&r_rep
+echo r_rep_ohm = $reference_rrep
 let r_rep_target = 4 / (c_large * 38e-3)
 echo r_rep_target_ohm = $&r_rep_target
 rusage time

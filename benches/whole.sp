@@ -39,29 +39,11 @@ xmixer rf_out gate vb vdd 0 mixer_input
 
 * Reference: the trim search on a copy of bias_trim and gm_replica, then its loads
 .include benches/trim_search.inc
-.param ts_inject_dp=0 ts_inject_dn=0
-its_inject_dp ts_dp 0 {ts_inject_dp}
-its_inject_dn ts_dn 0 {ts_inject_dn}
+.include benches/rrep_measure.inc
 
 .control
 set num_threads=1
-
-* Measure the copy's two loads with the replica off
-alterparam ts_inject_dp = 100u
-reset
-op
-let load_dp = (v(xrep.top) - v(ts_dp))/100u
-set load_dp = $&load_dp
-alterparam ts_inject_dp = 0
-alterparam ts_inject_dn = 100u
-reset
-op
-let load_dn = (v(xrep.top) - v(ts_dn))/100u
-let rrep_mean = ($load_dp + load_dn)/2
-set reference_rrep = $&rrep_mean
 set reference_code = $trim_code
-echo "reference_rrep_ohm = $&rrep_mean"
-alterparam ts_inject_dn = 0
 alterparam cal_logic = 1
 reset
 

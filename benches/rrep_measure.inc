@@ -1,0 +1,24 @@
+* R_REP of the trim copy, measured with the replica off
+
+.param ts_inject_dp=0 ts_inject_dn=0
+its_inject_dp ts_dp 0 {ts_inject_dp}
+its_inject_dn ts_dn 0 {ts_inject_dn}
+
+.control
+* pull 100 uA from each drain in turn, through R_REP from top
+alterparam ts_rep = 0
+alterparam ts_inject_dp = 100u
+reset
+op
+let load_dp = (v(xrep.top) - v(ts_dp))/100u
+set load_dp = $&load_dp
+alterparam ts_inject_dp = 0
+alterparam ts_inject_dn = 100u
+reset
+op
+let load_dn = (v(xrep.top) - v(ts_dn))/100u
+let rrep_mean = ($load_dp + load_dn)/2
+set reference_rrep = $&rrep_mean
+echo "reference_rrep_ohm = $&rrep_mean"
+alterparam ts_inject_dn = 0
+.endc
