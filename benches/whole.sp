@@ -74,7 +74,7 @@ set probe_to = 8.5u
 set tone_from = 8.545u
 set tone_to = 8.56u
 set clock_period = 100n
-set c_large = 0.975
+set c_large = 0.982
 meas tran saturated find v(cal_sat) at=7.05u
 .endc
 

@@ -197,6 +197,8 @@ def gm_replica():
     sheet.res("R_TX", "spt", "sp", "1e-6", R_TX_L, "makes the Thevenin resistance of sp that of sn, about 4.4 kohm")
     sheet.cap("C_SP", "sp", "vss", "52e-6", "52e-6", "4 pF: holds kickback under 1 mV")
     sheet.cap("C_SN", "sn", "vss", "52e-6", "52e-6", "4 pF: holds kickback under 1 mV")
+    sheet.wire_load("C_W6", "sp", "20f")
+    sheet.wire_load("C_W7", "sn", "20f")
     sheet.cap("C_SPN", "sp", "sn", "60e-6", "60e-6",
               "2 x 5.4 pF across the taps: the pair on sp and sn enters triode unevenly "
               "and kicks about 7 fC differential, so 4 pF to ground alone left 1.9 mV", count=2)
@@ -219,8 +221,8 @@ R_REF_L = "139e-6"
 R_TB_L = "70e-6"
 R_TA_L = "11.8e-6"
 R_TX_L = "5.8e-6"
-R_REP_L = "3.9e-6"
-C_LARGE = "0.975"
+R_REP_L = "3.86e-6"
+C_LARGE = "0.982"
 
 if __name__ == "__main__":
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else Path(__file__).parent)
