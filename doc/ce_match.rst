@@ -22,19 +22,19 @@ from the lna_core netlist and Lg and Ls re-tuned by Newton steps until the input
 ============================================  ===========  ===========
 Quantity                                       with Ce      without Ce
 ============================================  ===========  ===========
-Lg (nH)                                        8.10         17.44
-Ls (nH)                                        0.63         0.037
-Lg series resistance (ohm)                     12.4         26.7
-Lg share of the noise factor (R / 50)          0.25         0.53
-Input impedance at 2.44 GHz (ohm)              52.5 - 3.7j  49.9 - 0.3j
-Calibrated code, I1 (mA)                       10, 4.46     10, 4.63
-Noise figure at 2.44 GHz (dB)                  2.04         2.92
-Worst S11, 2.40 to 2.48 GHz (dB)               -21.9        -21.1
-Gain, input pin to mixer gate (dB)             20.56        28.50
-Least Rollett K, 0.1 to 10 GHz                 20.7         4.1
+Lg (nH)                                        8.10         17.49
+Ls (nH)                                        0.63         0.035
+Lg series resistance (ohm)                     12.4         26.8
+Lg share of the noise factor (R / 50)          0.25         0.54
+Input impedance at 2.44 GHz (ohm)              51.7 - 3.5j  49.9 - 0.3j
+Calibrated code, I1 (mA)                       9, 4.27      9, 4.43
+Noise figure at 2.44 GHz (dB)                  2.05         2.93
+Worst S11, 2.40 to 2.48 GHz (dB)               -22.3        -21.1
+Gain, input pin to mixer gate (dB)             20.47        28.25
+Least Rollett K, 0.1 to 10 GHz                 20.9         4.1
 ============================================  ===========  ===========
 
-Without Ce the noise figure is 0.9 dB worse, most of it from the loss of the doubled Lg (0.28 more in noise
+Without Ce the noise figure is 0.9 dB worse, most of it from the loss of the doubled Lg (0.29 more in noise
 factor), and the real part of the input impedance then comes mostly from that loss, with almost no Ls left. The
 higher gain without Ce comes from the smaller input capacitance (a higher effective fT); it is not needed, since
-the tank is sized for 20 dB, and it costs stability margin (K from 20.7 to 4.1).
+the tank is sized for 20 dB, and it costs stability margin (K from 20.9 to 4.1).

@@ -30,34 +30,38 @@ corners.
 
 | Figure | Bench | tt | slow | fast | slow_cold | Limit |
 |---|---|---|---|---|---|---|
-| Calibrated code (trim search) | ac | 9 | 13 | 6 | 10 | 2 to 29 |
-| Core current I1 (mA) | ac | 4.27 | 3.92 | 4.70 | 3.00 | |
-| Gain, input pin to mixer gate (dB) | ac | 20.47 | 19.88 | 20.35 | 19.97 | at least 14 |
-| Noise figure at 2.44 GHz (dB) | noise | 2.05 | 2.49 | 1.61 | 1.77 | at most 3.5 |
-| Worst S11, 2.40 to 2.48 GHz (dB) | sparam | -22.3 | -21.9 | -16.6 | -19.8 | at most -8 |
-| Least Rollett K, 0.1 to 10 GHz | sparam | 20.9 | 22.3 | 21.6 | 28.8 | at least 1 |
-| Tone gain after calibration (dB) | whole | 20.38 | 19.68 | 20.29 | 19.85 | at least 14 |
+| Calibrated code (trim search) | ac | 9 | 14 | 7 | 10 | 2 to 29 |
+| Core current I1 (mA) | ac | 4.27 | 4.07 | 4.94 | 3.00 | |
+| Gain, input pin to mixer gate (dB) | ac | 20.47 | 19.96 | 20.44 | 19.97 | at least 14 |
+| Noise figure at 2.44 GHz (dB) | noise | 2.05 | 2.47 | 1.59 | 1.77 | at most 3.5 |
+| Worst S11, 2.40 to 2.48 GHz (dB) | sparam | -22.3 | -22.3 | -16.2 | -19.8 | at most -8 |
+| Least Rollett K, 0.1 to 10 GHz | sparam | 20.9 | 22.1 | 21.3 | 28.8 | at least 1 |
+| Tone gain after calibration (dB) | whole | 20.38 | 19.77 | 20.38 | 19.85 | at least 14 |
 | Cycles from reset to done | whole | 41.0 | 41.0 | 41.0 | 41.0 | at most 60 |
-| Held code, reference code | whole | 9, 9 | 12, 13 | 6, 6 | 10, 10 | within 1 LSB |
-| Core gm error against 4/(c R_REP) (%) | whole | -7.4 | -13.3 | -4.0 | -14.1 | within +/-10 (project row) |
-| Sigma of the gm error, 30 mismatch samples (%) | whole | 8.5 (mean -6.6) | | | | at most 10 |
-| Supply power after done (mW) | whole | 6.27 | 4.98 | 7.62 | 3.88 | at most 10 at tt |
-| Comparator trip error (%) | comparator | +0.02 | -1.50 | +0.07 | +0.59 | within +/-3 (project row) |
-| Kickback at the decision (mV) | comparator | 0.45 | 0.69 | 0.41 | 0.45 | at most 1 (project row) |
-| Resolution of 0.1 mV (ns) | comparator | 12.0 | 16.7 | 9.0 | 18.5 | |
-| Large-signal factor c | replica | 0.982 | 0.987 | 0.975 | 0.980 | |
+| Held code, reference code | whole | 9, 9 | 13, 14 | 7, 7 | 10, 10 | within 1 LSB |
+| Core gm error against 4/(c R_REP) (%) | whole | -7.7 | -11.6 | -1.1 | -14.3 | within +/-10 (project row) |
+| Sigma of the gm error, 30 mismatch samples (%) | whole | 8.3 (mean -5.7) | | | | at most 10 |
+| Supply power after done (mW) | whole | 6.27 | 5.17 | 7.99 | 3.88 | at most 10 at tt |
+| Comparator trip error (%) | comparator | +0.01 | -1.58 | +0.12 | +0.58 | within +/-3 (project row) |
+| Kickback at the decision (mV) | comparator | 0.44 | 0.73 | 0.41 | 0.45 | at most 1 (project row) |
+| Resolution of 0.1 mV (ns) | comparator | 11.9 | 16.7 | 9.0 | 18.5 | |
+| Large-signal factor c | replica | 0.982 | 0.987 | 0.977 | 0.980 | |
 | Ratio rises over all 32 codes | replica | yes | yes | yes | yes | yes (project row) |
 | IIP3 (dBm) | iip3 | -0.7 | | | | at least -10 (stretch, tt only) |
 
 The gm error misses its project row at slow and slow_cold. The bias diode MB runs at a drain voltage equal to its
-gate voltage (0.66 V at tt, 0.71 V at slow_cold), while M1 sits under the cascode at 0.50 V at tt and at 0.40 to
+gate voltage (0.66 V at tt, 0.71 V at slow_cold), while M1 sits under the cascode at 0.56 V at tt and at 0.40 to
 0.44 V at 1.08 V. At L = 0.13 um M1 then carries 8.5% (tt) to 17% (slow_cold) less than eight times MB's current,
 and M1's output conductance acting on the cascode node takes another 4 to 5% off the gm seen at the output. The
-row stays on the pending list until MB sees M1's drain voltage. The mismatch sigma of 8.5% (samples with fixed seeds, `--samples 30` at tt) meets
-its row but not the plan's budget of 5.5%.
+row stays on the pending list until MB sees M1's drain voltage. The mismatch sigma of 8.3% (samples with fixed
+seeds, `--samples 30` at tt) meets its row but not the plan's budget of 5.5%.
+
+While it calibrates, the macro draws up to 10.2 mA at tt (12.2 mW, during the first trial at code 16, from a
+transient of the whole bench with the internal nodes saved), over the plan's 10 mW during calibration. The
+specification's power row, after done, is met.
 
 The note *Input match with Ce* in doc/ shows the technique on the same benches: at tt, Ce lets Lg
-fall from 17.4 nH to 8.1 nH and the noise figure from 2.92 dB to 2.04 dB at the same calibrated current.
+fall from 17.5 nH to 8.1 nH and the noise figure from 2.93 dB to 2.05 dB at the same calibrated code.
 
 ## Commands
 
@@ -71,8 +75,8 @@ tone gain, the gm error, the supply power and the noise figure. `make test` is w
 prints the open items of `signoff/pending`, runs the measurement tests on signals with known answers, runs
 `signoff run signoff/mulra.toml` and then lists each bench run's simulation time.
 
-One run of the whole bench takes about 100 s of ngspice time on one thread, over the 60 s aimed at in the plan.
-The 10 MHz clock's edges, not the tone, set most of its 24,000 time points.
+One run of the whole bench takes 79 to 91 s of ngspice analysis time on one thread, over the 60 s aimed at in the
+plan. The 10 MHz clock's edges, not the tone, set most of its 24,000 time points.
 
 ## Tools
 
