@@ -1,12 +1,12 @@
 # Mulra build
 
-CELLS := lna_core bias_trim gm_replica strongarm
+CELLS := lna_core lna_passives bias_trim replica_pair replica_bias strongarm
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLIST_DIR := build/netlist
 RTL_DIR := build/rtl
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists logic run test clean
+.PHONY: all netlists logic run test clean schematics-check
 .NOTPARALLEL:
 
 all: netlists logic
@@ -34,7 +34,15 @@ $(RTL_DIR)/mulra_cal_cosim.vvp: rtl/mulra_cal.sv rtl/mulra_cal_cosim.sv
 run: all
 	signoff sim signoff/mulra.toml whole noise --corner tt --samples 0
 
-test: all
+# Check that the committed schematics are the writer's output
+schematics-check:
+	@rm -rf build/schematics && mkdir -p build/schematics
+	@python3 cells/make_schematics.py build/schematics >/dev/null
+	@for file in build/schematics/*; do cmp -s $$file cells/$$(basename $$file) \
+	  || { echo "cells/$$(basename $$file) differs from cells/make_schematics.py's output"; exit 1; }; done
+	@echo "schematics: every leaf cell matches cells/make_schematics.py"
+
+test: all schematics-check
 	@echo "open items (signoff/pending):"; cat signoff/pending
 	python3 tests/test_measures.py
 	status=0; signoff run signoff/mulra.toml || status=$$?; python3 tests/bench_times.py; exit $$status

@@ -19,6 +19,7 @@ rts_code0 ts_code0_src ts_code0 1k
 rts_rep ts_rep_src ts_rep_en 1k
 
 * bias and replica
+.include spice/gm_replica.spice
 xbias ts_vref ts_code4 ts_code3 ts_code2 ts_code1 ts_code0 vbias ts_itail ts_itail_cmp ts_vdd 0 bias_trim
 xrep ts_vref ts_itail ts_rep_en ts_dp ts_dn ts_sp ts_sn ts_vdd 0 gm_replica
 

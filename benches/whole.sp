@@ -49,7 +49,7 @@ reset
 
 * Power up, calibrate, probe and amplify
 save v(vdd) i(vdd) v(rst_n) v(done) v(cal_sat) v(code4) v(code3) v(code2) v(code1) v(code0)
-+ v(rf_in) v(gate) v(xdut.xrf.src) v(xdut.xrf.xcore.gate) i(l.xdut.xrf.xls.l1)
++ v(rf_in) v(gate) v(xdut.xrf.src) v(xdut.xrf.gate) i(l.xdut.xrf.xls.l1)
 tran 2n 8.56u 0 2n uic
 
 * Signals and windows for the figures
@@ -62,7 +62,7 @@ let sig_code3 = v(code3)
 let sig_code2 = v(code2)
 let sig_code1 = v(code1)
 let sig_code0 = v(code0)
-let sig_vgs = v(xdut.xrf.xcore.gate) - v(xdut.xrf.src)
+let sig_vgs = v(xdut.xrf.gate) - v(xdut.xrf.src)
 let sig_ids = i(l.xdut.xrf.xls.l1)
 let sig_pin = v(rf_in)
 let sig_gate = v(gate)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Bias and replica schematics"""
+"""Leaf cell schematics"""
 
 import sys
 from pathlib import Path
@@ -13,6 +13,7 @@ PINS = {
 }
 SYMBOLS = {
     "nmos": "sg13g2_pr/sg13_lv_nmos.sym",
+    "rfnmos": "sg13g2_pr/sg13_lv_rf_nmos.sym",
     "pmos": "sg13g2_pr/sg13_lv_pmos.sym",
     "rppd": "sg13g2_pr/rppd.sym",
     "cmim": "sg13g2_pr/cap_cmim.sym",
@@ -38,7 +39,7 @@ class Sheet:
 
     def place(self, kind, props, nets, text):
         x, y = self.x, self.y
-        pins = PINS["two" if kind in ("rppd", "cmim", "capa") else kind]
+        pins = PINS["two" if kind in ("rppd", "cmim", "capa") else ("nmos" if kind == "rfnmos" else kind)]
         self.lines.append(f"C {{{SYMBOLS[kind]}}} {x} {y} 0 0 {{{props}}}")
         for pin, net in nets.items():
             dx, dy = pins[pin]
@@ -55,12 +56,17 @@ class Sheet:
         props = f"name={name} l={l} w={w} ng={ng} m=1 model={model} spiceprefix=X"
         self.place(kind, props, {"d": d, "g": g, "s": s, "b": body}, text)
 
+    def rfmos(self, name, d, g, s, w, l, ng, text):
+        props = (f"name={name} l={l} w={w} ng={ng} m=1 rfmode=1 model=sg13_lv_nmos "
+                 f"lvs_model=rfnmos spiceprefix=X")
+        self.place("rfnmos", props, {"d": d, "g": g, "s": s, "b": "vss"}, text)
+
     def res(self, name, p, m, w, l, text):
         props = f"name={name} w={w} l={l} model=rppd body=vss spiceprefix=X b=0 m=1"
         self.place("rppd", props, {"p": p, "m": m}, text)
 
-    def cap(self, name, p, m, w, l, text, count=1):
-        props = f"name={name} model=cap_cmim w={w} l={l} spiceprefix=X m={count}"
+    def cap(self, name, p, m, w, l, text):
+        props = f"name={name} model=cap_cmim w={w} l={l} spiceprefix=X m=1"
         self.place("cmim", props, {"p": p, "m": m}, text)
 
     def wire_load(self, name, net, value):
@@ -90,6 +96,46 @@ class Sheet:
             out.append(f"L 7 -100 {y} -80 {y} {{}}")
             out.append(f"T {{{port}}} -75 {y - 6} 0 0 0.2 0.2 {{}}")
         (folder / f"{self.name}.sym").write_text("\n".join(out) + "\n")
+
+
+def lna_core():
+    sheet = Sheet("lna_core", ["gate", "src", "cas_gate", "out", "vss"])
+
+    # input device M1
+    sheet.column(0)
+    for suffix in "abcd":
+        sheet.rfmos(f"M1{suffix}", "cascode", "gate", "src", "32u", "0.13u", 16,
+                    "M1 quarter: 16 fingers of 2 um, gm about 38 mS near 4.5 mA in all four")
+
+    # cascode M2
+    sheet.column(800)
+    for suffix in "abcd":
+        sheet.rfmos(f"M2{suffix}", "out", "cas_gate", "cascode", "64u", "0.13u", 32,
+                    "M2 quarter: twice M1, so M1's gds takes about 4% of the current at the cascode node")
+
+    # Ce across gate and source
+    sheet.column(1600)
+    sheet.cap("Ce", "gate", "src", "14u", "14u",
+              "Ce 0.30 pF: Re = gm Ls / (Cgs + Ce) is 50 ohm at Ls = 0.63 nH, and Lg falls to 8.1 nH")
+    return sheet
+
+
+def lna_passives():
+    sheet = Sheet("lna_passives", ["in", "gate", "out", "vbias", "vdd", "vss"])
+
+    # input DC block and gate bias
+    sheet.column(0)
+    for index in (1, 2):
+        sheet.cap(f"Cin{index}", "in", "gate", "56.6u", "56.6u",
+                  "half of Cin, 4.8 pF: one cap_cmim holds at most 8 pF; 9.6 pF is 6.8 ohm at 2.44 GHz")
+    sheet.res("RG", "vbias", "gate", "0.5e-6", "48e-6", "R_G 25 kohm: its noise share stays near 0.014")
+
+    # tank
+    sheet.column(800)
+    sheet.res("RSH", "vdd", "out", "4e-6", "2.92e-6",
+              "R_SH 207 ohm: about 70% of the tank resistance, so gain tracks gm R_REP over the rppd corner")
+    sheet.cap("Cd", "vdd", "out", "28u", "28u", "Cd 1.18 pF: tunes Ld = 3 nH with the M2 drains and the mixer input")
+    return sheet
 
 
 def bias_trim():
@@ -144,23 +190,32 @@ def bias_trim():
     return sheet
 
 
-def gm_replica():
-    sheet = Sheet("gm_replica", ["vref", "itail", "rep_en", "dp", "dn", "sp", "sn", "vdd", "vss"])
+def replica_pair():
+    sheet = Sheet("replica_pair", ["sp", "sn", "dp", "dn", "tail", "top", "vss"])
 
-    # replica pair, each side 1/4 of M1
+    # replica sides, each 1/4 of M1
     sheet.column(0)
-    for index in range(4):
-        sheet.mos("nmos", f"M_P{index + 1}", "dn", "sp", "tail", "8u", "0.13u", 4,
-                  "side on sp, 1/4 of M1 in 4 copies of its 2 um fingers")
-    for index in range(4):
-        sheet.mos("nmos", f"M_N{index + 1}", "dp", "sn", "tail", "8u", "0.13u", 4,
-                  "side on sn, 1/4 of M1 in 4 copies of its 2 um fingers")
-    sheet.wire_load("C_W1", "tail", "30f")
-
-    # loads and common-mode network
+    for index in range(8):
+        sheet.mos("nmos", f"M_P{index + 1}", "dn", "sp", "tail", "4u", "0.13u", 2,
+                  "side on sp: 1/4 of M1 in eight instances of two 2 um fingers")
     sheet.column(800)
+    for index in range(8):
+        sheet.mos("nmos", f"M_N{index + 1}", "dp", "sn", "tail", "4u", "0.13u", 2,
+                  "side on sn: 1/4 of M1 in eight instances of two 2 um fingers")
+
+    # loads
+    sheet.column(1600)
     sheet.res("R_REP1", "top", "dp", "10e-6", R_REP_L, f"R_REP = 4/(c*gm_target), c = {C_LARGE}")
     sheet.res("R_REP2", "top", "dn", "10e-6", R_REP_L, f"R_REP = 4/(c*gm_target), c = {C_LARGE}")
+    return sheet
+
+
+def replica_bias():
+    sheet = Sheet("replica_bias", ["vref", "itail", "rep_en", "dp", "dn", "sp", "sn", "tail", "top",
+                                   "vdd", "vss"])
+
+    # common-mode source above the loads
+    sheet.column(800)
     sheet.res("R_CM", "vdd", "top", "2e-6", "7.2e-6",
               "R_CM about 1 kohm: a small share of the current, keeps top resistive")
     sheet.mos("pmos", "M_CM", "top", "ncm", "vdd", "480u", "0.13u", 96,
@@ -168,9 +223,6 @@ def gm_replica():
     sheet.mos("pmos", "M_CMOFF", "ncm", "rep_en", "vdd", "2u", "0.13u", 1,
               "turns M_CM off while the replica is off")
     sheet.cap("C_C", "vdd", "ncm", "36e-6", "36e-6", "about 2 pF, dominant pole of the common-mode loop")
-    sheet.wire_load("C_W2", "dp", "30f")
-    sheet.wire_load("C_W3", "dn", "30f")
-    sheet.wire_load("C_W4", "top", "30f")
 
     # common-mode amplifier, drains against taps
     sheet.column(1600)
@@ -197,11 +249,10 @@ def gm_replica():
     sheet.res("R_TX", "spt", "sp", "1e-6", R_TX_L, "makes the Thevenin resistance of sp that of sn, about 4.4 kohm")
     sheet.cap("C_SP", "sp", "vss", "52e-6", "52e-6", "4 pF: holds kickback under 1 mV")
     sheet.cap("C_SN", "sn", "vss", "52e-6", "52e-6", "4 pF: holds kickback under 1 mV")
-    sheet.wire_load("C_W6", "sp", "20f")
-    sheet.wire_load("C_W7", "sn", "20f")
-    sheet.cap("C_SPN", "sp", "sn", "60e-6", "60e-6",
-              "2 x 5.4 pF across the taps: the pair on sp and sn enters triode unevenly "
-              "and kicks about 7 fC differential, so 4 pF to ground alone left 1.9 mV", count=2)
+    for index in (1, 2):
+        sheet.cap(f"C_SPN{index}", "sp", "sn", "60e-6", "60e-6",
+                  "5.4 pF across the taps, one of two: the pair on sp and sn enters triode unevenly "
+                  "and kicks about 7 fC differential, so 4 pF to ground alone left 1.9 mV")
 
     # tail mirror, diode held at the tail voltage
     sheet.column(3200)
@@ -217,16 +268,92 @@ def gm_replica():
     return sheet
 
 
+def strongarm():
+    sheet = Sheet("strongarm", ["clk", "itail_cmp", "dp", "dn", "sp", "sn", "out", "vdd", "vss"])
+
+    # bias reference
+    sheet.column(0)
+    sheet.mos("nmos", "MREF", "itail_cmp", "itail_cmp", "ref_sw", "12u", "4u", 2,
+              "diode for 20 uA at twice the tail size, so each tail copies 10 uA and the pairs keep headroom")
+    sheet.mos("nmos", "MREF_SW", "ref_sw", "vdd", "vss", "8u", "0.13u", 2,
+              "always on, copies the tail switch drop into the mirror")
+
+    # clocked tails
+    sheet.mos("nmos", "MTAIL_A", "tail_a", "itail_cmp", "sw_a", "6u", "4u", 1,
+              "24 um2 keeps the pair A to pair B tail mismatch near 1%")
+    sheet.mos("nmos", "MSW_A", "sw_a", "clk", "vss", "4u", "0.13u", 1,
+              "below the source so the tail is current-limited from the first edge")
+    sheet.mos("nmos", "MTAIL_B", "tail_b", "itail_cmp", "sw_b", "6u", "4u", 1,
+              "equal to MTAIL_A so the two pair gains track")
+    sheet.mos("nmos", "MSW_B", "sw_b", "clk", "vss", "4u", "0.13u", 1, "equal to MSW_A")
+
+    # pair A on the replica drains, pair B on the taps, crossed so the latch sees (dp - dn) - (sp - sn)
+    sheet.column(800)
+    sheet.mos("nmos", "MA_P", "x", "dp", "tail_a", "32u", "0.5u", 8,
+              "16 um2 gives 1.4 mV pair offset sigma, L of 0.5 um for length mismatch")
+    sheet.mos("nmos", "MA_N", "y", "dn", "tail_a", "32u", "0.5u", 8, "equal to MA_P")
+    sheet.mos("nmos", "MB_N", "x", "sn", "tail_b", "32u", "0.5u", 8,
+              "equal to pair A so both pairs have one gain at one tail current")
+    sheet.mos("nmos", "MB_P", "y", "sp", "tail_b", "32u", "0.5u", 8, "equal to MB_N")
+
+    # regenerative latch
+    sheet.column(1600)
+    sheet.mos("nmos", "MLN_N", "outn", "outp", "x", "4u", "0.5u", 2,
+              "8 um2 keeps its offset under 1 mV referred to the inputs")
+    sheet.mos("nmos", "MLN_P", "outp", "outn", "y", "4u", "0.5u", 2, "equal to MLN_N")
+    sheet.mos("pmos", "MLP_N", "outn", "outp", "vdd", "4u", "0.5u", 2,
+              "matched pMOS half of the latch, its offset divided by the full integration gain")
+    sheet.mos("pmos", "MLP_P", "outp", "outn", "vdd", "4u", "0.5u", 2, "equal to MLP_N")
+
+    # precharge while clk is low
+    sheet.mos("pmos", "MPRE_X", "x", "clk", "vdd", "1u", "0.13u", 1, "resets x to vdd within a few ns of clk falling")
+    sheet.mos("pmos", "MPRE_Y", "y", "clk", "vdd", "1u", "0.13u", 1, "equal to MPRE_X")
+    sheet.mos("pmos", "MPRE_ON", "outn", "clk", "vdd", "1u", "0.13u", 1, "resets outn to vdd")
+    sheet.mos("pmos", "MPRE_OP", "outp", "clk", "vdd", "1u", "0.13u", 1, "equal to MPRE_ON")
+
+    # buffers keep the latch nodes' loads equal whatever the held state
+    sheet.column(2400)
+    sheet.mos("pmos", "MSET_P", "set", "outn", "vdd", "1u", "0.13u", 1,
+              "minimum inverter, both start in one state after precharge")
+    sheet.mos("nmos", "MSET_N", "set", "outn", "vss", "0.5u", "0.13u", 1, "minimum inverter")
+    sheet.mos("pmos", "MRST_P", "reset", "outp", "vdd", "1u", "0.13u", 1, "equal to MSET_P")
+    sheet.mos("nmos", "MRST_N", "reset", "outp", "vss", "0.5u", "0.13u", 1, "equal to MSET_N")
+
+    # NOR latch holding the decision while clk is low, q = nor(reset, qb), qb = nor(set, q)
+    sheet.column(3200)
+    sheet.mos("pmos", "MQ_PA", "q_mid", "reset", "vdd", "2u", "0.13u", 1, "stacked pMOS at twice the width")
+    sheet.mos("pmos", "MQ_PB", "q", "qb", "q_mid", "2u", "0.13u", 1, "stacked pMOS at twice the width")
+    sheet.mos("nmos", "MQ_NA", "q", "reset", "vss", "0.5u", "0.13u", 1, "minimum logic")
+    sheet.mos("nmos", "MQ_NB", "q", "qb", "vss", "0.5u", "0.13u", 1, "minimum logic")
+    sheet.mos("pmos", "MQB_PA", "qb_mid", "set", "vdd", "2u", "0.13u", 1, "mirror of MQ_PA")
+    sheet.mos("pmos", "MQB_PB", "qb", "q", "qb_mid", "2u", "0.13u", 1, "mirror of MQ_PB")
+    sheet.mos("nmos", "MQB_NA", "qb", "set", "vss", "0.5u", "0.13u", 1, "mirror of MQ_NA")
+    sheet.mos("nmos", "MQB_NB", "qb", "q", "vss", "0.5u", "0.13u", 1, "mirror of MQ_NB")
+
+    # output inverter, out = q
+    sheet.mos("pmos", "MOUT_P", "out", "qb", "vdd", "2u", "0.13u", 1, "drives the logic input and its wire")
+    sheet.mos("nmos", "MOUT_N", "out", "qb", "vss", "1u", "0.13u", 1, "balances MOUT_P")
+
+    # estimated wire loads
+    sheet.column(4000)
+    for index, (net, value) in enumerate([("x", "5f"), ("y", "5f"), ("outp", "4f"), ("outn", "4f"),
+                                          ("tail_a", "5f"), ("tail_b", "5f"), ("set", "2f"), ("reset", "2f"),
+                                          ("q", "2f"), ("qb", "2f"), ("out", "5f")]):
+        sheet.wire_load(f"CW{index + 1}", net, value)
+    return sheet
+
+
 R_REF_L = "139e-6"
 R_TB_L = "70e-6"
 R_TA_L = "11.8e-6"
 R_TX_L = "5.8e-6"
 R_REP_L = "3.86e-6"
 C_LARGE = "0.982"
+CELLS = (lna_core, lna_passives, bias_trim, replica_pair, replica_bias, strongarm)
 
 if __name__ == "__main__":
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else Path(__file__).parent)
-    for make in (bias_trim, gm_replica):
+    for make in CELLS:
         sheet = make()
         sheet.write(folder)
         print(f"wrote {sheet.name}.sch and {sheet.name}.sym")

@@ -4,9 +4,15 @@
 * they live here. Values come from the match at 2.44 GHz with Ce = 0.30 pF.
 .subckt mulra_rf rf_in rf_out vbias vdd vss
 xlg rf_in gate_in inductor_q10 lval=8.1n
-xcore gate_in src rf_out vbias vdd vss lna_core
+xpassives gate_in gate rf_out vbias vdd vss lna_passives
+xcore gate src vdd rf_out vss lna_core
 xls src vss inductor_q10 lval=0.63n
 xld vdd rf_out inductor_q10 lval=3n
+
+* estimated wire loads between the drawn core and the rest
+cw_gate gate vss 10f
+cw_src src vss 10f
+cw_out rf_out vss 20f
 .ends mulra_rf
 
 * Whole macro: RF path, bias and trim, replica and comparator
