@@ -4,9 +4,13 @@ CELLS := lna_core lna_passives bias_trim replica_pair replica_bias strongarm
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLIST_DIR := build/netlist
 RTL_DIR := build/rtl
+LAYOUTS := lna_core replica_pair
+GDS_DIR := build/gds
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists logic run test clean schematics-check
+.PHONY: all netlists logic layout rules run test clean schematics-check
 .NOTPARALLEL:
 
 all: netlists logic
@@ -41,6 +45,21 @@ schematics-check:
 	@for file in build/schematics/*; do cmp -s $$file cells/$$(basename $$file) \
 	  || { echo "cells/$$(basename $$file) differs from cells/make_schematics.py's output"; exit 1; }; done
 	@echo "schematics: every leaf cell matches cells/make_schematics.py"
+
+layout: $(LAYOUTS:%=$(GDS_DIR)/%.gds)
+
+# Draw one cell with Magic and the kit's device generators
+$(GDS_DIR)/%.gds: layout/%.tcl layout/extblock.py
+	@mkdir -p $(GDS_DIR)
+	@echo "drawing $*"
+	@magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(GDS_DIR)/$*.log 2>&1 \
+	  || { tail -20 $(GDS_DIR)/$*.log; exit 1; }
+	@test -s $@ || { tail -20 $(GDS_DIR)/$*.log; echo "magic wrote no $@"; exit 1; }
+	@$(PYTHON_EXE) layout/extblock.py $@
+
+# Latch-up and wide-metal spacing, measured by the own script
+rules: layout
+	$(PYTHON_EXE) layout/rules.py $(LAYOUTS:%=$(GDS_DIR)/%.gds)
 
 test: all schematics-check
 	@echo "open items (signoff/pending):"; cat signoff/pending
