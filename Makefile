@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists logic layout rules run test clean schematics-check
+.PHONY: all netlists logic layout rules pictures run test clean schematics-check
 .NOTPARALLEL:
 
 all: netlists logic
@@ -60,6 +60,10 @@ $(GDS_DIR)/%.gds: layout/%.tcl layout/extblock.py
 # Latch-up and wide-metal spacing, measured by the own script
 rules: layout
 	$(PYTHON_EXE) layout/rules.py $(LAYOUTS:%=$(GDS_DIR)/%.gds)
+
+# Layout pictures for the documents
+pictures: layout
+	klayout -zz -r layout/render.py
 
 test: all schematics-check
 	@echo "open items (signoff/pending):"; cat signoff/pending
