@@ -65,10 +65,14 @@ rules: layout
 pictures: layout
 	klayout -zz -r layout/render.py
 
-test: all schematics-check
+test: all layout schematics-check
 	@echo "open items (signoff/pending):"; cat signoff/pending
 	python3 tests/test_measures.py
-	status=0; signoff run signoff/mulra.toml || status=$$?; python3 tests/bench_times.py; exit $$status
+	$(PYTHON_EXE) tests/test_rules.py
+	$(PYTHON_EXE) layout/rules.py $(LAYOUTS:%=$(GDS_DIR)/%.gds)
+	status=0; \
+	  for config in $(LAYOUTS:%=signoff/%.toml) signoff/mulra.toml; do signoff run $$config || status=$$?; done; \
+	  python3 tests/bench_times.py; exit $$status
 
 clean:
 	rm -rf build
