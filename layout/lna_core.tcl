@@ -28,7 +28,9 @@ set height_margin 1.18
 set strap_gap 0.3
 set trunk_w 1.5
 set frame_w 0.5
-set tab_h 2.0
+set tab_h 3.0
+set out_bar_h 3.0
+set trunk_offsets {0.5 2.5 4.5 6.5}
 
 drc off
 random seed 1
@@ -133,42 +135,46 @@ set first_frame [lindex $m2_rows 0]
 set last_frame [lindex $m2_rows end]
 rect metal2 [lindex $first_frame 5] [lindex $first_frame 6] [expr {[lindex $first_frame 5] + $frame_w}] [lindex $last_frame 7]
 
-# Trunks on Metal4, three per M1 instance: cascode, out and src
-set out_top [expr {$m2_top + 1.5}]
+# Trunks on Metal4 over each M1 instance; src trunks sit under the cascode and out trunks
+set out_top [expr {$m2_top + $out_bar_h}]
+set cascode_top [lindex $last_frame 2]
+set m2_end [lindex $first_frame 0]
+set first_m2 [lindex $m2_rows 0]
 for {set i 0} {$i < $m1_count} {incr i} {
     set base [expr {$i * $m1_cell_w}]
-    set cascode_x [expr {$base + 1.0}]
-    set out_x [expr {$base + 4.0}]
-    set src_x [expr {$base + 6.5}]
+    foreach offset $trunk_offsets kind {cascode out cascode out} {
+        set x [expr {$base + $offset}]
+        set x2 [expr {$x + $trunk_w}]
 
-    # Cascode node from M1 drains to M2 sources
-    set cascode_top [lindex $last_frame 2]
-    if {$cascode_x + $trunk_w < [lindex $first_frame 0]} {
-        rect metal4 $cascode_x $m1_cas_y1 [expr {$cascode_x + $trunk_w}] $cascode_top
-        rect via3 $cascode_x $m1_cas_y1 [expr {$cascode_x + $trunk_w}] $m1_cas_y2
+        # Source down to the Metal5 tab of Ce
+        rect metal4 $x [expr {-$tab_h}] $x2 $m1_src_y2
+        rect via3 $x $m1_src_y1 $x2 $m1_src_y2
+        rect via4 $x [expr {-$tab_h + 0.2}] $x2 -0.7
+        if {$x2 > $m2_end} {
+            continue
+        }
+
+        # Cascode node from M1 drains to M2 sources
+        if {$kind eq "cascode"} {
+            rect metal4 $x $m1_cas_y1 $x2 $cascode_top
+            rect via3 $x $m1_cas_y1 $x2 $m1_cas_y2
+            foreach m2_row $m2_rows {
+                rect via3 $x [lindex $m2_row 1] $x2 [lindex $m2_row 2]
+            }
+            continue
+        }
+
+        # Output from M2 drains to the bar along the top edge
+        rect metal4 $x [lindex $first_m2 3] $x2 $out_top
         foreach m2_row $m2_rows {
-            rect via3 $cascode_x [lindex $m2_row 1] [expr {$cascode_x + $trunk_w}] [lindex $m2_row 2]
+            rect via3 $x [lindex $m2_row 3] $x2 [lindex $m2_row 4]
         }
     }
-
-    # Output from M2 drains to the top edge
-    if {$out_x + $trunk_w < [lindex $first_frame 0]} {
-        set first_m2 [lindex $m2_rows 0]
-        rect metal4 $out_x [lindex $first_m2 3] [expr {$out_x + $trunk_w}] $out_top
-        foreach m2_row $m2_rows {
-            rect via3 $out_x [lindex $m2_row 3] [expr {$out_x + $trunk_w}] [lindex $m2_row 4]
-        }
-    }
-
-    # Source down to the Metal5 tab of Ce
-    rect metal4 $src_x [expr {-$tab_h}] [expr {$src_x + $trunk_w}] $m1_src_y2
-    rect via3 $src_x $m1_src_y1 [expr {$src_x + $trunk_w}] $m1_src_y2
-    rect via4 $src_x [expr {-$tab_h + 0.2}] [expr {$src_x + $trunk_w}] [expr {-0.7}]
 }
 
 # Output bar and its port
-rect metal4 1.0 [expr {$out_top - 1.5}] [expr {[lindex $first_frame 0] - 1.0}] $out_top
-pin out metal4 1.0 [expr {$out_top - 1.5}] 3.0 $out_top
+rect metal4 0.5 $m2_top [expr {$m2_end - 0.5}] $out_top
+pin out metal4 0.5 $m2_top 3.0 $out_top
 
 # Ce below M1, its bottom plate joined to the sources by a Metal5 tab
 set ce_x 2.0
