@@ -112,3 +112,33 @@ tests/faults/replica_left_out.patch draws one side P instance of the bottom row 
 with seven devices and breaks the common centroid. The [[fault]] entry of signoff/replica_pair.toml rebuilds
 the layouts with ``make layout`` and expects LVS to fail. LVS reports side P as W = 28 um in the layout against
 32 um in the schematic.
+
+Extracted against schematic
+---------------------------
+
+The RF benches and the whole bench simulate the extracted netlists of both drawn cells, which signoff writes
+from the GDS with wiring capacitance (288 fF in lna_core). The table compares them at tt with the schematic
+netlists of the same commit, from ``signoff sim signoff/mulra.toml BENCH --corner tt`` and the same command
+with ``--schematic`` (whole with ``--samples 0``).
+
+=================================== =========== ===========
+figure                              schematic   extracted
+=================================== =========== ===========
+ac.gain_db                          20.47       21.20
+sparam.s11_max_db                   -22.24      -23.82
+sparam.k_min                        20.88       24.84
+noise.nf_db                         2.051       1.783
+whole.rf_gain_db                    20.38       21.10
+whole.gm_error_pct                  -7.68       -7.68
+whole.code                          9           9
+whole.power_mw                      6.27        6.27
+replica.c_large                     0.982       0.982
+whole, ngspice analysis time (s)    89.7        468.1
+=================================== =========== ===========
+
+Magic extracts every finger as its own device, and the kit's RF model then sees 2 um fingers. A probe of the
+core's input at 2.44 GHz (gate driven, out and cas_gate on the supply, 4.5 mA) read 552 fF and 1.52 ohm in
+series on the extracted netlist against 524 fF and 2.96 ohm on the schematic. The lower gate resistance
+explains most of the lower noise figure, and the added input capacitance moves the input resonance down
+towards 2.44 GHz, which raises the gain there. Lg has not been retuned after extraction. The whole bench takes
+about five times as long on the extracted netlists.
