@@ -136,9 +136,10 @@ replica.c_large                     0.982       0.982
 whole, ngspice analysis time (s)    89.7        468.1
 =================================== =========== ===========
 
-Magic extracts every finger as its own device, and the kit's RF model then sees 2 um fingers. A probe of the
-core's input at 2.44 GHz (gate driven, out and cas_gate on the supply, 4.5 mA) read 552 fF and 1.52 ohm in
-series on the extracted netlist against 524 fF and 2.96 ohm on the schematic. The lower gate resistance
+Magic extracts every finger as its own device, and the kit's RF model then sees 2 um fingers. The core's input
+at 2.44 GHz (benches/core_input.sp, gate driven near 4.5 mA, out and cas_gate on the supply) reads 552 fF and
+1.52 ohm in series on the extracted netlist against 524 fF and 2.96 ohm on the schematic, from
+``signoff sim signoff/lna_core.toml core_input --corner tt`` with and without ``--schematic``. The lower gate resistance
 explains most of the lower noise figure, and the added input capacitance moves the input resonance down
 towards 2.44 GHz, which raises the gain there. Lg has not been retuned after extraction. The whole bench takes
 about five times as long on the extracted netlists.
