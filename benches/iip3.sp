@@ -26,20 +26,13 @@ let samples = length(time) - 1
 let record = v(mix_gate)[0, samples - 1]
 let t = time[0, samples - 1]
 
-* single-bin DFT at each tone and third-order product
 let f1 = 2.440e9
 let f2 = 2.445e9
-let im_low = 2 * f1 - f2
-let im_high = 2 * f2 - f1
-let a1 = 2 * sqrt(mean(record * cos(2 * pi * f1 * t))^2 + mean(record * sin(2 * pi * f1 * t))^2)
-let a2 = 2 * sqrt(mean(record * cos(2 * pi * f2 * t))^2 + mean(record * sin(2 * pi * f2 * t))^2)
-let a3 = 2 * sqrt(mean(record * cos(2 * pi * im_low * t))^2 + mean(record * sin(2 * pi * im_low * t))^2)
-let a4 = 2 * sqrt(mean(record * cos(2 * pi * im_high * t))^2 + mean(record * sin(2 * pi * im_high * t))^2)
-let fundamental_db = 10 * log10(a1 * a2)
-let product_db = 10 * log10(a3 * a4)
-let iip3_dbm = $tone_dbm + (fundamental_db - product_db) / 2
-print a1 a2 a3 a4
-print iip3_dbm
+.endc
+
+.include benches/iip3_measure.inc
+
+.control
 rusage time
 .endc
 .end

@@ -17,12 +17,13 @@ let kelvin = v(temperature) + 273.15
 set kelvin = "$&kelvin"
 echo "source temperature $kelvin K"
 
-* noise factor against a 290 K source
+* noise at the band centre
 noise v(mix_gate) vsource lin 1 2.44G 2.44G
-let boltzmann = 1.380649e-23
-let excess = inoise_spectrum^2 - 4 * boltzmann * $kelvin * 50
-let nf_db = 10 * log10(1 + excess / (4 * boltzmann * 290 * 50))
-print nf_db
+.endc
+
+.include benches/noise_measure.inc
+
+.control
 rusage time
 .endc
 .end

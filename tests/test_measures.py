@@ -39,10 +39,62 @@ def check(name, figures, expected, tolerance=0.01):
     return not problems
 
 
-def main():
-    base = open(os.path.join(CASES, "whole_measure_known.sp")).read()
-    base = base.replace("../../benches/", "ROOT_DIR/benches/")
+def load_case(name):
+    """Read a case deck and point its includes at the project's benches."""
+    text = open(os.path.join(CASES, name)).read()
+    return text.replace("../../benches/", "ROOT_DIR/benches/")
+
+
+def fails_cleanly(name, text, figure):
+    """A deck whose input is missing must print no figure and report an error."""
+    figures, log = run_deck(text)
+    ok = figure not in figures and re.search(r"error", log, re.I) is not None
+    print(f"{'pass' if ok else 'FAIL'}  {name}")
+    return ok
+
+
+def noise_cases():
+    base = load_case("noise_measure_known.sp")
     results = []
+
+    # Known answers: 1 + (T/290)(Rs/Rload) at 300.15 K
+    print("noise figure measure")
+    results.append(check("50 ohm load, 3.086 dB", run_deck(base)[0], {"nf_db": 3.0856}, 0.001))
+    half = base.replace("rload rf_in 0 50", "rload rf_in 0 25")
+    results.append(check("25 ohm load, 4.872 dB", run_deck(half)[0], {"nf_db": 4.8717}, 0.001))
+    double = base.replace("rload rf_in 0 50", "rload rf_in 0 100")
+    results.append(check("100 ohm load, 1.811 dB", run_deck(double)[0], {"nf_db": 1.8113}, 0.001))
+
+    # No noise analysis: no figure
+    missing = base.replace("noise v(rf_in) vsource lin 1 2.44G 2.44G", "op")
+    results.append(fails_cleanly("no noise analysis fails the run", missing, "nf_db"))
+    return results
+
+
+def iip3_cases():
+    base = load_case("iip3_measure_known.sp")
+    results = []
+
+    # Known answers: tone level plus half the fundamental-to-product ratio
+    print("IIP3 measure")
+    results.append(check("products 40 dB down, -5 dBm", run_deck(base)[0], {"iip3_dbm": -5.0}, 0.01))
+    lopsided = base.replace(".param amp1=1 amp2=1 amp3=0.01 amp4=0.01", ".param amp1=1 amp2=1 amp3=0.04 amp4=0.01")
+    results.append(check("one product 4 times larger, -8.01 dBm", run_deck(lopsided)[0], {"iip3_dbm": -8.0103}, 0.01))
+    other = base.replace(".param amp1=1 amp2=1 amp3=0.01 amp4=0.01", ".param amp1=1 amp2=1 amp3=0.01 amp4=0.04")
+    results.append(check("the other product 4 times larger, -8.01 dBm", run_deck(other)[0], {"iip3_dbm": -8.0103}, 0.01))
+    doubled = base.replace(".param amp1=1 amp2=1", ".param amp1=2 amp2=2")
+    results.append(check("tones twice as large, -2 dBm", run_deck(doubled)[0], {"iip3_dbm": -1.9897}, 0.01))
+
+    # No record: no figure
+    missing = base.replace("let record = v(out)[0, samples - 1]", "")
+    results.append(fails_cleanly("missing record fails the run", missing, "iip3_dbm"))
+    return results
+
+
+def main():
+    base = load_case("whole_measure_known.sp")
+    results = []
+    print("whole-circuit measures")
 
     # Known answers
     figures, _ = run_deck(base)
@@ -77,6 +129,9 @@ def main():
     ok = not (0.5 < abs(figures.get("gm1_ms", 0.0)) < 1e3)
     print(f"{'pass' if ok else 'FAIL'}  probe with no current gives no gm")
     results.append(ok)
+
+    results += noise_cases()
+    results += iip3_cases()
 
     passed = sum(1 for result in results if result)
     print(f"measures: {passed} passed, {len(results) - passed} failed")
