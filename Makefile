@@ -6,7 +6,7 @@ NETLIST_DIR := build/netlist
 RTL_DIR := build/rtl
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists logic run test clean schematics-check
+.PHONY: all netlists logic run test clean sizing test-sizing schematics-check
 .NOTPARALLEL:
 
 all: netlists logic
@@ -46,6 +46,13 @@ test: all schematics-check
 	@echo "open items (signoff/pending):"; cat signoff/pending
 	python3 tests/test_measures.py
 	status=0; signoff run signoff/mulra.toml || status=$$?; python3 tests/bench_times.py; exit $$status
+
+# Fit sg13_lv_nmos at tt and size the LNA core
+sizing:
+	python3 sizing/size_lna.py --corner tt
+
+test-sizing:
+	python3 tests/test_sizing.py
 
 clean:
 	rm -rf build
