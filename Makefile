@@ -47,9 +47,9 @@ test: all schematics-check
 	python3 tests/test_measures.py
 	status=0; signoff run signoff/mulra.toml || status=$$?; python3 tests/bench_times.py; exit $$status
 
-# Fit sg13_lv_nmos at tt and size the LNA core
+# Fit sg13_lv_nmos at tt and size the LNA core, free and at the width and current that calibration holds
 sizing:
-	python3 sizing/size_lna.py --corner tt
+	python3 sizing/size_lna.py --corner tt --held 128 4.27
 
 test-sizing:
 	python3 tests/test_sizing.py

@@ -8,6 +8,9 @@ vdd vdd 0 {vdd}
 vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 vport2 mix_gate 0 dc 0.55 ac 0 portnum 2 z0 50
 
+* Report the circuit temperature as a voltage, to re-refer the noise figures to 290 K
+btemperature temperature 0 v=temper
+
 .control
 * worst input match in band
 sp lin 17 2.40G 2.48G
@@ -24,6 +27,43 @@ let delta_max = vecmax(abs(delta))
 let s21_db = db(s_2_1)
 meas sp s21_center_db find s21_db at=2.44G
 print k_min delta_max
+
+* noise match at the band centre
+op
+let kelvin = v(temperature) + 273.15
+sp lin 1 2.44G 2.44G 1
+let nf_290 = 1 + (10^(real(nf) / 10) - 1) * kelvin / 290
+let nfmin_290 = 1 + (10^(real(nfmin) / 10) - 1) * kelvin / 290
+let nf_minus_nfmin_db = 10 * log10(nf_290 / nfmin_290)
+let gamma_opt = abs(sopt)
+let zopt = 50 * (1 + sopt) / (1 - sopt)
+let zopt_real = real(zopt)
+let zopt_imag = imag(zopt)
+print gamma_opt nf_minus_nfmin_db zopt_real zopt_imag
+
+* input resonance, where the reactance of Zin rises through zero
+sp lin 241 2.32G 2.56G
+let reactance = imag(50 * (1 + s_1_1) / (1 - s_1_1))
+let hertz = real(frequency)
+let points = length(reactance)
+let index = 1
+let resonance = 0
+while index < points
+  if reactance[index - 1] < 0
+    if reactance[index] >= 0
+      if resonance = 0
+        let resonance = hertz[index - 1] - reactance[index - 1] * (hertz[index] - hertz[index - 1]) / (reactance[index] - reactance[index - 1])
+      end
+    end
+  end
+  let index = index + 1
+end
+if resonance > 0
+  let input_resonance_ghz = resonance / 1e9
+  print input_resonance_ghz
+else
+  echo no zero crossing of the input reactance in 2.32 to 2.56 GHz
+end
 rusage time
 .endc
 .end

@@ -101,11 +101,12 @@ class Sheet:
 def lna_core():
     sheet = Sheet("lna_core", ["gate", "src", "cas_gate", "out", "vss"])
 
-    # input device M1
+    # input device M1, 16 instances
     sheet.column(0)
-    for suffix in "abcd":
-        sheet.rfmos(f"M1{suffix}", "cascode", "gate", "src", "32u", "0.13u", 16,
-                    "M1 quarter: 16 fingers of 2 um, gm about 38 mS near 4.5 mA in all four")
+    for index in range(16):
+        sheet.rfmos(f"M1_{index}", "cascode", "gate", "src", "8u", "0.13u", 4,
+                    "M1 sixteenth: 4 fingers of 2 um; every instance carries its own gate resistance "
+                    "(about 100 ohm on this kit), so 16 narrow instances beat 4 wide ones by 0.3 dB")
 
     # cascode M2
     sheet.column(800)
@@ -115,8 +116,9 @@ def lna_core():
 
     # Ce across gate and source
     sheet.column(1600)
-    sheet.cap("Ce", "gate", "src", "14u", "14u",
-              "Ce 0.30 pF: Re = gm Ls / (Cgs + Ce) is 50 ohm at Ls = 0.63 nH, and Lg falls to 8.1 nH")
+    sheet.cap("Ce", "gate", "src", "20.5u", "20.5u",
+              "Ce 0.63 pF: puts the optimum source resistance at 50 ohm with W = 128 um at 4.27 mA "
+              "(sizing script), Ls = 1.1 nH for the real part")
     return sheet
 
 
@@ -132,9 +134,11 @@ def lna_passives():
 
     # tank
     sheet.column(800)
-    sheet.res("RSH", "vdd", "out", "4e-6", "2.92e-6",
-              "R_SH 207 ohm: about 70% of the tank resistance, so gain tracks gm R_REP over the rppd corner")
-    sheet.cap("Cd", "vdd", "out", "28u", "28u", "Cd 1.18 pF: tunes Ld = 3 nH with the M2 drains and the mixer input")
+    sheet.res("RSH", "vdd", "out", "4e-6", "4.34e-6",
+              "R_SH 300 ohm: about 70% of the tank conductance, so gain tracks gm R_REP over the rppd corner; "
+              "Rp of 210 ohm gives 20 dB with the noise-matched input")
+    sheet.cap("Cd", "vdd", "out", "20.1u", "20.1u",
+              "Cd 0.61 pF: tunes Ld = 4.55 nH with the M2 drains and the mixer input to 2.44 GHz")
     return sheet
 
 

@@ -10,6 +10,7 @@ from device_fit import BOLTZMANN, monomial
 SOURCE_RESISTANCE = 50.0
 SOURCE_KELVIN = 290.0
 INDUCTOR_Q = 10.0
+GAIN_DB = 20.0
 CASCODE_RATIO = 2.0
 CE_STEPS = 30
 
@@ -22,6 +23,7 @@ class Surroundings:
     gate_wire_load: float = 10e-15
     source_wire_load: float = 10e-15
     inductor_q: float = INDUCTOR_Q
+    gain_db: float = GAIN_DB
 
 
 @dataclass
@@ -37,6 +39,7 @@ class Device:
     beta: float
     c: complex
     cascode_admittance: complex
+    cascode_gm: float
 
 
 def instance_values(technology, width_um, current_ma):
@@ -70,7 +73,7 @@ def device_model(technology, count, width_um, current_ma, kelvin=None):
     cascode = instance_values(technology, CASCODE_RATIO * width_um, current_ma / count)
     cascode_admittance = count * (cascode["gm"] + 1j * omega * cascode["cgs"])
     return Device(y, noise, count * each["gm"], count * each["gd0"], count * each["cgs"], count * each["cgd"],
-                  each["gamma"], each["beta"], each["c"], cascode_admittance)
+                  each["gamma"], each["beta"], each["c"], cascode_admittance, count * cascode["gm"])
 
 
 def chain_noise(y, noise):
@@ -126,7 +129,7 @@ class Network:
     def source_impedance(self):
         return self.omega * self.ls / self.surroundings.inductor_q + 1j * self.omega * self.ls
 
-    def noise_factor(self, source_impedance=SOURCE_RESISTANCE, parts=False):
+    def noise_factor(self, source_impedance=SOURCE_RESISTANCE, parts=False, tank=True):
         """Noise factor against a 290 K source, from every noise source at the output."""
         kt4 = 4 * BOLTZMANN * self.kelvin
         around = self.surroundings
@@ -135,7 +138,7 @@ class Network:
         inverse = np.linalg.inv(matrix)
 
         def gain(injection):
-            return inverse[1] @ np.asarray(injection, dtype=complex)
+            return -self.device.cascode_gm * (inverse[1] @ np.asarray(injection, dtype=complex))
 
         source = abs(gain([1 / series, 0, 0])) ** 2 * 4 * BOLTZMANN * SOURCE_KELVIN * source_impedance.real
         terms = {
@@ -148,6 +151,12 @@ class Network:
         noise = self.device.noise
         terms["M1"] = (abs(gate) ** 2 * noise[0, 0].real + abs(drain) ** 2 * noise[1, 1].real
                        + 2 * (gate * np.conj(drain) * noise[0, 1]).real)
+
+        # The tank resistance is set for the gain target, so its noise falls as the core's Gm rises
+        if tank:
+            pin_voltage = source_impedance / (source_impedance + self.input_impedance())
+            transconductance = abs(gain([1 / series, 0, 0]) / pin_voltage)
+            terms["tank"] = kt4 * transconductance / 10 ** (around.gain_db / 20)
         shares = {name: value / source for name, value in terms.items()}
         factor = 1 + sum(shares.values())
         return (factor, shares) if parts else factor
@@ -158,12 +167,15 @@ class Network:
         return core + self.series_impedance(0.0)
 
     def noise_parameters(self):
-        """Fmin, Rn and the optimum source impedance seen from the input pin."""
+        """Fmin, Rn and the optimum source impedance seen from the input pin.
+
+        The tank is left out, as in the S-parameter testbench, whose 50 ohm port 2 loads the tank.
+        """
         impedances = [50, 35, 70, 50 + 20j, 50 - 20j, 40 + 10j]
         rows, targets = [], []
         for impedance in impedances:
             admittance = 1 / impedance
-            factor = self.noise_factor(impedance)
+            factor = self.noise_factor(impedance, tank=False)
             g, b = admittance.real, admittance.imag
             rows.append([g, g * g + b * b, b, 1.0])
             targets.append(factor * g)
@@ -264,7 +276,7 @@ def design_point(technology, count, width_um, current_ma, surroundings=None, ce_
 
 
 def search(technology, widths_um=(8.0, 16.0, 32.0), counts=range(4, 25), currents_ma=None,
-           surroundings=None, margin_db=0.05):
+           surroundings=None, margin_db=0.05, total_width_um=None):
     """Grid over instance width, instance count and current.
 
     The lowest noise factor at each current is found first; the lowest current whose best noise
@@ -277,6 +289,8 @@ def search(technology, widths_um=(8.0, 16.0, 32.0), counts=range(4, 25), current
     for current in currents_ma:
         for width in widths_um:
             for count in counts:
+                if total_width_um is not None and abs(count * width - total_width_um) > 1e-9:
+                    continue
                 density = 1e3 * current / (count * width)
                 if not low <= density <= high:
                     continue

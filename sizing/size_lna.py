@@ -35,11 +35,15 @@ def report_fit(technology, width_um, current_ma):
               f"   worst error {100 * fit['worst']:.1f}%")
 
 
-def choose(path):
+def choose(path, total_width_um=None, current_ma=None):
     technology = device_fit.read_technology(path)
-    print(f"searching instance width, instance count and I1 with {path}", flush=True)
-    design, best_at = lna_model.search(technology)
-    report_fit(technology, design.width_um, design.current_ma / design.count)
+    if total_width_um is None:
+        print(f"searching instance width, instance count and I1 with {path}", flush=True)
+        design, best_at = lna_model.search(technology)
+        report_fit(technology, design.width_um, design.current_ma / design.count)
+    else:
+        print(f"searching the instance width at W = {total_width_um:g} um and I1 = {current_ma:g} mA", flush=True)
+        design, best_at = lna_model.search(technology, currents_ma=[current_ma], total_width_um=total_width_um)
 
     print("best noise figure at each current:")
     for current in sorted(best_at):
@@ -57,10 +61,11 @@ def choose(path):
     print(f"  I1 = {design.current_ma:.2f} mA ({1e3 * design.current_ma / design.total_width_um:.1f} uA/um), "
           f"gm1 = {1e3 * network.device.gm:.2f} mS")
     print(f"  Ce = {1e12 * design.ce:.4f} pF, Ls = {1e9 * design.ls:.4f} nH, Lg = {1e9 * design.lg:.4f} nH")
+    print(f"  tank set for {network.surroundings.gain_db:g} dB from the input pin to the mixer gate")
     print(f"  predicted Zin = {zin.real:.2f}{zin.imag:+.2f}j ohm, Zopt = {optimum.real:.2f}{optimum.imag:+.2f}j ohm, "
           f"|Gamma_opt| = {abs(reflection):.3f}")
     print(f"  predicted noise factor {factor:.4f}, NF = {10 * math.log10(factor):.3f} dB, "
-          f"NFmin = {10 * math.log10(fmin):.3f} dB")
+          f"NFmin without the tank = {10 * math.log10(fmin):.3f} dB")
     print("  shares of the noise factor: " + ", ".join(f"{name} {value:.4f}" for name, value in shares.items()))
     return design
 
@@ -70,11 +75,15 @@ def main():
     parser.add_argument("--corner", default="tt", choices=sorted(device_fit.CORNERS))
     parser.add_argument("--technology", type=Path, help="technology file to size with; skips the fit")
     parser.add_argument("--fit-only", action="store_true")
+    parser.add_argument("--held", nargs=2, type=float, metavar=("W_UM", "I1_MA"),
+                        help="also size at the width and current that the replica and the bias hold")
     arguments = parser.parse_args()
     try:
         path = arguments.technology or fit(arguments.corner, ROOT / "build" / "sizing" / arguments.corner)
         if not arguments.fit_only:
             choose(path)
+            if arguments.held:
+                choose(path, *arguments.held)
     except (device_fit.SweepError, ValueError) as error:
         print(f"sizing failed: {error}", file=sys.stderr)
         return 1
