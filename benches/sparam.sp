@@ -42,7 +42,7 @@ let zopt_imag = imag(zopt)
 print gamma_opt nf_minus_nfmin_db zopt_real zopt_imag
 
 * input resonance, where the reactance of Zin rises through zero
-sp lin 241 2.32G 2.56G
+sp lin 401 2.2G 2.8G
 let reactance = imag(50 * (1 + s_1_1) / (1 - s_1_1))
 let hertz = real(frequency)
 let points = length(reactance)
@@ -62,7 +62,7 @@ if resonance > 0
   let input_resonance_ghz = resonance / 1e9
   print input_resonance_ghz
 else
-  echo no zero crossing of the input reactance in 2.32 to 2.56 GHz
+  echo no zero crossing of the input reactance in 2.2 to 2.8 GHz
 end
 rusage time
 .endc
