@@ -5,11 +5,20 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import sys
+
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "ce_compare"
-DESIGN_LG, DESIGN_LS = 8.1, 0.63
+DESIGN_LG, DESIGN_LS = 5.05, 1.095
+M1_COUNT, M1_WIDTH_UM = 16, 8.0
+CE_SIDE_UM = 20.5
+
+sys.path.insert(0, str(ROOT / "sizing"))
+import device_fit  # noqa: E402
+import lna_model  # noqa: E402
+import size_lna  # noqa: E402
 
 
 def figures(text):
@@ -54,6 +63,15 @@ def tune(cells, lg, ls):
     raise SystemExit("re-tuning without Ce did not reach 50 ohm within 0.5 ohm")
 
 
+def predicted(technology, ce, lg, ls, current_ma, gain_db):
+    """Zin, Zopt and NF from the sizing script's equations, with Cgd and the losses of Lg, Ls and the gate."""
+    device = lna_model.device_model(technology, M1_COUNT, M1_WIDTH_UM, current_ma)
+    surroundings = lna_model.Surroundings(gain_db=gain_db)
+    network = lna_model.Network(device, ce, ls * 1e-9, lg * 1e-9, surroundings,
+                                2 * np.pi * technology["frequency_hz"], technology["temperature_c"] + 273.15)
+    return network.input_impedance(), network.noise_parameters()[2], 10 * np.log10(network.noise_factor())
+
+
 def main():
     # Run the benches, then copies of their decks without Ce; Lg and Ls are re-tuned to 50 ohm at 2.44 GHz
     print("running ac, noise and sparam at tt", flush=True)
@@ -80,11 +98,25 @@ def main():
             found.update(deck(bench, cells_file, l_g, l_s))
         zin = input_error(cells_file, l_g, l_s) + [50, 0]
         rows.append((label, l_g, l_s, found, zin))
+
+    # Compare with the equations, at the current and gain that each bench found
+    technology_file = ROOT / "build" / "sizing" / "tt" / "technology.json"
+    if not technology_file.is_file():
+        technology_file = size_lna.fit("tt", technology_file.parent)
+    technology = device_fit.read_technology(technology_file)
+    ce_design = (1.5e-3 * CE_SIDE_UM ** 2 + 4e-5 * 4 * CE_SIDE_UM) * 1e-12
     for label, l_g, l_s, found, zin in rows:
+        ce = ce_design if label == "with Ce" else 0.0
+        zin_model, zopt_model, nf_model = predicted(technology, ce, l_g, l_s, found["i1_ma"], found["gain_db"])
+        zopt = complex(found["zopt_real"], found["zopt_imag"])
         print(f"{label}: Lg {l_g:.2f} nH, Ls {l_s:.3f} nH, Lg loss {2 * np.pi * 2.44 * l_g / 10:.1f} ohm, "
-              f"Zin {zin[0]:.1f}{zin[1]:+.1f}j ohm, code {found['trim_code']:.0f}, I1 {found['i1_ma']:.2f} mA, "
-              f"gain {found['gain_db']:.2f} dB, NF {found['nf_db']:.2f} dB, "
+              f"code {found['trim_code']:.0f}, I1 {found['i1_ma']:.2f} mA, gain {found['gain_db']:.2f} dB, "
               f"S11 worst {found['s11_max_db']:.1f} dB, K min {found['k_min']:.1f}")
+        print(f"  simulated: Zin {zin[0]:.1f}{zin[1]:+.1f}j ohm, Zopt {zopt.real:.1f}{zopt.imag:+.1f}j ohm, "
+              f"|Gamma_opt| {found['gamma_opt']:.3f}, resonance {found.get('input_resonance_ghz', float('nan')):.4f} GHz, "
+              f"NF {found['nf_db']:.2f} dB")
+        print(f"  equations: Zin {zin_model.real:.1f}{zin_model.imag:+.1f}j ohm, "
+              f"Zopt {zopt_model.real:.1f}{zopt_model.imag:+.1f}j ohm, NF {nf_model:.2f} dB")
 
 
 if __name__ == "__main__":
