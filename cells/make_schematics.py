@@ -116,8 +116,8 @@ def lna_core():
 
     # Ce across gate and source
     sheet.column(1600)
-    sheet.cap("Ce", "gate", "src", "20.5u", "20.5u",
-              "Ce 0.63 pF: puts the optimum source resistance at 50 ohm with W = 128 um at 4.27 mA "
+    sheet.cap("Ce", "gate", "src", "20.6u", "20.6u",
+              "Ce 0.64 pF: puts the optimum source resistance at 50 ohm with W = 128 um at 4.27 mA "
               "(sizing script), Ls = 1.1 nH for the real part")
     return sheet
 

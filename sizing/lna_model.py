@@ -40,6 +40,7 @@ class Device:
     c: complex
     cascode_admittance: complex
     cascode_gm: float
+    cascode_noise: float
 
 
 def instance_values(technology, width_um, current_ma):
@@ -72,8 +73,9 @@ def device_model(technology, count, width_um, current_ma, kelvin=None):
     # Cascode device: CASCODE_RATIO times the width at the same current
     cascode = instance_values(technology, CASCODE_RATIO * width_um, current_ma / count)
     cascode_admittance = count * (cascode["gm"] + 1j * omega * cascode["cgs"])
+    cascode_noise = count * kt4 * cascode["gamma"] * cascode["gd0"]
     return Device(y, noise, count * each["gm"], count * each["gd0"], count * each["cgs"], count * each["cgd"],
-                  each["gamma"], each["beta"], each["c"], cascode_admittance, count * cascode["gm"])
+                  each["gamma"], each["beta"], each["c"], cascode_admittance, count * cascode["gm"], cascode_noise)
 
 
 def chain_noise(y, noise):
@@ -157,6 +159,9 @@ class Network:
             pin_voltage = source_impedance / (source_impedance + self.input_impedance())
             transconductance = abs(gain([1 / series, 0, 0]) / pin_voltage)
             terms["tank"] = kt4 * transconductance / 10 ** (around.gain_db / 20)
+
+        # Cascode drain noise reaches the output through the capacitance at the cascode node
+        terms["M2"] = abs(gain([0, 1, 0]) + 1) ** 2 * self.device.cascode_noise
         shares = {name: value / source for name, value in terms.items()}
         factor = 1 + sum(shares.values())
         return (factor, shares) if parts else factor

@@ -44,6 +44,7 @@ def choose(path, total_width_um=None, current_ma=None):
     else:
         print(f"searching the instance width at W = {total_width_um:g} um and I1 = {current_ma:g} mA", flush=True)
         design, best_at = lna_model.search(technology, currents_ma=[current_ma], total_width_um=total_width_um)
+        report_fit(technology, design.width_um, design.current_ma / design.count)
 
     print("best noise figure at each current:")
     for current in sorted(best_at):

@@ -38,7 +38,7 @@ def long_channel_network(c):
         y=np.array([[1j * OMEGA * cgs, 0], [gm, 0]], dtype=complex),
         noise=np.array([[gate_noise, cross], [np.conj(cross), drain_noise]]),
         gm=gm, gd0=gd0, cgs=cgs, cgd=0.0, gamma=gamma, beta=beta, c=c,
-        cascode_admittance=1.0, cascode_gm=1.0)
+        cascode_admittance=1.0, cascode_gm=1.0, cascode_noise=0.0)
     ideal = lna_model.Surroundings(input_capacitance=1.0, gate_bias_resistance=1e30, gate_wire_load=0.0,
                                    source_wire_load=0.0, inductor_q=1e30)
     total = cgs + ce
