@@ -116,9 +116,9 @@ def lna_core():
 
     # Ce across gate and source
     sheet.column(1600)
-    sheet.cap("Ce", "gate", "src", "20.6u", "20.6u",
-              "Ce 0.64 pF: puts the optimum source resistance at 50 ohm with W = 128 um at 4.27 mA "
-              "(sizing script), Ls = 1.1 nH for the real part")
+    sheet.cap("Ce", "gate", "src", "19.03u", "19.03u",
+              "Ce 0.546 pF (sizing script, W = 128 um at 4.27 mA): |Gamma_opt| 0.08, because less Ce "
+              "costs noise match and more Ce costs gain and noise figure; Ls = 0.98 nH for the real part")
     return sheet
 
 

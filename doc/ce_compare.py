@@ -11,9 +11,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "ce_compare"
-DESIGN_LG, DESIGN_LS = 5.015, 1.105
+DESIGN_LG, DESIGN_LS = 5.645, 0.978
 M1_COUNT, M1_WIDTH_UM = 16, 8.0
-CE_SIDE_UM = 20.6
+CE_SIDE_UM = 19.03
 
 sys.path.insert(0, str(ROOT / "sizing"))
 import device_fit  # noqa: E402

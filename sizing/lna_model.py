@@ -11,6 +11,10 @@ SOURCE_RESISTANCE = 50.0
 SOURCE_KELVIN = 290.0
 INDUCTOR_Q = 10.0
 GAIN_DB = 20.0
+
+# The noise figure keeps falling as the optimum source resistance rises above 50 ohm (less Ce, more
+# Gm, less tank noise), so Ce sits where the noise match budget of 0.1 is used up, less a margin
+GAMMA_OPT_TARGET = 0.08
 CASCODE_RATIO = 2.0
 CE_STEPS = 30
 
@@ -249,11 +253,12 @@ def matched_network(technology, device, ce, surroundings):
 
 
 def design_point(technology, count, width_um, current_ma, surroundings=None, ce_range=(0.0, 2e-12)):
-    """Ce for an optimum source resistance of 50 ohm, Ls and Lg in closed form, or None.
+    """Ce for |Gamma_opt| of GAMMA_OPT_TARGET above 50 ohm, Ls and Lg in closed form, or None.
 
     The optimum source resistance seen from the input pin falls as Ce grows, so Ce is found by
     bisection with a fixed number of steps; Ls and Lg follow from the match at every step.
     """
+    target = SOURCE_RESISTANCE * (1 + GAMMA_OPT_TARGET) / (1 - GAMMA_OPT_TARGET)
     surroundings = surroundings or Surroundings()
     device = device_model(technology, count, width_um, current_ma)
 
@@ -261,7 +266,7 @@ def design_point(technology, count, width_um, current_ma, surroundings=None, ce_
         network = matched_network(technology, device, ce, surroundings)
         if network is None:
             return None, None
-        return network.noise_parameters()[2].real - SOURCE_RESISTANCE, network
+        return network.noise_parameters()[2].real - target, network
 
     low, high = ce_range
     low_excess, network = excess(low)

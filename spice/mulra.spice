@@ -2,12 +2,12 @@
 
 * RF path: Lg, Ls and Ld are lumped Q = 10 models outside the drawn core, so
 * they live here. Lg and Ls come from the sizing script's match at 2.44 GHz
-* with Ce = 0.64 pF, Lg trimmed on the sparam bench for resonance at 2.44 GHz.
+* with Ce = 0.546 pF, Lg trimmed on the sparam bench for resonance at 2.44 GHz.
 .subckt mulra_rf rf_in rf_out vbias vdd vss
-xlg rf_in gate_in inductor_q10 lval=5.015n
+xlg rf_in gate_in inductor_q10 lval=5.645n
 xpassives gate_in gate rf_out vbias vdd vss lna_passives
 xcore gate src vdd rf_out vss lna_core
-xls src vss inductor_q10 lval=1.105n
+xls src vss inductor_q10 lval=0.978n
 xld vdd rf_out inductor_q10 lval=4.55n
 
 * estimated wire loads between the drawn core and the rest

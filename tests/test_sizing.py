@@ -170,8 +170,10 @@ def test_recorded_sweep():
     design = lna_model.design_point(technology, 16, 8.0, 4.27)
     fmin, rn, optimum = design.network.noise_parameters()
     zin = design.network.input_impedance()
-    check("recorded tt sweep: 50 ohm match and Zopt at 50 ohm for 16 x 8 um at 4.27 mA",
-          abs(zin - 50) < 0.01 and abs(optimum.real - 50) < 0.1, f"Zin {zin:.2f}, Zopt {optimum:.2f}")
+    reflection = abs((optimum - 50) / (optimum + 50))
+    check("recorded tt sweep: 50 ohm match and |Gamma_opt| near its target for 16 x 8 um at 4.27 mA",
+          abs(zin - 50) < 0.01 and abs(optimum.real - 58.70) < 0.1 and abs(reflection - 0.08) < 0.01,
+          f"Zin {zin:.2f}, Zopt {optimum:.2f}, |Gamma_opt| {reflection:.3f}")
 
 
 def main():
