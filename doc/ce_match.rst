@@ -2,8 +2,8 @@ Input match with Ce
 ===================
 
 The input device M1 (16 instances of 8 um, L = 0.13 um) runs at the current that calibration holds, about
-4.2 mA at tt, where its gm is near 36 mS. Ce (cap_cmim, 0.63 pF) across its gate and source is the one free
-element that moves the optimum source impedance of the whole input onto 50 ohm while Ls and Lg keep the input
+4.2 mA at tt, where its gm is near 36 mS. Ce (cap_cmim, 0.546 pF) across its gate and source is the one free
+element that moves the optimum source impedance of the whole input close to 50 ohm while Ls and Lg keep the input
 impedance at 50 ohm. Without Ce the same device wants a source of about 320 ohm.
 
 Equations
@@ -33,12 +33,17 @@ conditions are
 
 .. math::
 
-   \mathrm{Re}\,Z_{in} = 50\ \Omega, \qquad \mathrm{Im}\,Z_{in} = 0, \qquad \mathrm{Re}\,Z_{opt} = 50\ \Omega
+   \mathrm{Re}\,Z_{in} = 50\ \Omega, \qquad \mathrm{Im}\,Z_{in} = 0, \qquad \mathrm{Re}\,Z_{opt} = 58.7\ \Omega
+
+The last condition puts the magnitude of Gamma_opt at 0.08, inside the noise match budget of 0.1. Exact noise
+match (50 in place of 58.7) needs Ce = 0.64 pF, Ls = 1.105 nH and Lg = 5.015 nH. That version read 2.21 dB on
+the noise bench at tt (``signoff sim signoff/mulra.toml noise --corner tt``) against 2.04 dB for this one,
+because the larger Ct lowers the core's transconductance, so the tank's noise weighs more.
 
 In the lossless case without Cgd these reduce to the familiar g_m L_s / C_t = 50 ohm and
-omega^2 (L_g + L_s) C_t = 1. With the losses, Lg's own resistance (7.7 ohm at 5.05 nH) takes part of the 50 ohm,
-so Ls is smaller than g_m L_s / C_t = 50 ohm would give, and Lg is larger than the lossless resonance gives
-because the Cgd shunt and Cin add reactance. The sizing script (see *LNA core sizing*) solves the same network
+omega^2 (L_g + L_s) C_t = 1. With the losses, Lg's own resistance (8.7 ohm at 5.645 nH) takes part of the 50 ohm,
+so Ls is smaller than g_m L_s / C_t = 50 ohm would give, and Lg differs from the lossless resonance because
+the Cgd shunt and Cin add reactance. The sizing script (see *LNA core sizing*) solves the same network
 exactly, node by node, and the first two conditions then give Ls from a quadratic and Lg from the resonance.
 
 Comparison at tt
@@ -54,27 +59,27 @@ own current, and with the tank noise taken at each case's own gain.
 ============================================  ===============  ===============
 Quantity                                       with Ce          without Ce
 ============================================  ===============  ===============
-Lg (nH)                                        5.05             17.21
-Ls (nH)                                        1.095            0.107
-Lg series resistance (ohm)                     7.7              26.4
-Lg share of the noise factor (R / 50)          0.15             0.53
-Calibrated code, I1 (mA)                       9, 4.15          9, 4.41
-Input impedance, simulated (ohm)               49.8 - 0.0j      50.0 - 0.0j
-Input impedance, equations (ohm)               49.5 + 2.5j      48.1 - 8.9j
-Optimum source impedance, simulated (ohm)      50.9 - 3.9j      323 - 2.3j
-Optimum source impedance, equations (ohm)      50.4 - 4.8j      375 + 25j
-Gamma_opt magnitude, simulated                 0.040            0.732
-Noise figure at 2.44 GHz, simulated (dB)       2.20             2.53
-Noise figure at 2.44 GHz, equations (dB)       2.15             2.41
-Worst S11, 2.40 to 2.48 GHz (dB)               -31.1            -21.4
-Gain, input pin to mixer gate (dB)             19.76            32.28
-Least Rollett K, 0.1 to 10 GHz                 24.9             2.8
+Lg (nH)                                        5.645            17.21
+Ls (nH)                                        0.978            0.107
+Lg series resistance (ohm)                     8.7              26.4
+Lg share of the noise factor (R / 50)          0.17             0.53
+Calibrated code, I1 (mA)                       9, 4.18          9, 4.41
+Input impedance, simulated (ohm)               49.9 + 0.1j      50.0 - 0.0j
+Input impedance, equations (ohm)               49.7 + 2.0j      48.1 - 8.9j
+Optimum source impedance, simulated (ohm)      57.6 - 2.4j      323 - 2.3j
+Optimum source impedance, equations (ohm)      59.0 - 4.1j      360 - 1.6j
+Gamma_opt magnitude, simulated                 0.074            0.732
+Noise figure at 2.44 GHz, simulated (dB)       2.04             2.53
+Noise figure at 2.44 GHz, equations (dB)       2.06             2.51
+Worst S11, 2.40 to 2.48 GHz (dB)               -30.4            -21.4
+Gain, input pin to mixer gate (dB)             20.64            32.28
+Least Rollett K, 0.1 to 10 GHz                 24.8             2.8
 ============================================  ===============  ===============
 
-With Ce the optimum source impedance sits on 50 ohm and the noise figure is 0.33 dB lower, although the case
-without Ce has 12.5 dB more gain and so pays far less for the tank's noise. Without Ce the real part of the input
+With Ce the optimum source impedance sits near 50 ohm and the noise figure is 0.49 dB lower, although the case
+without Ce has 11.6 dB more gain and so pays far less for the tank's noise. Without Ce the real part of the input
 comes mostly from Lg's loss, which alone costs 0.53 in noise factor. The equations follow the simulated input
-impedance within 3 ohm and the noise figure within 0.12 dB. The noise figure that they give leaves out the
-cascode, the mixer input and the rppd of the mixer bias, which is why it reads low. The higher gain without Ce
+impedance within 9 ohm and the noise figure within 0.03 dB. They leave out the mixer input and the rppd of the
+mixer bias. The higher gain without Ce
 comes from the smaller input capacitance; it is not needed, since the tank is sized for 20 dB, and it costs
-stability margin (K from 24.9 to 2.8).
+stability margin (K from 24.8 to 2.8).
