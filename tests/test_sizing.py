@@ -38,7 +38,7 @@ def long_channel_network(c):
         y=np.array([[1j * OMEGA * cgs, 0], [gm, 0]], dtype=complex),
         noise=np.array([[gate_noise, cross], [np.conj(cross), drain_noise]]),
         gm=gm, gd0=gd0, cgs=cgs, cgd=0.0, gamma=gamma, beta=beta, c=c,
-        cascode_admittance=1.0, cascode_gm=1.0)
+        cascode_admittance=1.0, cascode_gm=1.0, cascode_noise=0.0)
     ideal = lna_model.Surroundings(input_capacitance=1.0, gate_bias_resistance=1e30, gate_wire_load=0.0,
                                    source_wire_load=0.0, inductor_q=1e30)
     total = cgs + ce
@@ -170,8 +170,10 @@ def test_recorded_sweep():
     design = lna_model.design_point(technology, 16, 8.0, 4.27)
     fmin, rn, optimum = design.network.noise_parameters()
     zin = design.network.input_impedance()
-    check("recorded tt sweep: 50 ohm match and Zopt at 50 ohm for 16 x 8 um at 4.27 mA",
-          abs(zin - 50) < 0.01 and abs(optimum.real - 50) < 0.1, f"Zin {zin:.2f}, Zopt {optimum:.2f}")
+    reflection = abs((optimum - 50) / (optimum + 50))
+    check("recorded tt sweep: 50 ohm match and |Gamma_opt| near its target for 16 x 8 um at 4.27 mA",
+          abs(zin - 50) < 0.01 and abs(optimum.real - 58.70) < 0.1 and abs(reflection - 0.08) < 0.01,
+          f"Zin {zin:.2f}, Zopt {optimum:.2f}, |Gamma_opt| {reflection:.3f}")
 
 
 def main():
