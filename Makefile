@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists logic layout rules pictures run test clean schematics-check
+.PHONY: all netlists logic layout rules pictures run test clean sizing test-sizing schematics-check
 .NOTPARALLEL:
 
 all: netlists logic
@@ -73,6 +73,13 @@ test: all layout schematics-check
 	status=0; \
 	  for config in $(LAYOUTS:%=signoff/%.toml) signoff/mulra.toml; do signoff run $$config || status=$$?; done; \
 	  python3 tests/bench_times.py; exit $$status
+
+# Fit sg13_lv_nmos at tt and size the LNA core, free and at the width and current that calibration holds
+sizing:
+	python3 sizing/size_lna.py --corner tt --held 128 4.27
+
+test-sizing:
+	python3 tests/test_sizing.py
 
 clean:
 	rm -rf build
