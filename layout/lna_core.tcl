@@ -1,17 +1,18 @@
 # lna_core layout
 
-# M1 input device: fingers of 2 um at L = 0.13 um, four instances
-set m1_count 4
-set m1_fingers 16
+# M1 input device: 16 instances of 4 fingers of 2 um at L = 0.13 um, in rows of 8
+set m1_count 16
+set m1_per_row 8
+set m1_fingers 4
 set m1_finger_w 2
-# M2 cascode: twice M1's width, four instances in two rows of two
+# M2 cascode: twice M1's width, four instances of 32 fingers in rows of 2
 set m2_count 4
 set m2_per_row 2
 set m2_fingers 32
 set m2_finger_w 2
 set length 0.13
-# Ce: cap_cmim, square
-set ce_side 14
+# Ce: cap_cmim, square, 0.546 pF
+set ce_side 19.03
 
 # Generator geometry at L = 0.13 um, measured from the kit's nMOS cell
 set pitch [expr {$length + 0.38}]
@@ -27,10 +28,10 @@ set height_margin 1.18
 # Straps and trunks
 set strap_gap 0.3
 set trunk_w 1.5
+set trunk_pitch 2.0
 set frame_w 0.5
 set tab_h 3.0
 set out_bar_h 3.0
-set trunk_offsets {0.5 2.5 4.5 6.5}
 
 drc off
 random seed 1
@@ -58,34 +59,34 @@ proc place_nmos {name x y fingers finger_w} {
 }
 
 # Via2 from every strip of one parity of a device onto a Metal3 strap
-proc strap_vias {x y fingers finger_w parity y1 y2} {
+proc strap_vias {x y fingers parity y1 y2} {
     for {set k $parity} {$k <= $fingers} {incr k 2} {
         set left [expr {$x + $::strip_x0 + $k * $::pitch}]
-        rect via2 $left [expr {$y + $y1 + 0.05}] [expr {$left + $::strip_w}] [expr {$y + $y2 - 0.05}]
+        rect via2 $left [expr {$y1 + 0.05}] [expr {$left + $::strip_w}] [expr {$y2 - 0.05}]
     }
 }
 
-# Draw one row of devices with its gate frame and its two straps; returns the strap spans
-proc device_row {names y fingers finger_w} {
+# Draw one row of devices from (x0, y) with its gate frame and its two straps
+proc device_row {names x0 y fingers finger_w} {
     set cell_w [expr {$fingers * $::pitch + $::width_margin}]
-    set x 0
-    set strip_low [expr {$::active_y0 + $::strip_inset}]
-    set strip_high [expr {$::active_y0 + $finger_w - $::strip_inset}]
+    set strip_low [expr {$y + $::active_y0 + $::strip_inset}]
+    set strip_high [expr {$y + $::active_y0 + $finger_w - $::strip_inset}]
     set strap_h [expr {($strip_high - $strip_low - $::strap_gap) / 2}]
     set source [list $strip_low [expr {$strip_low + $strap_h}]]
     set drain [list [expr {$strip_high - $strap_h}] $strip_high]
 
+    set x $x0
     foreach name $names {
         place_nmos $name $x $y $fingers $finger_w
         # odd strips are sources, even strips drains
-        strap_vias $x $y $fingers $finger_w 1 {*}$source
-        strap_vias $x $y $fingers $finger_w 0 {*}$drain
+        strap_vias $x $y $fingers 1 {*}$source
+        strap_vias $x $y $fingers 0 {*}$drain
         set x [expr {$x + $cell_w}]
     }
     set row_end $x
 
     # Join the gate bars at both ends of every finger into one frame
-    set left [expr {-0.5 - $::frame_w}]
+    set left [expr {$x0 - 0.5 - $::frame_w}]
     set right [expr {$row_end + 0.5 + $::frame_w}]
     set low_y1 [expr {$y + [lindex $::bar_low 0]}]
     set low_y2 [expr {$y + [lindex $::bar_low 1]}]
@@ -97,78 +98,83 @@ proc device_row {names y fingers finger_w} {
     rect metal2 [expr {$right - $::frame_w}] $low_y1 $right $top_y2
 
     # Run the source and drain straps along the row
-    set first [expr {$::strip_x0}]
+    set first [expr {$x0 + $::strip_x0}]
     set last [expr {$row_end - $cell_w + $::strip_x0 + $fingers * $::pitch + $::strip_w}]
-    rect metal3 $first [expr {$y + [lindex $source 0]}] $last [expr {$y + [lindex $source 1]}]
-    rect metal3 $first [expr {$y + [lindex $drain 0]}] $last [expr {$y + [lindex $drain 1]}]
+    rect metal3 $first {*}[lindex $source 0] $last [lindex $source 1]
+    rect metal3 $first {*}[lindex $drain 0] $last [lindex $drain 1]
 
-    return [list $row_end \
-        [expr {$y + [lindex $source 0]}] [expr {$y + [lindex $source 1]}] \
-        [expr {$y + [lindex $drain 0]}] [expr {$y + [lindex $drain 1]}] \
-        $left $low_y1 $top_y2]
+    return [dict create end $row_end source $source drain $drain \
+        frame_x $left frame_y1 $low_y1 frame_y2 $top_y2]
 }
 
-# M1 row at the bottom
-set m1_names {}
-foreach index [lrange {a b c d e f g h} 0 [expr {$m1_count - 1}]] { lappend m1_names M1$index }
-set m1_row [device_row $m1_names 0 $m1_fingers $m1_finger_w]
-lassign $m1_row m1_end m1_src_y1 m1_src_y2 m1_cas_y1 m1_cas_y2 m1_frame_x m1_frame_y1 m1_frame_y2
-set m1_cell_w [expr {$m1_fingers * $pitch + $width_margin}]
-set row_h1 [expr {$m1_finger_w + $height_margin}]
-
-# M2 rows above, sharing guard ring edges with the row below
-set m2_cell_w [expr {$m2_fingers * $pitch + $width_margin}]
-set row_h2 [expr {$m2_finger_w + $height_margin}]
-set m2_rows {}
-set suffixes {a b c d e f g h}
-for {set row 0} {$row * $m2_per_row < $m2_count} {incr row} {
-    set names {}
-    for {set i 0} {$i < $m2_per_row} {incr i} {
-        lappend names M2[lindex $suffixes [expr {$row * $m2_per_row + $i}]]
+# Draw rows of one device and join their gate frames on the left
+proc device_rows {prefix count per_row x0 y fingers finger_w} {
+    set rows {}
+    set row_h [expr {$finger_w + $::height_margin}]
+    for {set start 0} {$start < $count} {incr start $per_row} {
+        set names {}
+        for {set i $start} {$i < min($start + $per_row, $count)} {incr i} {
+            lappend names $prefix$i
+        }
+        lappend rows [device_row $names $x0 $y $fingers $finger_w]
+        set y [expr {$y + $row_h}]
     }
-    lappend m2_rows [device_row $names [expr {$row_h1 + $row * $row_h2}] $m2_fingers $m2_finger_w]
+    set frame_x [dict get [lindex $rows 0] frame_x]
+    rect metal2 $frame_x [dict get [lindex $rows 0] frame_y1] [expr {$frame_x + $::frame_w}] \
+        [dict get [lindex $rows end] frame_y2]
+    return $rows
 }
-set m2_top [expr {$row_h1 + [llength $m2_rows] * $row_h2}]
 
-# Join the M2 gate frames into cas_gate
-set first_frame [lindex $m2_rows 0]
-set last_frame [lindex $m2_rows end]
-rect metal2 [lindex $first_frame 5] [lindex $first_frame 6] [expr {[lindex $first_frame 5] + $frame_w}] [lindex $last_frame 7]
+# Place M1 centred under the wider M2 rows, sharing guard ring edges
+set m1_cell_w [expr {$m1_fingers * $pitch + $width_margin}]
+set m2_cell_w [expr {$m2_fingers * $pitch + $width_margin}]
+set m1_w [expr {$m1_per_row * $m1_cell_w}]
+set m2_w [expr {$m2_per_row * $m2_cell_w}]
+set m1_x [expr {max(0.0, ($m2_w - $m1_w) / 2)}]
+set m1_rows [device_rows M1_ $m1_count $m1_per_row $m1_x 0 $m1_fingers $m1_finger_w]
+set m2_y [expr {[llength $m1_rows] * ($m1_finger_w + $height_margin)}]
+set m2_rows [device_rows M2_ $m2_count $m2_per_row 0 $m2_y $m2_fingers $m2_finger_w]
+set m2_top [expr {$m2_y + [llength $m2_rows] * ($m2_finger_w + $height_margin)}]
+set m1_end [expr {$m1_x + $m1_w}]
+set m2_end $m2_w
 
-# Trunks on Metal4 over each M1 instance; src trunks sit under the cascode and out trunks
+# Metal4 trunks on a fixed pitch: over M1, src and cascode alternate; out sits on the src
+# tracks above M1 and on every track past M1's ends.
 set out_top [expr {$m2_top + $out_bar_h}]
-set cascode_top [lindex $last_frame 2]
-set m2_end [lindex $first_frame 0]
-set first_m2 [lindex $m2_rows 0]
-for {set i 0} {$i < $m1_count} {incr i} {
-    set base [expr {$i * $m1_cell_w}]
-    foreach offset $trunk_offsets kind {cascode out cascode out} {
-        set x [expr {$base + $offset}]
-        set x2 [expr {$x + $trunk_w}]
+set src_top [lindex [dict get [lindex $m1_rows end] source] 1]
+set cascode_y1 [lindex [dict get [lindex $m1_rows 0] drain] 0]
+set cascode_top [lindex [dict get [lindex $m2_rows end] source] 1]
+set out_y1 [lindex [dict get [lindex $m2_rows 0] drain] 0]
+for {set x 0.5} {$x + $trunk_w <= $m2_end} {set x [expr {$x + $trunk_pitch}]} {
+    set x2 [expr {$x + $trunk_w}]
+    set over_m1 [expr {$x >= $m1_x && $x2 <= $m1_end}]
+    set track [expr {round(($x - 0.5) / $trunk_pitch)}]
 
-        # Source down to the Metal5 tab of Ce
-        rect metal4 $x [expr {-$tab_h}] $x2 $m1_src_y2
-        rect via3 $x $m1_src_y1 $x2 $m1_src_y2
+    # Cascode node from M1 drains to M2 sources
+    if {$over_m1 && $track % 2} {
+        rect metal4 $x $cascode_y1 $x2 $cascode_top
+        foreach row $m1_rows {
+            rect via3 $x {*}[lindex [dict get $row drain] 0] $x2 [lindex [dict get $row drain] 1]
+        }
+        foreach row $m2_rows {
+            rect via3 $x {*}[lindex [dict get $row source] 0] $x2 [lindex [dict get $row source] 1]
+        }
+        continue
+    }
+
+    # Sources down to the Metal5 tab of Ce
+    if {$over_m1} {
+        rect metal4 $x [expr {-$tab_h}] $x2 $src_top
+        foreach row $m1_rows {
+            rect via3 $x {*}[lindex [dict get $row source] 0] $x2 [lindex [dict get $row source] 1]
+        }
         rect via4 $x [expr {-$tab_h + 0.2}] $x2 -0.7
-        if {$x2 > $m2_end} {
-            continue
-        }
+    }
 
-        # Cascode node from M1 drains to M2 sources
-        if {$kind eq "cascode"} {
-            rect metal4 $x $m1_cas_y1 $x2 $cascode_top
-            rect via3 $x $m1_cas_y1 $x2 $m1_cas_y2
-            foreach m2_row $m2_rows {
-                rect via3 $x [lindex $m2_row 1] $x2 [lindex $m2_row 2]
-            }
-            continue
-        }
-
-        # Output from M2 drains to the bar along the top edge
-        rect metal4 $x [lindex $first_m2 3] $x2 $out_top
-        foreach m2_row $m2_rows {
-            rect via3 $x [lindex $m2_row 3] $x2 [lindex $m2_row 4]
-        }
+    # Output from M2 drains to the bar along the top edge
+    rect metal4 $x $out_y1 $x2 $out_top
+    foreach row $m2_rows {
+        rect via3 $x {*}[lindex [dict get $row drain] 0] $x2 [lindex [dict get $row drain] 1]
     }
 }
 
@@ -177,18 +183,20 @@ rect metal4 0.5 $m2_top [expr {$m2_end - 0.5}] $out_top
 pin out metal4 0.5 $m2_top 3.0 $out_top
 
 # Ce below M1, its bottom plate joined to the sources by a Metal5 tab
-set ce_x 2.0
+set ce_x [expr {$m1_x + 1.0}]
 set ce_top [expr {-$tab_h - 0.5}]
 set ce_size [expr {$ce_side + 1.2}]
 box $ce_x [expr {$ce_top - $ce_size}] $ce_x [expr {$ce_top - $ce_size}]
 magic::gencell sg13g2::cap_cmim Ce w $ce_side l $ce_side
-rect metal5 $ce_x [expr {-$tab_h - 0.5}] [expr {$m1_end - 1.0}] -0.5
-pin src metal5 [expr {$m1_end - 4.0}] [expr {-$tab_h - 0.5}] [expr {$m1_end - 1.0}] -0.5
+rect metal5 $ce_x $ce_top [expr {$m1_end - 0.5}] -0.5
+pin src metal5 [expr {$m1_end - 3.5}] $ce_top [expr {$m1_end - 0.5}] -0.5
 
 # Gate from the M1 frame down a via staircase to Ce's top plate
-set stair_x1 [expr {$m1_frame_x - 2.0}]
-set stair_x2 [expr {$m1_frame_x + $frame_w}]
-rect metal2 $m1_frame_x -4.5 $stair_x2 $m1_frame_y1
+set m1_frame [lindex $m1_rows 0]
+set frame_x [dict get $m1_frame frame_x]
+set stair_x1 [expr {$frame_x - 2.0}]
+set stair_x2 [expr {$frame_x + $frame_w}]
+rect metal2 $frame_x -4.5 $stair_x2 [dict get $m1_frame frame_y1]
 rect via2 $stair_x1 -4.5 $stair_x2 -2.5
 rect metal3 $stair_x1 -7.0 $stair_x2 -2.5
 rect via3 $stair_x1 -7.0 $stair_x2 -5.0
@@ -196,13 +204,14 @@ rect metal4 $stair_x1 -9.5 $stair_x2 -5.0
 rect via4 $stair_x1 -9.5 $stair_x2 -7.5
 rect metal5 $stair_x1 -12.0 $stair_x2 -7.5
 rect via5 $stair_x1 -12.0 $stair_x2 -10.0
-rect metal6 [expr {$stair_x1 - 0.5}] -13.0 [expr {$ce_x + 3.0}] -9.0
-pin gate metal2 $m1_frame_x [expr {$m1_frame_y1 + 0.5}] $stair_x2 [expr {$m1_frame_y2 - 0.5}]
+rect metal6 [expr {$stair_x1 - 0.5}] -13.0 [expr {$ce_x + 4.0}] -9.0
+pin gate metal2 $frame_x [expr {[dict get $m1_frame frame_y1] + 0.5}] $stair_x2 [expr {[dict get $m1_frame frame_y2] - 0.5}]
 
 # Remaining ports on the M2 frame and the guard ring
-set m2_frame_x [lindex $first_frame 5]
-pin cas_gate metal2 $m2_frame_x [expr {[lindex $first_frame 6] + 0.5}] [expr {$m2_frame_x + $frame_w}] [expr {[lindex $first_frame 7] - 0.5}]
-pin vss metal1 -0.08 0.6 0.08 1.6
+set m2_frame [lindex $m2_rows 0]
+set frame_x [dict get $m2_frame frame_x]
+pin cas_gate metal2 $frame_x [expr {[dict get $m2_frame frame_y1] + 0.5}] [expr {$frame_x + $frame_w}] [expr {[dict get $m2_frame frame_y2] - 0.5}]
+pin vss metal1 [expr {$m1_x - 0.08}] 0.6 [expr {$m1_x + 0.08}] 1.6
 
 # Write the GDS
 select top cell
