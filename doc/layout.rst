@@ -18,14 +18,15 @@ lna_core
 
 .. image:: layout_lna_core.png
 
-M1 is a row of four instances of 16 fingers of 2 um at L = 0.13 um. Every finger has a poly contact at both
-ends, and the gate bars at the top and bottom of the row are joined at both sides into one Metal2 frame. M2's
-four instances of 32 fingers stand in two rows directly above M1, sharing the guard ring edges. In every row
-the sources and the drains are collected by two Metal3 straps, and Metal4 trunks over each M1 instance carry
-the cascode node up to M2 (two trunks), the output up to a 3 um Metal4 bar along the top edge (two trunks), and
-the sources down to a 3 um Metal5 tab (four trunks). The tab is part of Ce's bottom plate, so Ce's src side has
-no strap of its own. Ce's top plate reaches the gate frame through a 4 um TopMetal1 strap and a via staircase
-beside the M1 row.
+M1 is 16 instances of 4 fingers of 2 um at L = 0.13 um, in two rows of eight. Every finger has a poly contact
+at both ends, and the gate bars at the top and bottom of every row are joined at both sides into one Metal2
+frame. M2's four instances of 32 fingers stand in two rows of two directly above M1, which is centred under
+them, and every row shares its guard ring edges with its neighbours. In every row the sources and the drains
+are collected by two Metal3 straps. Metal4 trunks on a 2 um pitch then take over: above M1 they alternate
+between the cascode node (M1 drains up to M2 sources) and the sources (down to a 3 um Metal5 tab), and the
+output trunks stand on the source tracks and on every track beyond M1's ends, joined by a 3 um Metal4 bar
+along the top edge. The tab is part of Ce's bottom plate, so Ce's src side has no strap of its own. Ce's top
+plate reaches the gate frame through a 4 um TopMetal1 strap and a via staircase beside the M1 rows.
 
 replica_pair
 ------------
@@ -89,7 +90,7 @@ core_cell.gm_ms              36.5     33.2     39.4     38.3       at least 30
 pair_cell.pair_gain          0.892    0.912    0.870    1.051      0.75 to 1.25
 ============================ ======== ======== ======== ========== ============
 
-The cell areas are 1287.7 um² (lna_core, at most 1500) and 553.7 um² (replica_pair, at most 800). Each figure
+The cell areas are 1447.0 um² (lna_core, at most 1500) and 553.7 um² (replica_pair, at most 800). Each figure
 is from ``signoff sim signoff/CELL.toml BENCH --corner CORNER`` or, for the areas, ``signoff run``.
 
 The specification also names two rules that are measured by a script of the project's own,
@@ -117,29 +118,30 @@ Extracted against schematic
 ---------------------------
 
 The RF benches and the whole bench simulate the extracted netlists of both drawn cells, which signoff writes
-from the GDS with wiring capacitance (288 fF in lna_core). The table compares them at tt with the schematic
+from the GDS with wiring capacitance (306 fF in lna_core). The table compares them at tt with the schematic
 netlists of the same commit, from ``signoff sim signoff/mulra.toml BENCH --corner tt`` and the same command
 with ``--schematic`` (whole with ``--samples 0``).
 
 =================================== =========== ===========
 figure                              schematic   extracted
 =================================== =========== ===========
-ac.gain_db                          20.47       21.20
-sparam.s11_max_db                   -22.24      -23.82
-sparam.k_min                        20.88       24.84
-noise.nf_db                         2.051       1.783
-whole.rf_gain_db                    20.38       21.10
-whole.gm_error_pct                  -7.68       -7.68
+ac.gain_db                          20.64       21.27
+sparam.s11_max_db                   -30.40      -25.37
+sparam.k_min                        24.76       12.65
+sparam.gamma_opt                    0.074       0.086
+sparam.input_resonance_ghz          2.4392      2.4144
+noise.nf_db                         2.038       1.987
+whole.rf_gain_db                    20.56       21.19
+whole.gm_error_pct                  -9.24       -9.24
 whole.code                          9           9
-whole.power_mw                      6.27        6.27
-replica.c_large                     0.982       0.982
-whole, ngspice analysis time (s)    89.7        468.1
+whole.power_mw                      6.16        6.16
+whole, ngspice analysis time (s)    104.8       448.8
 =================================== =========== ===========
 
-Magic extracts every finger as its own device, and the kit's RF model then sees 2 um fingers. The core's input
-at 2.44 GHz (benches/core_input.sp, gate driven near 4.5 mA, out and cas_gate on the supply) reads 552 fF and
-1.52 ohm in series on the extracted netlist against 524 fF and 2.96 ohm on the schematic, from
-``signoff sim signoff/lna_core.toml core_input --corner tt`` with and without ``--schematic``. The lower gate resistance
-explains most of the lower noise figure, and the added input capacitance moves the input resonance down
-towards 2.44 GHz, which raises the gain there. Lg has not been retuned after extraction. The whole bench takes
-about five times as long on the extracted netlists.
+The extracted core adds about 30 fF at its input. The core's input at 2.44 GHz (benches/core_input.sp, gate
+driven near 4.5 mA, out and cas_gate on the supply) reads 808 fF and 0.78 ohm in series on the extracted
+netlist against 778 fF and 0.74 ohm on the schematic, from ``signoff sim signoff/lna_core.toml core_input
+--corner tt`` with and without ``--schematic``. The input resonance falls with it by 25 MHz, to 2.414 GHz,
+which misses the plan's 20 MHz budget until Lg is retuned on the extracted netlist. The gain at 2.44 GHz rises
+by 0.6 dB and the least Rollett K halves, and neither cause has been isolated yet. Magic extracts every finger as its own device, so the whole bench runs on 192 transistors in lna_core
+instead of 20.
