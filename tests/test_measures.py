@@ -91,6 +91,30 @@ def iip3_cases():
     return results
 
 
+def sparam_cases():
+    sys.path.insert(0, HERE)
+    import sparam_expected
+
+    base = load_case("sparam_measure_known.sp")
+    results = []
+
+    # Known answers from the closed forms, with the worst points at either end
+    print("S-parameter measures")
+    variants = (("plain divider, flat K", {}, base),
+                ("shunt inductor: least K at 10 GHz, resonance under the band", {"l2": 5e-9},
+                 base.replace("rshunt a 0 {r2}", "rshunt a shunt {r2}\nlshunt shunt 0 5n")),
+                ("shunt capacitor: least K at 0.1 GHz, resonance in the band", {"c2": 2e-12},
+                 base.replace("rshunt a 0 {r2}", "rshunt a shunt {r2}\ncshunt shunt 0 2p")))
+    for name, values, text in variants:
+        expected = sparam_expected.figures(**values)
+        results.append(check(name, run_deck(text)[0], expected, 0.001))
+
+    # No second port: no figures
+    missing = base.replace("vport2 p2 0 dc 0 ac 0 portnum 2 z0 50", "rport2 p2 0 50")
+    results.append(fails_cleanly("a missing port fails the run", missing, "k_min"))
+    return results
+
+
 def main():
     base = load_case("whole_measure_known.sp")
     results = []
@@ -132,6 +156,7 @@ def main():
 
     results += noise_cases()
     results += iip3_cases()
+    results += sparam_cases()
 
     passed = sum(1 for result in results if result)
     print(f"measures: {passed} passed, {len(results) - passed} failed")
