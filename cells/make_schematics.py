@@ -106,7 +106,7 @@ def lna_core():
     for index in range(16):
         sheet.rfmos(f"M1_{index}", "cascode", "gate", "src", "8u", "0.13u", 4,
                     "M1 sixteenth: 4 fingers of 2 um; every instance carries its own gate resistance "
-                    "(about 100 ohm on this kit), so 16 narrow instances beat 4 wide ones by 0.3 dB")
+                    "(about 100 ohm on this kit), so 16 narrow instances beat 4 wide ones by 0.25 dB (sizing script, tt)")
 
     # cascode M2
     sheet.column(800)
