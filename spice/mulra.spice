@@ -4,7 +4,7 @@
 * they live here. Lg and Ls come from the sizing script's match at 2.44 GHz
 * with Ce = 0.546 pF, Lg trimmed on the sparam bench for resonance at 2.44 GHz.
 .subckt mulra_rf rf_in rf_out vbias vdd vss
-xlg rf_in gate_in inductor_q10 lval=5.645n
+xlg rf_in gate_in inductor_q10 lval=5.52n
 xpassives gate_in gate rf_out vbias vdd vss lna_passives
 xcore gate src vdd rf_out vss lna_core
 xls src vss inductor_q10 lval=0.978n
