@@ -2,7 +2,7 @@
 
 * RF path: Lg, Ls and Ld are lumped Q = 10 models outside the drawn core, so
 * they live here. Lg and Ls come from the sizing script's match at 2.44 GHz
-* with Ce = 0.546 pF, Lg trimmed on the sparam bench for resonance at 2.44 GHz.
+* with Ce = 0.546 pF. Lg is retuned on the extracted core for resonance at 2.44 GHz.
 .subckt mulra_rf rf_in rf_out vbias vdd vss
 xlg rf_in gate_in inductor_q10 lval=5.52n
 xpassives gate_in gate rf_out vbias vdd vss lna_passives
