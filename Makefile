@@ -68,6 +68,7 @@ pictures: layout
 test: all layout schematics-check
 	@echo "open items (signoff/pending):"; cat signoff/pending
 	python3 tests/test_measures.py
+	python3 tests/test_sizing.py
 	$(PYTHON_EXE) tests/test_rules.py
 	$(PYTHON_EXE) layout/rules.py $(LAYOUTS:%=$(GDS_DIR)/%.gds)
 	status=0; \
