@@ -1,8 +1,8 @@
 * Trim search on bias_trim and gm_replica
 
-* own supply, reference, code and enable drives
-.param ts_code=16 ts_rep=1
-vts_vdd ts_vdd 0 {vdd}
+* own supply, reference, code, enable and done drives
+.param ts_code=16 ts_rep=1 ts_on=1
+vts_vdd ts_vdd 0 pwl(0 {vdd*ts_on} 0.2u {vdd})
 vts_vref ts_vref_src 0 1.0
 rts_vref ts_vref_src ts_vref 100
 vts_code4 ts_code4_src 0 {vdd*floor(ts_code/16)}
@@ -11,16 +11,19 @@ vts_code2 ts_code2_src 0 {vdd*(floor(ts_code/4)-2*floor(ts_code/8))}
 vts_code1 ts_code1_src 0 {vdd*(floor(ts_code/2)-2*floor(ts_code/4))}
 vts_code0 ts_code0_src 0 {vdd*(ts_code-2*floor(ts_code/2))}
 vts_rep ts_rep_src 0 {vdd*ts_rep}
+vts_done ts_done_src 0 {vdd*(1-ts_rep)}
 rts_code4 ts_code4_src ts_code4 1k
 rts_code3 ts_code3_src ts_code3 1k
 rts_code2 ts_code2_src ts_code2 1k
 rts_code1 ts_code1_src ts_code1 1k
 rts_code0 ts_code0_src ts_code0 1k
 rts_rep ts_rep_src ts_rep_en 1k
+rts_done ts_done_src ts_done 1k
 
 * bias and replica
 .include spice/gm_replica.spice
-xbias ts_vref ts_code4 ts_code3 ts_code2 ts_code1 ts_code0 vbias ts_itail ts_itail_cmp ts_vdd 0 bias_trim
+xbias ts_vref ts_code4 ts_code3 ts_code2 ts_code1 ts_code0 ts_done vbias vcg ts_itail ts_itail_cmp ts_vdd 0
++ bias_trim
 xrep ts_vref ts_itail ts_rep_en ts_dp ts_dn ts_sp ts_sn ts_vdd 0 gm_replica
 
 * The comparator joins only where a bench sets ts_comparator; elsewhere a diode takes its tail current

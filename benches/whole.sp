@@ -31,19 +31,22 @@ rsource rf_c rf_in 50
 vstep step 0 pwl(0 0 20p 1 40p 0) td={t_tone} r=0
 rstep step 0 1k
 
-* Device under test, its logic and its load
-xdut rf_in rf_out vref code4 code3 code2 code1 code0 cmp_clk rep_en cmp vdd 0 mulra
+* Device under test and its logic on vdd, the mixer load on a supply of its own so that vdd carries the macro alone
+xdut rf_in rf_out vref code4 code3 code2 code1 code0 cmp_clk rep_en done cmp vdd 0 mulra
 xlogic clk rst_n cmp code4 code3 code2 code1 code0 cmp_clk rep_en done cal_sat vdd 0 mulra_cal_cosim
 vmixer_bias vb 0 0.55
-xmixer rf_out gate vb vdd 0 mixer_input
+vmixer_vdd mixer_vdd 0 pwl(0 0 0.2u {vdd})
+xmixer rf_out gate vb mixer_vdd 0 mixer_input
 
 * Reference: the trim search on a copy of bias_trim and gm_replica, then its loads
 .include benches/trim_search.inc
 .include benches/rrep_measure.inc
+.include benches/c_large.inc
 
 .control
 set num_threads=1
 set reference_code = $trim_code
+alterparam ts_on = 0
 alterparam cal_logic = 1
 reset
 
@@ -74,7 +77,6 @@ set probe_to = 8.5u
 set tone_from = 8.545u
 set tone_to = 8.56u
 set clock_period = 100n
-set c_large = 0.982
 meas tran saturated find v(cal_sat) at=7.05u
 .endc
 

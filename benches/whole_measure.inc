@@ -31,6 +31,18 @@ meas tran supply_current avg sig_idd from=$power_from to=$power_to
 let power_mw = -supply_current*vsupply*1e3
 echo "power_mw = $&power_mw"
 
+* Greatest 100 ns mean of the supply power between reset release and done, in 20 ns steps
+let sig_power = -sig_idd*sig_vdd*1e3
+let window_from = t_reset
+let calibration_power_mw = 0
+while window_from + 100n le t_done
+  let window_to = window_from + 100n
+  meas tran window_power avg sig_power from=$&window_from to=$&window_to
+  let calibration_power_mw = max(calibration_power_mw, window_power)
+  let window_from = window_from + 20n
+end
+echo "calibration_power_mw = $&calibration_power_mw"
+
 * Core gm from the probe: least-squares slope of drain current against vgs
 meas tran vgs_mean avg sig_vgs from=$probe_from to=$probe_to
 meas tran ids_mean avg sig_ids from=$probe_from to=$probe_to

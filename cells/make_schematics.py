@@ -121,7 +121,7 @@ def lna_core():
 
 
 def lna_passives():
-    sheet = Sheet("lna_passives", ["in", "gate", "out", "vbias", "vdd", "vss"])
+    sheet = Sheet("lna_passives", ["in", "gate", "out", "cas_gate", "vbias", "vcg", "done", "vdd", "vss"])
 
     # input DC block and gate bias
     sheet.column(0)
@@ -135,12 +135,24 @@ def lna_passives():
     sheet.res("RSH", "vdd", "out", "4e-6", "2.92e-6",
               "R_SH 207 ohm: about 70% of the tank resistance, so gain tracks gm R_REP over the rppd corner")
     sheet.cap("Cd", "vdd", "out", "28u", "28u", "Cd 1.18 pF: tunes Ld = 3 nH with the M2 drains and the mixer input")
+
+    # cascode gate on vss until done, then on vcg
+    sheet.column(1600)
+    sheet.mos("pmos", "M_CGON", "cas_gate", "done_n", "vcg", "20u", "0.13u", 4,
+              "pMOS pass, because vcg sits within 0.2 V of vdd; 20 um settles the decoupling in tens of ns")
+    sheet.mos("nmos", "M_CGOFF", "cas_gate", "done_n", "vss", "4u", "0.13u", 2,
+              "holds M2 off, so the core draws nothing while the replica runs")
+    sheet.mos("pmos", "M_DONEP", "done_n", "done", "vdd", "2u", "0.13u", 1, "inverter")
+    sheet.mos("nmos", "M_DONEN", "done_n", "done", "vss", "1u", "0.13u", 1, "inverter")
+    for index in (1, 2):
+        sheet.cap(f"C_CG{index}", "cas_gate", "vss", "40u", "40u",
+                  "2.4 pF, one of two: about 12 times Cgs2, an AC ground for M2 at 2.44 GHz")
     return sheet
 
 
 def bias_trim():
-    sheet = Sheet("bias_trim", ["vref", "code4", "code3", "code2", "code1", "code0",
-                                "vbias", "itail", "itail_cmp", "vdd", "vss"])
+    sheet = Sheet("bias_trim", ["vref", "code4", "code3", "code2", "code1", "code0", "done",
+                                "vbias", "vcg", "itail", "itail_cmp", "vdd", "vss"])
 
     # reference
     sheet.column(0)
@@ -160,27 +172,55 @@ def bias_trim():
                   f"{units} unit(s) of the trim law")
         sheet.mos("nmos", f"M_SW{bit}", "nleg", f"code{bit}", f"nsw{bit}", f"{units}u", "0.13u", units,
                   "switch, width scaled with its leg for equal drop")
+    sheet.mos("nmos", "M_LEGH", "nswh", "nref", "vss", "1u", "2u", 1,
+              "half unit: the search keeps 0 to -1 LSB, so half an LSB after done centres it")
+    sheet.mos("nmos", "M_SWH", "nleg", "done", "nswh", "1u", "0.13u", 1, "half-unit switch, on with done")
     sheet.wire_load("C_W2", "nleg", "20f")
 
-    # pMOS mirror of the trimmed current
+    # pMOS mirror of the trimmed current, self-biased cascode
     sheet.column(1600)
-    sheet.mos("pmos", "M_PD", "nleg", "nleg", "vdd", "20u", "0.5u", 4,
-              "diode of 2 pMOS units, 40 uA at code 10; low density for headroom")
-    sheet.mos("pmos", "M_PB", "vbias", "nleg", "vdd", "280u", "0.5u", 56,
-              "28 units: MB takes 14 times the trimmed current, I1/8")
-    sheet.mos("pmos", "M_PT", "itail", "nleg", "vdd", "70u", "0.5u", 14,
-              "7 units: itail = I1/32, sourced into the replica tail diode")
+    sheet.res("R_PC", "npg", "nleg", "1e-6", R_PC_L,
+              "3 kohm: 0.12 V at code 10 under every mirror device, their cascodes take the rest")
+    sheet.mos("pmos", "M_PD", "npd", "npg", "vdd", "20u", "0.5u", 4,
+              "diode of 4 pMOS units of 10 uA, 40 uA at code 10")
+    sheet.mos("pmos", "M_PDC", "npg", "nleg", "npd", "20u", "0.5u", 4, "cascode of the diode, same density")
+    sheet.mos("pmos", "M_PB", "npb", "npg", "vdd", "280u", "0.5u", 56,
+              "56 units: MB takes 14 times the trimmed current, I1/8")
+    sheet.mos("pmos", "M_PBC", "vbias", "nleg", "npb", "280u", "0.5u", 56,
+              "cascode: MB's feed sees the diode's drain voltage")
+    sheet.mos("pmos", "M_PT", "npt", "npg", "vdd", "70u", "0.5u", 14,
+              "14 units: itail = I1/32, sourced into the replica tail diode")
+    sheet.mos("pmos", "M_PTC", "itail", "nleg", "npt", "70u", "0.5u", 14,
+              "cascode: the tail feed matches MB's feed at any tail voltage")
+    sheet.mos("pmos", "M_PV", "npv", "npg", "vdd", "20u", "0.5u", 4,
+              "4 units, I1/112, for the cascode gate stack")
+    sheet.mos("pmos", "M_PVC", "ncg", "nleg", "npv", "20u", "0.5u", 4, "cascode of M_PV")
     sheet.wire_load("C_W3", "itail", "20f")
 
-    # bias diode MB, a copy of M1 at 1/8 of its width
+    # bias stack: MB under MB2, copies of M1 and M2 at 1/8 of their width
     sheet.column(2400)
-    for index in range(2):
-        sheet.mos("nmos", f"M_B{index + 1}", "vbias", "vbias", "vss", "8u", "0.13u", 4,
-                  "MB half: copy of M1 fingers, 2 of them give 1/8 of M1")
+    for index in range(4):
+        sheet.rfmos(f"M_B2{index + 1}", "vbias", "vcg", "nmb", "8u", "0.13u", 4,
+                    "MB2 quarter: copy of M2 fingers, four give 1/8 of M2, so MB's drain is M1's")
+    for index in range(4):
+        sheet.rfmos(f"M_B{index + 1}", "nmb", "vbias", f"nsb{index + 1}", "4u", "0.13u", 2,
+                    "MB quarter: copy of M1 fingers, four give 1/8 of M1")
+    for index in range(4):
+        sheet.res(f"R_SB{index + 1}", f"nsb{index + 1}", "vss", "8e-6", R_SB_L,
+                  "31 ohm, four in parallel are 8 times the DC resistance of the Ls model (0.97 ohm)")
     sheet.wire_load("C_W4", "vbias", "50f")
 
-    # fixed comparator tail current
+    # cascode gate voltage, Vgs(MB) + Vgs(MB2) - 0.15 V, clipped by the supply
     sheet.column(3200)
+    sheet.mos("nmos", "M_G1", "ncg1", "ncg1", "vss", "1.2u", "0.13u", 1,
+              "diode at MB's current density")
+    sheet.mos("nmos", "M_G2", "vcg", "ncg", "ncg1", "2.4u", "0.13u", 1,
+              "MB2's density, gate above R_CG")
+    sheet.res("R_CG", "ncg", "vcg", "1e-6", R_CG_L, "3.7 kohm: 0.15 V at 40 uA, MB2's drain-source margin")
+    sheet.cap("C_CG", "vcg", "vss", "20e-6", "20e-6", "0.6 pF: quiet MB2 gate")
+
+    # fixed comparator tail current
+    sheet.column(4000)
     sheet.mos("nmos", "M_CN", "ncmp", "nref", "vss", "20u", "2u", 10,
               "untrimmed copy of the reference, 20 uA")
     sheet.mos("pmos", "M_CD", "ncmp", "ncmp", "vdd", "10u", "0.5u", 2,
@@ -212,30 +252,31 @@ def replica_pair():
 
 def replica_bias():
     sheet = Sheet("replica_bias", ["vref", "itail", "rep_en", "dp", "dn", "sp", "sn", "tail", "top",
-                                   "vdd", "vss"])
+                                   "cm_out", "cm_gate", "vdd", "vss"])
 
     # common-mode source above the loads
     sheet.column(800)
     sheet.res("R_CM", "vdd", "top", "2e-6", "7.2e-6",
               "R_CM about 1 kohm: a small share of the current, keeps top resistive")
-    sheet.mos("pmos", "M_CM", "top", "ncm", "vdd", "480u", "0.13u", 96,
-              "common-mode source: carries most of the tail current, 30 ohm on at 1.08 V")
-    sheet.mos("pmos", "M_CMOFF", "ncm", "rep_en", "vdd", "2u", "0.13u", 1,
+    sheet.mos("pmos", "M_CM", "top", "cm_gate", "vdd", "960u", "0.13u", 192,
+              "common-mode source: carries most of the tail current, under 20 ohm on at 1.08 V, "
+              "so the drains reach the taps at code 31")
+    sheet.mos("pmos", "M_CMOFF", "cm_out", "rep_en", "vdd", "2u", "0.13u", 1,
               "turns M_CM off while the replica is off")
-    sheet.cap("C_C", "vdd", "ncm", "36e-6", "36e-6", "about 2 pF, dominant pole of the common-mode loop")
+    sheet.cap("C_C", "vdd", "cm_out", "36e-6", "36e-6", "about 2 pF, dominant pole of the common-mode loop")
 
     # common-mode amplifier, drains against taps
     sheet.column(1600)
     sheet.mos("nmos", "M_AP", "na", "dp", "ota", "8u", "0.5u", 2, "senses drain common mode")
     sheet.mos("nmos", "M_AN", "na", "dn", "ota", "8u", "0.5u", 2, "senses drain common mode")
-    sheet.mos("nmos", "M_RP", "ncm", "sp", "ota", "8u", "0.5u", 2,
+    sheet.mos("nmos", "M_RP", "cm_out", "sp", "ota", "8u", "0.5u", 2,
               "reference with M_RN: drains held at the taps' midpoint, so both comparator pairs share one common mode")
-    sheet.mos("nmos", "M_RN", "ncm", "sn", "ota", "8u", "0.5u", 2, "reference, the other tap")
+    sheet.mos("nmos", "M_RN", "cm_out", "sn", "ota", "8u", "0.5u", 2, "reference, the other tap")
     sheet.mos("pmos", "M_LA", "na", "na", "vdd", "20u", "0.5u", 4, "mirror load, wide so that na stays above ota at 1.08 V")
-    sheet.mos("pmos", "M_LB", "ncm", "na", "vdd", "20u", "0.5u", 4, "mirror load, output to M_CM")
+    sheet.mos("pmos", "M_LB", "cm_out", "na", "vdd", "20u", "0.5u", 4, "mirror load, output to M_CM")
     sheet.res("R_OTA", "ota", "nota", "1e-6", "40e-6", "tail resistor, about 40 uA")
     sheet.mos("nmos", "M_OTAEN", "nota", "rep_en", "vss", "4u", "0.13u", 2, "replica enable")
-    sheet.wire_load("C_W5", "ncm", "10f")
+    sheet.wire_load("C_W5", "cm_out", "10f")
 
     # gate taps from vref
     sheet.column(2400)
@@ -258,8 +299,9 @@ def replica_bias():
     sheet.column(3200)
     sheet.mos("pmos", "M_TSW", "ti", "rep_off", "itail", "16u", "0.13u", 8,
               "replica enable in series with itail: pMOS, because ti sits only 0.5 V under vdd", b="vdd")
-    sheet.mos("nmos", "M_TC", "ti", "tcm", "td", "4u", "0.13u", 2,
-              "1/8 of a pair side at the tap common mode: holds M_TD drain at the tail voltage")
+    sheet.mos("nmos", "M_TCP", "ti", "sp", "td", "2u", "0.13u", 1,
+              "1/16 of the side on sp: with M_TCN it splits like the pair, so M_TD's drain is the tail's")
+    sheet.mos("nmos", "M_TCN", "ti", "sn", "td", "2u", "0.13u", 1, "1/16 of the side on sn")
     sheet.mos("nmos", "M_TD", "td", "ti", "vss", "8u", "0.5u", 2, "tail diode, 1/16 of M_T")
     sheet.mos("nmos", "M_T", "tail", "ti", "vss", "128u", "0.5u", 32, "tail source, 16 times itail = I1/2")
     sheet.mos("nmos", "M_TOFF", "ti", "rep_off", "vss", "2u", "0.13u", 1, "holds the tail off")
@@ -344,6 +386,9 @@ def strongarm():
 
 
 R_REF_L = "139e-6"
+R_PC_L = "11.5e-6"
+R_SB_L = "0.7e-6"
+R_CG_L = "14.2e-6"
 R_TB_L = "70e-6"
 R_TA_L = "11.8e-6"
 R_TX_L = "5.8e-6"

@@ -2,10 +2,10 @@
 
 * RF path: Lg, Ls and Ld are lumped Q = 10 models outside the drawn core, so
 * they live here. Values come from the match at 2.44 GHz with Ce = 0.30 pF.
-.subckt mulra_rf rf_in rf_out vbias vdd vss
+.subckt mulra_rf rf_in rf_out vbias vcg done vdd vss
 xlg rf_in gate_in inductor_q10 lval=8.1n
-xpassives gate_in gate rf_out vbias vdd vss lna_passives
-xcore gate src vdd rf_out vss lna_core
+xpassives gate_in gate rf_out cas_gate vbias vcg done vdd vss lna_passives
+xcore gate src cas_gate rf_out vss lna_core
 xls src vss inductor_q10 lval=0.63n
 xld vdd rf_out inductor_q10 lval=3n
 
@@ -13,12 +13,13 @@ xld vdd rf_out inductor_q10 lval=3n
 cw_gate gate vss 10f
 cw_src src vss 10f
 cw_out rf_out vss 20f
+cw_cas_gate cas_gate vss 10f
 .ends mulra_rf
 
 * Whole macro: RF path, bias and trim, replica and comparator
-.subckt mulra rf_in rf_out vref code4 code3 code2 code1 code0 cmp_clk rep_en cmp vdd vss
-xrf rf_in rf_out vbias vdd vss mulra_rf
-xbias vref code4 code3 code2 code1 code0 vbias itail itail_cmp vdd vss bias_trim
+.subckt mulra rf_in rf_out vref code4 code3 code2 code1 code0 cmp_clk rep_en done cmp vdd vss
+xrf rf_in rf_out vbias vcg done vdd vss mulra_rf
+xbias vref code4 code3 code2 code1 code0 done vbias vcg itail itail_cmp vdd vss bias_trim
 xrep vref itail rep_en dp dn sp sn vdd vss gm_replica
 xcmp cmp_clk itail_cmp dp dn sp sn cmp vdd vss strongarm
 .ends mulra
