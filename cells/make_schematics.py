@@ -288,8 +288,11 @@ def replica_bias():
     sheet.res("R_TB2", "tlow", "ntb", "1e-6", R_TB_L, "sets 40 uA in the string and the taps near 0.82 V")
     sheet.mos("nmos", "M_TEN", "ntb", "rep_en", "vss", "10u", "0.13u", 5, "replica enable, low drop")
     sheet.res("R_TX", "spt", "sp", "1e-6", R_TX_L, "makes the Thevenin resistance of sp that of sn, about 4.4 kohm")
-    sheet.cap("C_SP", "sp", "vss", "52e-6", "52e-6", "4 pF: holds kickback under 1 mV")
-    sheet.cap("C_SN", "sn", "vss", "52e-6", "52e-6", "4 pF: holds kickback under 1 mV")
+    for index in (1, 2):
+        sheet.cap(f"C_SP{index}", "sp", "vss", "52e-6", "52e-6",
+                  "4 pF, one of two: the comparator's clocked tails pull the taps' common mode, and the "
+                  "replica tail, near triode, follows it")
+        sheet.cap(f"C_SN{index}", "sn", "vss", "52e-6", "52e-6", "4 pF, one of two, as C_SP")
     for index in (1, 2):
         sheet.cap(f"C_SPN{index}", "sp", "sn", "60e-6", "60e-6",
                   "5.4 pF across the taps, one of two: the pair on sp and sn enters triode unevenly "
