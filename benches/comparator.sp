@@ -70,48 +70,27 @@ repeat 14
     set drain_low = "$&drain_trial"
   end
 end
-let trip = ($drain_low + $drain_high)/2
-let trip_error_pct = 100*(trip - $delta)/$delta
-let delta_mv = 1e3*$delta
-let trip_mv = 1e3*trip
-echo "delta_mv = $&delta_mv"
-echo "trip_mv = $&trip_mv"
-echo "trip_error_pct = $&trip_error_pct"
+.endc
+
+.include benches/comparator_measure.inc
 
 * Decide 0.1 mV either side of the trip point; a side that has not decided
 * within 300 ns leaves resolve_ns and kickback_mv unprinted, so their rows fail
+.control
 set resolve_worst = 0
 set kick_worst = 0
 set unresolved = 0
-foreach sign 1 -1
-  let overdrive = ($sweep_low + $sweep_high)/2 + $sign*0.1m/$slope
-  alterparam trip_current = $&overdrive
-  reset
-  tran 20p 300n 0 20p
-  let tap_diff = v(ts_sp) - v(ts_sn)
-  let drain_diff = v(ts_dp) - v(ts_dn)
-  let latch_diff = v(xcmp.outp) - v(xcmp.outn)
-  meas tran clock_edge when v(ts_cmp_clk)=half_supply rise=1
-  let latch_level = $sign*half_supply
-  let decided = -1
-  meas tran decided when latch_diff=$&latch_level cross=1
-  if decided lt 0
-    echo "unresolved: no decision within 300 ns at 0.1 mV overdrive, sign $sign"
-    let unresolved_next = $unresolved + 1
-    set unresolved = $&unresolved_next
-  else
-    meas tran tap_before find tap_diff at=4n
-    meas tran drain_before find drain_diff at=4n
-    meas tran tap_at find tap_diff at=decided
-    meas tran drain_at find drain_diff at=decided
-    let resolve = (decided - clock_edge)*1e9
-    let kick = 1e3*max(abs(tap_at - tap_before), abs(drain_at - drain_before))
-    let resolve_worst = max(resolve, $resolve_worst)
-    let kick_worst = max(kick, $kick_worst)
-    set resolve_worst = "$&resolve_worst"
-    set kick_worst = "$&kick_worst"
-  end
-end
+set side = 1
+.endc
+.include benches/comparator_decide.inc
+.include benches/comparator_kick_measure.inc
+.control
+set side = -1
+.endc
+.include benches/comparator_decide.inc
+.include benches/comparator_kick_measure.inc
+
+.control
 echo "unresolved_sides = $unresolved"
 if $unresolved eq 0
   echo "resolve_ns = $resolve_worst"

@@ -9,48 +9,42 @@ vdd vdd 0 {vdd}
 * gain ratio at every code
 echo gain ratio sweep
 alterparam ts_rep = 1
-set ratio_prev = 0
-set least_step = 1e3
-set monotonic = 1
-set cm_low = 1e3
-set cm_high = 0
+set ratio_list = ( )
+set offset_list = ( )
 set code_value = 0
 repeat 32
   alterparam ts_code = $code_value
   reset
   op
   let ratio = (v(ts_dp) - v(ts_dn)) / (v(ts_sp) - v(ts_sn))
-  let drain_cm = (v(ts_dp) + v(ts_dn)) / 2
-  let step = ratio - $ratio_prev
-  if $code_value gt 0
-    if step lt $least_step
-      set least_step = $&step
-    end
-    if step le 0
-      set monotonic = 0
-    end
-  end
-  if drain_cm lt $cm_low
-    set cm_low = $&drain_cm
-  end
-  if drain_cm gt $cm_high
-    set cm_high = $&drain_cm
-  end
-  echo code $code_value ratio $&ratio drain_cm $&drain_cm
-  set ratio_prev = $&ratio
-  if $code_value eq 0
-    echo ratio_code0 = $&ratio
-  end
-  if $code_value eq 31
-    echo ratio_code31 = $&ratio
-  end
+  let drain_offset = (v(ts_dp) + v(ts_dn)) / 2 - (v(ts_sp) + v(ts_sn)) / 2
+  echo code $code_value ratio $&ratio drain_offset $&drain_offset
+  set ratio_list = ( $ratio_list $&ratio )
+  set offset_list = ( $offset_list $&drain_offset )
   let code_next = $code_value + 1
   set code_value = $&code_next
 end
-echo ratio_monotonic = $monotonic
-echo ratio_least_step = $least_step
-echo drain_cm_min = $cm_low
-echo drain_cm_max = $cm_high
+
+* ratios and drain offsets as vectors over the code
+let sig_ratio = vector(32)
+let sig_drain_offset = vector(32)
+set code_value = 0
+foreach value $ratio_list
+  let sig_ratio[$code_value] = $value
+  let code_next = $code_value + 1
+  set code_value = $&code_next
+end
+set code_value = 0
+foreach value $offset_list
+  let sig_drain_offset[$code_value] = $value
+  let code_next = $code_value + 1
+  set code_value = $&code_next
+end
+.endc
+
+.include benches/replica_measure.inc
+
+.control
 
 * taps at the found code
 alterparam ts_code = $trim_code

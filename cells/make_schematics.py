@@ -144,9 +144,9 @@ def lna_passives():
               "holds M2 off, so the core draws nothing while the replica runs")
     sheet.mos("pmos", "M_DONEP", "done_n", "done", "vdd", "2u", "0.13u", 1, "inverter")
     sheet.mos("nmos", "M_DONEN", "done_n", "done", "vss", "1u", "0.13u", 1, "inverter")
-    for index in (1, 2):
+    for index in range(1, 5):
         sheet.cap(f"C_CG{index}", "cas_gate", "vss", "40u", "40u",
-                  "2.4 pF, one of two: about 12 times Cgs2, an AC ground for M2 at 2.44 GHz")
+                  "2.4 pF, one of four: about 20 times Cgs2, an AC ground for M2 from 0.1 to 10 GHz")
     return sheet
 
 
@@ -290,8 +290,7 @@ def replica_bias():
     sheet.res("R_TX", "spt", "sp", "1e-6", R_TX_L, "makes the Thevenin resistance of sp that of sn, about 4.4 kohm")
     for index in (1, 2):
         sheet.cap(f"C_SP{index}", "sp", "vss", "52e-6", "52e-6",
-                  "4 pF, one of two: the comparator's clocked tails pull the taps' common mode, and the "
-                  "replica tail, near triode, follows it")
+                  "4 pF, one of two: holds the taps' common mode while the comparator's tails switch on")
         sheet.cap(f"C_SN{index}", "sn", "vss", "52e-6", "52e-6", "4 pF, one of two, as C_SP")
     for index in (1, 2):
         sheet.cap(f"C_SPN{index}", "sp", "sn", "60e-6", "60e-6",
@@ -318,28 +317,29 @@ def strongarm():
 
     # bias reference
     sheet.column(0)
-    sheet.mos("nmos", "MREF", "itail_cmp", "itail_cmp", "ref_sw", "12u", "4u", 2,
-              "diode for 20 uA at twice the tail size, so each tail copies 10 uA and the pairs keep headroom")
+    sheet.mos("nmos", "MREF", "itail_cmp", "itail_cmp", "ref_sw", "24u", "4u", 4,
+              "diode for 20 uA at the tail size, so each tail copies 20 uA")
     sheet.mos("nmos", "MREF_SW", "ref_sw", "vdd", "vss", "8u", "0.13u", 2,
               "always on, copies the tail switch drop into the mirror")
 
     # clocked tails
-    sheet.mos("nmos", "MTAIL_A", "tail_a", "itail_cmp", "sw_a", "6u", "4u", 1,
-              "24 um2 keeps the pair A to pair B tail mismatch near 1%")
+    sheet.mos("nmos", "MTAIL_A", "tail_a", "itail_cmp", "sw_a", "24u", "4u", 4,
+              "96 um2 keeps the pair A to pair B tail mismatch under 1%")
     sheet.mos("nmos", "MSW_A", "sw_a", "clk", "vss", "4u", "0.13u", 1,
               "below the source so the tail is current-limited from the first edge")
-    sheet.mos("nmos", "MTAIL_B", "tail_b", "itail_cmp", "sw_b", "6u", "4u", 1,
+    sheet.mos("nmos", "MTAIL_B", "tail_b", "itail_cmp", "sw_b", "24u", "4u", 4,
               "equal to MTAIL_A so the two pair gains track")
     sheet.mos("nmos", "MSW_B", "sw_b", "clk", "vss", "4u", "0.13u", 1, "equal to MSW_A")
 
     # pair A on the replica drains, pair B on the taps, crossed so the latch sees (dp - dn) - (sp - sn)
     sheet.column(800)
-    sheet.mos("nmos", "MA_P", "x", "dp", "tail_a", "32u", "0.5u", 8,
-              "16 um2 gives 1.4 mV pair offset sigma, L of 0.5 um for length mismatch")
-    sheet.mos("nmos", "MA_N", "y", "dn", "tail_a", "32u", "0.5u", 8, "equal to MA_P")
-    sheet.mos("nmos", "MB_N", "x", "sn", "tail_b", "32u", "0.5u", 8,
+    sheet.mos("nmos", "MA_P", "x", "dp", "tail_a", "4u", "4u", 1,
+              "16 um2 gives 1.4 mV pair offset sigma; W/L of 1 keeps the pair out of weak inversion, where "
+              "the 100 mV step switches it fully and the trip point follows the tail mismatch 6 times over")
+    sheet.mos("nmos", "MA_N", "y", "dn", "tail_a", "4u", "4u", 1, "equal to MA_P")
+    sheet.mos("nmos", "MB_N", "x", "sn", "tail_b", "4u", "4u", 1,
               "equal to pair A so both pairs have one gain at one tail current")
-    sheet.mos("nmos", "MB_P", "y", "sp", "tail_b", "32u", "0.5u", 8, "equal to MB_N")
+    sheet.mos("nmos", "MB_P", "y", "sp", "tail_b", "4u", "4u", 1, "equal to MB_N")
 
     # regenerative latch
     sheet.column(1600)
