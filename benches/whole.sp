@@ -38,7 +38,7 @@ vmixer_bias vb 0 0.55
 vmixer_vdd mixer_vdd 0 pwl(0 0 0.2u {vdd})
 xmixer rf_out gate vb mixer_vdd 0 mixer_input
 
-* Reference: the trim search on a copy of bias_trim and gm_replica, then its loads
+* Reference: the trim search on a copy of bias_trim and gm_replica, its loads and its large-signal factor
 .include benches/trim_search.inc
 .include benches/rrep_measure.inc
 .include benches/c_large.inc
@@ -46,6 +46,8 @@ xmixer rf_out gate vb mixer_vdd 0 mixer_input
 .control
 set num_threads=1
 set reference_code = $trim_code
+
+* Ramp the copies' supplies with the macro's: the transient starts from zero
 alterparam ts_on = 0
 alterparam cal_logic = 1
 reset

@@ -94,3 +94,76 @@ Cause: at -25 dBm a tone's products are about 60 dB under the fundamentals, unde
 resolves at that tolerance.
 
 Fix: the iip3 bench sets reltol 1e-6 for its own run, which makes it the slowest of the small-signal benches.
+
+Bias diode away from M1's drain voltage
+---------------------------------------
+
+Seen: the whole bench read gm_error_pct of -11.6 at slow and -14.3 at slow_cold, with I_M1/(8 I_MB) of 0.83 at
+slow_cold from an operating point.
+
+Cause: MB was a diode at Vds = Vgs, while M1 sits under its cascode at 0.4 to 0.56 V. At L = 0.13 um the drain
+voltage moves the current by 8 to 17%.
+
+Fix: MB, in four instances, now sits under MB2, a 1/8 copy of M2, and MB2 and M2 take their gates from one
+cascode gate voltage vcg, so MB's drain follows M1's at every supply. The pMOS mirror that feeds MB and the
+replica tail is a self-biased cascode, and a source resistor under each MB instance copies the Ls model's DC
+drop. An operating point of the trim copy with the RF path (schematic, tt and slow_cold) then read I_M1/(8 I_MB)
+of 1.012 to 1.017. The remaining 1.5% comes from the drain of M2 sitting near vdd while MB2's drain is at MB's
+gate, so M2's lower threshold under drain-induced barrier lowering puts M1's drain 15 to 30 mV above MB's.
+
+Replica tail mirror off by the tail's drain voltage
+---------------------------------------------------
+
+Seen: with the bias diode fixed, the replica tail read 3 to 5% above I1/2 at codes 10 to 20 (operating point,
+tt and slow_cold).
+
+Cause: at 1.08 V the replica tail node sits near 0.1 V, so M_T and its diode M_TD run in triode, where the
+current follows the drain voltage almost in proportion. The diode's drain was held by one device with its gate
+on the taps' midpoint, which settles 6 to 10 mV below the tail of the unbalanced pair.
+
+Fix: the diode's drain is held by two devices, 1/16 of each replica side, with their gates on sp and sn, so
+they split the current like the pair. The tail then read 1.8 to 2.0% above I1/2 at codes 10 and 11.
+
+Whole bench stalled at the start of its transient
+-------------------------------------------------
+
+Seen: the whole bench ended its transient at 20 ps with "timestep too small" on the node between MB and MB2 of
+the copy that measures c.
+
+Cause: the copies of bias_trim and the replica used by the trim search and by the measurement of c kept their
+full supply at the start of the transient from zero, and the node between MB and MB2 had no path while every
+other node started at zero.
+
+Fix: the copies' supplies are piecewise-linear sources that hold vdd for their operating points and ramp with
+the macro's supply in the transient.
+
+Comparator trip point under mismatch at 1.08 V and -40 C
+--------------------------------------------------------
+
+Seen: the whole bench with 30 mismatch samples at slow_cold spread the held code from 5 to 31, while the trim
+search on the same samples, which compares the differences directly, held 9 to 14. A comparator bench with
+mismatch at slow_cold read a trip-error sigma of 19% over 13 samples.
+
+Cause: each input pair (32 um by 0.5 um at 10 uA) ran in weak inversion at about 0.35 V of gate-source voltage,
+so the 100 mV step switched it nearly fully (45 to 1). The two pairs then compare two saturated currents, and a
+1% mismatch of their tails moves the trip point by about 6 mV.
+
+Fix: the input devices are 4 um by 4 um (the same 16 um2 of gate) on tails of 20 uA, 24 um by 4 um. The pairs
+leave weak inversion and the same bench read a sigma of 4.7% over 10 samples at slow_cold. The kickback grew
+(see below).
+
+Kickback from the replica's operating point
+-------------------------------------------
+
+Seen: the comparator bench at the crossing of slow devices with low-R passives (ss, 1.2 V, 27 C, bcs) read
+kickback_mv of 1.00, all of it on dp - dn. Two 5.4 pF capacitors across the drains raised it to 1.13 mV.
+
+Cause: the drains are held by R_REP (107 ohm), so charge alone cannot move them by 1 mV. A transient of the same
+bench showed the replica tail current falling by 1.6% over 25 ns after the clock edge while the taps' common mode
+fell by 8 mV: the comparator's pair on the taps draws gate charge as its tail switches on, and the replica tail,
+in triode, follows the taps. With 100 mV on the drains, a 1% change of the replica current is 1 mV.
+
+Fix: a second pair of 4 pF capacitors on sp and sn brought the crossing to 0.66 mV with the first comparator.
+With the resized comparator inputs the bench reads 0.76 mV at tt, 0.75 mV at fast, 1.07 mV at slow, 1.73 mV at
+slow_cold and 1.56 mV at the crossing, and the drain difference now moves with the direction of the decision.
+Four 4 pF capacitors a tap moved slow_cold only to 1.63 mV. This is open (pending list, comparator_kickback).

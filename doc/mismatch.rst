@@ -1,0 +1,58 @@
+Mismatch
+========
+
+The calibration trims the bias until the replica's gm times R_REP is one, so device mismatch reaches the core's
+gm through every element that sits between the replica and M1 and through the comparator that judges the
+replica. The locked row gm_sigma allows a sigma of 10% over 30 fixed-seed samples, and the plan budgets 6%.
+
+Terms
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Term
+     - Elements
+     - Seen
+   * - Bias copy
+     - MB (four instances of 4 um at L = 0.13 um) against M1, and the pMOS mirror that feeds MB and the replica
+       tail
+     - I_M1/(8 I_MB) sigma 3.0% in current
+   * - Replica tail
+     - M_TD against M_T, in triode at 1.08 V, and the two devices that hold M_TD's drain
+     - I_M1/(2 I_tail) sigma 3.7% in current
+   * - Replica pair
+     - two sides of eight instances, and R_REP
+     - not separated
+   * - Comparator
+     - both input pairs, their tails, the latch
+     - trip error sigma 19% with the first input pairs, 4.7% after the fix
+
+The first two figures come from operating points of the trim copy with the RF path at the code that the trim
+search finds, over 30 samples at slow_cold. A current error moves gm by roughly 0.6 to 0.7 of itself.
+
+Comparator
+----------
+
+The first comparator's input pairs (32 um by 0.5 um at 10 uA a tail) ran in weak inversion at slow_cold, where
+the 100 mV step switched each pair nearly fully. The trip point then followed the mismatch of the two tails about
+six times over, and a comparator bench with mismatch read a trip-error sigma of 19% over 13 samples at slow_cold.
+In the whole bench with 30 samples at slow_cold (23 of them finished) the held code spread from 5 to 31 while the
+trim search on the same samples held 9 to 14, and the gm error had a sigma of 16.2%.
+
+The input devices are now 4 um by 4 um on tails of 20 uA. The same comparator bench read 4.7% over 10 samples at
+slow_cold. That bench was a scratch copy of the comparator bench with 8 bisection steps over a sweep of 200 uA
+and no decision runs, so its figures are a guide and stand in no row.
+
+Whole circuit
+-------------
+
+RESULT_TT
+
+Breakdown by block
+------------------
+
+The breakdown with mismatch on one block at a time has not been run: 30 samples of the whole bench take about
+50 minutes on two cores, once a block. The kit's devices take mm_ok = 0 to switch their mismatch off, so the
+writer can give each block's device lines a parameter for it.
