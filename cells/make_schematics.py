@@ -259,8 +259,8 @@ def replica_bias():
     sheet.res("R_CM", "vdd", "top", "2e-6", "7.2e-6",
               "R_CM about 1 kohm: a small share of the current, keeps top resistive")
     sheet.mos("pmos", "M_CM", "top", "cm_gate", "vdd", "960u", "0.13u", 192,
-              "common-mode source: carries most of the tail current, under 20 ohm on at 1.08 V, "
-              "so the drains reach the taps at code 31")
+              "common-mode source: carries most of the tail current; twice the first cut's width, "
+              "so the drains reach the taps at code 31 at 1.08 V")
     sheet.mos("pmos", "M_CMOFF", "cm_out", "rep_en", "vdd", "2u", "0.13u", 1,
               "turns M_CM off while the replica is off")
     sheet.cap("C_C", "vdd", "cm_out", "36e-6", "36e-6", "about 2 pF, dominant pole of the common-mode loop")
