@@ -36,6 +36,7 @@ set num_threads=1
 set pm_least = 1e3
 set offset_worst = 0
 set gain_least = 1e3
+set loop_measured = 0
 .endc
 
 .control
@@ -60,9 +61,14 @@ set loop_code = 31
 .include benches/cm_loop_measure.inc
 
 .control
-echo "phase_margin_deg = $pm_least"
-echo "loop_gain_db = $gain_least"
-echo "drain_offset_mv = $offset_worst"
+* A code whose margin was not found leaves every figure unprinted, so the rows fail
+if $loop_measured eq 3
+  echo "phase_margin_deg = $pm_least"
+  echo "loop_gain_db = $gain_least"
+  echo "drain_offset_mv = $offset_worst"
+else
+  echo "error: the phase margin was found at $loop_measured of 3 codes"
+end
 rusage time
 .endc
 .end

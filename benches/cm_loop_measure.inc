@@ -16,6 +16,8 @@ meas ac unity_hz when loop_mag=1 fall=1
 meas ac unity_phase find loop_phase at=unity_hz
 let margin = 180 + unity_phase
 echo "phase_margin_code$loop_code = $&margin"
+let measured_next = $loop_measured + (margin gt -1e9)
+set loop_measured = $&measured_next
 echo "loop_gain_db_code$loop_code = $&dc_gain_db"
 echo "drain_offset_mv_code$loop_code = $loop_offset_mv"
 

@@ -115,6 +115,87 @@ def sparam_cases():
     return results
 
 
+def comparator_cases():
+    results = []
+
+    # Trip point between the last low and high drain differences
+    print("comparator measures")
+    base = load_case("comparator_measure_known.sp")
+    results.append(check("trip 2 mV over a 100 mV step", run_deck(base)[0],
+                         {"trip_mv": 102, "trip_error_pct": 2.0}, 0.001))
+    under = base.replace("set drain_low = 0.101", "set drain_low = 0.097").replace(
+        "set drain_high = 0.103", "set drain_high = 0.099")
+    results.append(check("trip 2 mV under the step", run_deck(under)[0], {"trip_error_pct": -2.0}, 0.001))
+    results.append(fails_cleanly("a missing bracket fails the run",
+                                 base.replace("set drain_high = 0.103", ""), "trip_error_pct"))
+
+    # Kickback and resolution of one decision
+    kick = load_case("comparator_kick_known.sp")
+    results.append(check("drain moves 0.5 mV, decision in 5 ns", run_deck(kick)[0],
+                         {"kickback_mv": 0.5, "resolve_ns": 5.0, "unresolved_sides": 0}, 0.001))
+    taps = kick.replace("14n 0.1003 40n 0.1003", "14n 0.1008 40n 0.1008")
+    results.append(check("tap moves 0.8 mV, more than the drain", run_deck(taps)[0], {"kickback_mv": 0.8}, 0.001))
+    other_side = kick.replace("vlatch sig_latch 0 pwl(0 0 10n 0 20n 1.2 40n 1.2)",
+                              "vlatch sig_latch 0 pwl(0 0 10n 0 20n -1.2 40n -1.2)").replace("set side = 1", "set side = -1")
+    results.append(check("the other side decides alike", run_deck(other_side)[0],
+                         {"kickback_mv": 0.5, "resolve_ns": 5.0}, 0.001))
+    stuck = kick.replace("vlatch sig_latch 0 pwl(0 0 10n 0 20n 1.2 40n 1.2)", "vlatch sig_latch 0 0.1")
+    results.append(check("a latch that never decides counts as unresolved", run_deck(stuck)[0],
+                         {"unresolved_sides": 1, "kickback_mv": 0}, 0.001))
+    return results
+
+
+def replica_cases():
+    results = []
+
+    # Ratio over the codes and the drains' offset
+    print("replica measures")
+    base = load_case("replica_measure_known.sp")
+    results.append(check("rising ratio, least step 0.005", run_deck(base)[0],
+                         {"ratio_code0": 0.6, "ratio_code31": 1.22, "ratio_least_step": 0.005,
+                          "ratio_monotonic": 1, "drain_offset_max_mv": 7.75}, 0.001))
+    high = base.replace("let sig_drain_offset[5] = 0.004", "let sig_drain_offset[5] = 0.009")
+    results.append(check("largest offset above the taps", run_deck(high)[0], {"drain_offset_max_mv": 9.0}, 0.001))
+    falling = base.replace("let sig_ratio[21] = sig_ratio[20] + 0.005", "let sig_ratio[21] = sig_ratio[20] - 0.001")
+    results.append(check("one falling step", run_deck(falling)[0],
+                         {"ratio_least_step": -0.001, "ratio_monotonic": 0}, 0.001))
+    results.append(fails_cleanly("a missing ratio fails the run",
+                                 base.replace("let sig_ratio = 0.6 + 0.02*codes", ""), "ratio_monotonic"))
+    return results
+
+
+def loop_cases():
+    results = []
+
+    # Middlebrook's loop gain from two injections made out of a known T(s)
+    print("common-mode loop measures")
+    base = load_case("cm_loop_measure_known.sp")
+    results.append(check("two poles, 52.56 degrees and 40 dB", run_deck(base)[0],
+                         {"phase_margin_deg": 52.558, "loop_gain_least_db": 40.0, "drain_offset_worst_mv": 7.5,
+                          "codes_measured": 1},
+                         0.0005))
+    two = load_case("cm_loop_two_codes.sp")
+    results.append(check("worst of two codes, weaker loop last", run_deck(two)[0],
+                         {"phase_margin_deg": 43.647, "loop_gain_least_db": 33.979, "drain_offset_worst_mv": 12,
+                          "codes_measured": 2},
+                         0.0005))
+    first = "let loop_true = 100/((1 + s/(2*pi*1e6))*(1 + s/(2*pi*1e8)))"
+    second = "let loop_true = 50/((1 + s/(2*pi*1e6))*(1 + s/(2*pi*3e7)))"
+    swapped = two.replace(first, "FIRST").replace(second, first).replace("FIRST", second)
+    swapped = swapped.replace("set loop_offset_mv = 12", "set loop_offset_mv = 4X").replace(
+        "set loop_offset_mv = 4\n", "set loop_offset_mv = 12\n").replace("4X", "4")
+    results.append(check("worst of two codes, weaker loop first", run_deck(swapped)[0],
+                         {"phase_margin_deg": 43.647, "loop_gain_least_db": 33.979, "drain_offset_worst_mv": 12},
+                         0.0005))
+    missing = base.replace("let loop_tv = (loop_true*(loop_ti + 2) + 1)/(loop_ti - loop_true)", "")
+    figures, log = run_deck(missing)
+    ok = ("phase_margin_code16" not in figures and figures.get("codes_measured") == 0
+          and re.search(r"error", log, re.I) is not None)
+    print(f"{'pass' if ok else 'FAIL'}  a missing injection gives no margin and counts no code")
+    results.append(ok)
+    return results
+
+
 def main():
     base = load_case("whole_measure_known.sp")
     results = []
@@ -157,6 +238,9 @@ def main():
     results += noise_cases()
     results += iip3_cases()
     results += sparam_cases()
+    results += comparator_cases()
+    results += replica_cases()
+    results += loop_cases()
 
     passed = sum(1 for result in results if result)
     print(f"measures: {passed} passed, {len(results) - passed} failed")
