@@ -75,6 +75,20 @@ test: all layout schematics-check
 	  for config in $(LAYOUTS:%=signoff/%.toml) signoff/mulra.toml; do signoff run $$config || status=$$?; done; \
 	  python3 tests/bench_times.py; exit $$status
 
+# Shortest bench of each block at the four crossings, and the whole circuit at the first two.
+# Each bench runs its corners in turn, beside the other benches; logs in build/crossings/.
+CROSSINGS := ff_hot_low ss_cold_high ff_high_r ss_low_r
+crossings: all layout
+	@mkdir -p build/crossings
+	@for bench in ac replica comparator cm_loop; do \
+	  ( for corner in $(CROSSINGS); do \
+	      signoff sim signoff/crossings.toml $$bench --corner $$corner --samples 0; done \
+	    >build/crossings/$$bench.log 2>&1 ) & done; \
+	  ( for corner in ff_hot_low ss_cold_high; do \
+	      signoff sim signoff/crossings.toml whole --corner $$corner --samples 0; done \
+	    >build/crossings/whole.log 2>&1 ) & wait
+	@grep -h -E "^(ac|replica|comparator|cm_loop|whole) [a-z_]+:|^row " build/crossings/*.log
+
 # Fit sg13_lv_nmos at tt and size the LNA core, free and at the width and current that calibration holds
 sizing:
 	python3 sizing/size_lna.py --corner tt --held 128 4.27

@@ -1,7 +1,8 @@
 * Large-signal factor c on a copy of bias_trim and gm_replica with forced taps
 
-.param c_code=10 c_cm=0.82 c_step=0.1 c_on=1
-vc_vdd c_vdd 0 pwl(0 {vdd*c_on} 0.2u {vdd})
+.param c_code=10 c_cm=0.82 c_step=0.1
+.if (reference_copies == 1)
+vc_vdd c_vdd 0 {vdd}
 vc_vref c_vref_src 0 1.0
 rc_vref c_vref_src c_vref 100
 vc_code4 c_code4 0 {vdd*floor(c_code/16)}
@@ -17,6 +18,7 @@ xbias_c c_vref c_code4 c_code3 c_code2 c_code1 c_code0 c_done c_vbias c_vcg c_it
 + bias_trim
 xrep_c c_vref c_itail c_rep_en c_dp c_dn c_sp c_sn c_vdd 0 gm_replica
 xc_cmp c_itail_cmp c_itail_cmp 0 0 sg13_lv_nmos w=4u l=1u ng=2
+.endif
 
 .control
 * taps of the trim copy at the found code, replica on
@@ -59,8 +61,7 @@ echo replica_gain_large = $&gain_large
 echo replica_gain_small = $&gain_small
 echo c_large = $c_large
 
-* ramp the copy's supply with the macro's in a later transient from zero
+* leave the copy with no step and the trim copy's replica off
 alterparam c_step = 0
-alterparam c_on = 0
 alterparam ts_rep = 0
 .endc

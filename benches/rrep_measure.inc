@@ -1,8 +1,10 @@
 * R_REP of the trim copy, measured with the replica off
 
 .param ts_inject_dp=0 ts_inject_dn=0
+.if (reference_copies == 1)
 its_inject_dp ts_dp 0 {ts_inject_dp}
 its_inject_dn ts_dn 0 {ts_inject_dn}
+.endif
 
 .control
 * pull 100 uA from each drain in turn, through R_REP from top

@@ -1,8 +1,15 @@
 * Trim search on bias_trim and gm_replica
 
 * own supply, reference, code, enable and done drives
-.param ts_code=16 ts_rep=1 ts_on=1
-vts_vdd ts_vdd 0 pwl(0 {vdd*ts_on} 0.2u {vdd})
+.param ts_code=16 ts_rep=1
+.include spice/gm_replica.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* The copies leave the circuit where a bench sets reference_copies to 0 before its
+* last load, because their figures are all taken from operating points before it.
+.param reference_copies=1 ts_comparator=0 ts_clock=0
+.if (reference_copies == 1)
+vts_vdd ts_vdd 0 {vdd}
 vts_vref ts_vref_src 0 1.0
 rts_vref ts_vref_src ts_vref 100
 vts_code4 ts_code4_src 0 {vdd*floor(ts_code/16)}
@@ -21,14 +28,11 @@ rts_rep ts_rep_src ts_rep_en 1k
 rts_done ts_done_src ts_done 1k
 
 * bias and replica
-.include spice/gm_replica.spice
 xbias ts_vref ts_code4 ts_code3 ts_code2 ts_code1 ts_code0 ts_done vbias vcg ts_itail ts_itail_cmp ts_vdd 0
 + bias_trim
 xrep ts_vref ts_itail ts_rep_en ts_dp ts_dn ts_sp ts_sn ts_vdd 0 gm_replica
 
 * The comparator joins only where a bench sets ts_comparator; elsewhere a diode takes its tail current
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param ts_comparator=0 ts_clock=0
 .if (ts_comparator == 1)
 xcmp ts_cmp_clk ts_itail_cmp ts_dp ts_dn ts_sp ts_sn ts_cmp ts_vdd 0 strongarm
 cts_cmp ts_cmp 0 5f
@@ -38,6 +42,7 @@ vts_clock ts_clock_src 0 pulse(0 {vdd*ts_clock} 5n 100p 100p 100n 1u)
 xts_clock_buffer ts_cmp_clk ts_clock_src ts_vdd 0 sg13g2_buf_2
 .else
 xts_tail_load ts_itail_cmp ts_itail_cmp 0 0 sg13_lv_nmos w=12u l=4u ng=2
+.endif
 .endif
 
 .control

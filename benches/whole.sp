@@ -8,6 +8,9 @@ Mulra whole circuit: start-up, calibration, power, gm probe and 2.44 GHz tone
 * The logic joins only the last load, before the transient: Icarus runs once a process
 .param cal_logic=0
 
+* KLU solves this transient faster than the default solver (it would break .noise)
+.options klu
+
 * Timeline (us): supply ramp 0 to 0.2, reset released at 1.0, done by 7.0 at the latest (60 cycles),
 * power window 7.1 to 8.1, 10 MHz gm probe 8.1 to 8.5, tone from 8.52 to the end at 8.56
 .param t_rst=1.0u t_probe0=8.1u t_probe1=8.5u t_tone=8.52u
@@ -47,8 +50,8 @@ xmixer rf_out gate vb mixer_vdd 0 mixer_input
 set num_threads=1
 set reference_code = $trim_code
 
-* Ramp the copies' supplies with the macro's: the transient starts from zero
-alterparam ts_on = 0
+* Drop the reference copies, whose figures are taken, and join the logic
+alterparam reference_copies = 0
 alterparam cal_logic = 1
 reset
 
