@@ -167,3 +167,69 @@ Fix: a second pair of 4 pF capacitors on sp and sn brought the crossing to 0.66 
 With the resized comparator inputs the bench reads 0.76 mV at tt, 0.75 mV at fast, 1.07 mV at slow, 1.73 mV at
 slow_cold and 1.56 mV at the crossing, and the drain difference now moves with the direction of the decision.
 Four 4 pF capacitors a tap moved slow_cold only to 1.63 mV. This is open (pending list, comparator_kickback).
+
+Sizing sweep with wrong DC figures
+----------------------------------
+
+Seen: the sizing script's first fit gave gd0 below gm for every instance.
+
+Cause: a port source of the .sp analysis keeps its z0 in series at DC as well, so the drain sat 50 ohm times the
+drain current under its intended voltage.
+
+Fix: the DC figures come from a copy of the device on plain sources, and the drain port's DC voltage is raised by
+z0 times the drain current.
+
+Noise parameters that rose with width
+-------------------------------------
+
+Seen: gamma fitted from 0.9 to 2.3 and beta grew in step as the instance width went from 8 to 64 um.
+
+Cause: every instance of the kit's RF device carries its own gate resistance, about 100 ohm whatever its width,
+so its noise weighs more in a wide instance.
+
+Fix: the script fits one instance and builds M1 from equal instances in parallel. M1 became 16 instances of
+8 um, which the model puts 0.25 dB under four instances of 32 um.
+
+Noise match off with the device's own optimum
+---------------------------------------------
+
+Seen: the first closed-form Ce put Zopt at 174 ohm on the sparam bench.
+
+Cause: it matched the device's own noise optimum, which Ls, Cgd and the loss of Lg move.
+
+Fix: Ce is found by bisection on the noise parameters of the whole input network. An exact match cost 0.17 dB of
+noise figure against a Gamma_opt magnitude of 0.08 (2.21 against 2.04 dB at tt), so Ce is sized for 0.08.
+
+Gain lost after the Ce resize
+-----------------------------
+
+Seen: the noise bench read 2.35 dB at 16.7 dB of gain after Ce grew, and the sizing model read 0.1 to 0.2 dB
+better than the benches.
+
+Cause: the larger input capacitance lowered the stage's transconductance, so the tank's noise rose to a fifth of
+the noise factor, and the model left out M2's noise (0.03 to 0.09 of the noise factor).
+
+Fix: the tank was retuned for 20 dB (R_SH 300 ohm, Ld 4.55 nH, Cd 0.61 pF), and the model gained the tank's and
+M2's noise.
+
+Input resonance moved by the drawn core
+---------------------------------------
+
+Seen: on the extracted lna_core the sparam bench put the input resonance at 2.414 GHz at tt against 2.439 GHz on
+the schematic, outside the 20 MHz budget.
+
+Cause: the drawn gate frame and Ce's straps add about 30 fF at the gate that the schematic's estimate lacks.
+
+Fix: Lg was retuned on the extracted core from 5.645 to 5.52 nH, which put the resonance at 2.4405 GHz at tt.
+
+Whole bench slowed by the extracted core
+----------------------------------------
+
+Seen: the whole bench took 449 s of ngspice analysis time at tt on the extracted cells against 105 s on the
+schematic.
+
+Cause: Magic extracts every finger of an RF transistor as its own rfmode=1 device (192 in lna_core against 20
+instances), and device evaluation took three quarters of the run. Two copies of the bias and replica, used only
+by the operating points before the transient, were also simulated through it.
+
+Fix: the copies leave the circuit before the transient, and the transient uses the KLU solver.
