@@ -6,11 +6,12 @@ NETLIST_DIR := build/netlist
 RTL_DIR := build/rtl
 LAYOUTS := lna_core replica_pair
 GDS_DIR := build/gds
+OWN_DIR := build/extracted_own
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists logic layout rules pictures run test clean sizing test-sizing schematics-check
+.PHONY: all netlists logic layout extract-own rules pictures run test clean sizing test-sizing schematics-check
 .NOTPARALLEL:
 
 all: netlists logic
@@ -57,6 +58,18 @@ $(GDS_DIR)/%.gds: layout/%.tcl layout/extblock.py
 	@test -s $@ || { tail -20 $(GDS_DIR)/$*.log; echo "magic wrote no $@"; exit 1; }
 	@$(PYTHON_EXE) layout/extblock.py $@
 
+extract-own: $(OWN_DIR)/lna_core.spice
+
+# Extract lna_core with Magic and merge the fingers of each drawn instance
+$(OWN_DIR)/lna_core.spice: $(GDS_DIR)/lna_core.gds $(NETLIST_DIR)/lna_core.spice layout/extract_lna_core.tcl layout/merge_fingers.py
+	@mkdir -p $(OWN_DIR)
+	@rm -f $(OWN_DIR)/lna_core_flat.ext $(OWN_DIR)/lna_core.instances
+	@echo "extracting lna_core"
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract_lna_core.tcl </dev/null >$(OWN_DIR)/extract.log 2>&1 \
+	  || { tail -20 $(OWN_DIR)/extract.log; exit 1; }
+	@grep -q '^wrote $(OWN_DIR)/lna_core_flat.ext' $(OWN_DIR)/extract.log || { tail -20 $(OWN_DIR)/extract.log; echo "magic stopped early"; exit 1; }
+	@python3 layout/merge_fingers.py $(OWN_DIR)/lna_core_flat.ext $(OWN_DIR)/lna_core.instances $(NETLIST_DIR)/lna_core.spice $@
+
 # Latch-up and wide-metal spacing, measured by the own script
 rules: layout
 	$(PYTHON_EXE) layout/rules.py $(LAYOUTS:%=$(GDS_DIR)/%.gds)
@@ -65,7 +78,7 @@ rules: layout
 pictures: layout
 	klayout -zz -r layout/render.py
 
-test: all layout schematics-check
+test: all layout extract-own schematics-check
 	@echo "open items (signoff/pending):"; cat signoff/pending
 	python3 tests/test_measures.py
 	$(PYTHON_EXE) tests/test_rules.py
