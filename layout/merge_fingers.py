@@ -119,7 +119,6 @@ def instance_of(box, places):
 
 
 def net_names(nodes, devices, ports, schematic, substrate):
-    primary = {nodes.find(name) for name in nodes.parent}
     names = {}
     for port in ports:
         found = {nodes.find(name) for name in nodes.parent if name == port}
@@ -142,6 +141,7 @@ def net_names(nodes, devices, ports, schematic, substrate):
     drawn = [(one["model"], nodes.find(one["gate"]), [nodes.find(side) for side in one["sides"]])
              for one in devices if one["kind"] == "mos"]
     wanted = [(model, nets[1], [nets[0], nets[2]]) for nets, model, _ in schematic]
+    primary = {nodes.find(name) for name in list(nodes.parent)}
     inner = {net for _, gate, sides in wanted for net in (gate, *sides)} - set(ports)
     marks = {signature(net, wanted, lambda net: net): net for net in inner}
     for net in sorted(primary - set(names)):
