@@ -117,10 +117,11 @@ the layouts with ``make layout`` and expects LVS to fail. LVS reports side P as 
 Extracted against schematic
 ---------------------------
 
-The RF benches and the whole bench simulate the extracted netlists of both drawn cells, which signoff writes
-from the GDS with wiring capacitance (306 fF in lna_core). The table compares them at tt with the schematic
+The RF benches and the whole bench simulate extracted netlists of both drawn cells, with wiring capacitance
+(306 fF in lna_core). The table compares signoff's own extraction of both cells at tt with the schematic
 netlists of the same commit, from ``signoff sim signoff/mulra.toml BENCH --corner tt`` and the same command
-with ``--schematic`` (whole with ``--samples 0``).
+with ``--schematic`` (whole with ``--samples 0``). The benches now take lna_core from the merged-finger
+extraction below, which gives the same figures.
 
 =================================== =========== ===========
 figure                              schematic   extracted
@@ -143,5 +144,87 @@ driven near 4.5 mA, out and cas_gate on the supply) reads 808 fF and 0.78 ohm in
 netlist against 778 fF and 0.74 ohm on the schematic, from ``signoff sim signoff/lna_core.toml core_input
 --corner tt`` with and without ``--schematic``. The input resonance falls with it by 25 MHz, to 2.414 GHz,
 which misses the plan's 20 MHz budget until Lg is retuned on the extracted netlist. The gain at 2.44 GHz rises
-by 0.6 dB and the least Rollett K halves, and neither cause has been isolated yet. Magic extracts every finger as its own device, so the whole bench runs on 192 transistors in lna_core
-instead of 20.
+by 0.6 dB and the least Rollett K halves, and neither cause has been isolated yet.
+
+Merged-finger extraction of lna_core
+------------------------------------
+
+Magic extracts every finger as its own rfmode=1 device, so signoff's netlist of lna_core holds 192 transistors
+against 20 in the schematic, and device evaluation takes most of the whole bench's time. The benches of
+signoff/mulra.toml therefore simulate the project's own extraction, which the cell's ``extracted`` key names.
+signoff/lna_core.toml keeps signoff's extraction for DRC, LVS and the cell benches. You build the netlist
+after ``make layout`` with::
+
+    make extract-own
+
+which writes build/extracted_own/lna_core.spice. layout/extract_lna_core.tcl reads the GDS into Magic,
+records the box of every device instance, flattens the cell and extracts it with capacitance to the substrate
+and between nets, as signoff does. layout/merge_fingers.py then turns every finger to the schematic's drain and
+source and merges the fingers of each drawn instance into one device with m (4 for an M1 instance, 32 for an
+M2 instance), which carries the mean diffusion areas and perimeters of its fingers. The junction model is
+linear in area and perimeter, so the sum over the fingers is kept. Every device keeps w = 2 um for one
+finger, so the RF model still sees one finger's gate resistance. The port order, the inner net cascode,
+pre_layout=0 and rfmode=1 follow the schematic. The script stops on a port without a label, an inner net that
+matches none of the schematic, or a resistor in the extraction, and ``python3 tests/test_merge_fingers.py``
+tests it on a small hand-written case.
+
+Magic's own merge (``ext2spice merge conservative``) is not used. It merges per net and gives the merged
+device the areas of one finger, so M1 came out as one device of m = 64 with the drain area of an end finger.
+
+signoff accepts the netlist: ``signoff extract signoff/mulra.toml lna_core --to build/check_own`` compares it
+with the schematic and with Magic's capacitance, and ``signoff run --only lvs,pex`` on a copy of
+signoff/lna_core.toml with the ``extracted`` key reports 21 devices and 5 ports matching and 306 fF of wiring.
+The figures at tt, from ``signoff sim CONFIG BENCH --corner tt`` with CONFIG signoff/mulra.toml as committed
+(merged) and without the ``extracted`` key (one device a finger):
+
+=================================== ================ ==============
+figure                              one a finger     merged
+=================================== ================ ==============
+ac.gain_db                          21.2710          21.2714
+noise.nf_db                         1.98700          1.98695
+sparam.s11_max_db                   -25.3694         -25.3694
+sparam.k_min                        12.648           12.639
+sparam.gamma_opt                    0.08639          0.08640
+sparam.input_resonance_ghz          2.41436          2.41436
+whole.rf_gain_db                    21.194           21.195
+whole.gm_error_pct                  -9.2447          -9.2446
+whole.code                          9                9
+whole.done_cycles                   41.0             41.0
+whole.power_mw                      6.163            6.163
+=================================== ================ ==============
+
+The whole bench (``--samples 0``) took 549.5 s of ngspice analysis time on one device a finger and 155.8 s
+merged, in two runs made side by side. A second pair gave 162.0 s merged and 125.2 s on the schematic
+(``--schematic``). The rest of the difference to the schematic includes replica_pair, which is still
+simulated finger by finger (48 transistors against 16). The machine was shared during these runs, so the
+times are good to about 20%.
+
+Mismatch of merged fingers
+--------------------------
+
+The kit draws four mismatch terms once for every device: the threshold shift and the mobility factor, whose
+spread scales with 1/sqrt(m·w·l), and a length offset of 2 nm and a width offset of 4 nm, which do not scale
+with m. Merged fingers share one draw of each. For the threshold and the mobility this changes nothing,
+because the merged device's spread equals that of its fingers taken together. The length offset is the term
+that changes. M1 has 16 draws of it in the schematic, 64 when every finger is a device, 16 when merged per
+instance and one when merged per net. The per-instance merge is therefore the one that keeps the schematic's
+statistics. MB, the bias copy of M1 in bias_trim, is two instances of the size of one M1 instance, so its mean length
+offset has a sigma of 1.4 nm against M1's 0.5 nm. The length term of the M1 to MB ratio is then 1.5 nm in the
+schematic and merged per instance, 1.44 nm with one device a finger and 2.45 nm merged per net.
+
+The cell bench shows the effect on M1 alone over 30 samples at tt (``signoff sim CONFIG core_cell --corner tt
+--samples 30``, with signoff/lna_core.toml, with ``--schematic``, and with copies of that file whose
+``extracted`` key names the merged netlists; the per-net netlist is the script's output with an empty list of
+instances):
+
+=================================== ========== ==================== ==================
+netlist                             devices    sigma of vgs_v (mV)  sigma of gm_ms (mS)
+=================================== ========== ==================== ==================
+schematic                           20         1.15                 0.0333
+one device a finger                 192        1.21                 0.0184
+merged per instance                 20         1.13                 0.0344
+merged per net                      2          2.42                 0.107
+=================================== ========== ==================== ==================
+
+The finger-by-finger netlist understates M1's gm spread by half and the per-net merge overstates it threefold,
+while the per-instance merge agrees with the schematic within the spread of 30 samples.
