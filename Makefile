@@ -36,7 +36,7 @@ $(RTL_DIR)/mulra_cal_cosim.vvp: rtl/mulra_cal.sv rtl/mulra_cal_cosim.sv
 	iverilog -g2012 -o $@ $^
 
 # The whole circuit and the noise bench at tt: code, done cycles, gain, gm error, power, noise figure
-run: all
+run: all layout extract-own
 	signoff sim signoff/mulra.toml whole noise --corner tt --samples 0
 
 # Check that the committed schematics are the writer's output
