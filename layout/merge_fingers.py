@@ -2,6 +2,7 @@
 """Merged-finger netlist from Magic's flat extraction"""
 
 import argparse
+import math
 import re
 import sys
 from collections import defaultdict
@@ -68,7 +69,7 @@ def read_ext(path):
         words = [word.strip('"') for word in words]
         kind = words[0]
         if kind == "scale":
-            if float(words[3]) * 0.01 != UNIT_UM:
+            if not math.isclose(float(words[3]) * 0.01, UNIT_UM):
                 fail(f"{path} has length scale {words[3]}, expected {UNIT_UM / 0.01}")
         elif kind in ("node", "substrate"):
             nodes.find(words[1])
