@@ -86,13 +86,13 @@ test: all layout extract-own schematics-check
 	$(PYTHON_EXE) tests/test_rules.py
 	$(PYTHON_EXE) layout/rules.py $(LAYOUTS:%=$(GDS_DIR)/%.gds)
 	status=0; \
-	  for config in $(LAYOUTS:%=signoff/%.toml) signoff/mulra.toml; do signoff run $$config || status=$$?; done; \
+	  for config in $(LAYOUTS:%=signoff/%.toml) signoff/mulra.toml signoff/crossings.toml; do signoff run $$config || status=$$?; done; \
 	  python3 tests/bench_times.py; exit $$status
 
 # Shortest bench of each block at the four crossings, and the whole circuit at the first two.
 # Each bench runs its corners in turn, beside the other benches; logs in build/crossings/.
 CROSSINGS := ff_hot_low ss_cold_high ff_high_r ss_low_r
-crossings: all layout
+crossings: all layout extract-own
 	@mkdir -p build/crossings
 	@for bench in ac replica comparator cm_loop; do \
 	  ( for corner in $(CROSSINGS); do \
