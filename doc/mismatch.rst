@@ -30,7 +30,8 @@ Terms
      - trip error sigma 19% with the first input pairs, 4.7% after the fix
 
 The first two figures come from operating points of the trim copy with the RF path at the code that the trim
-search finds, over 30 samples at slow_cold. A current error moves gm by roughly 0.6 to 0.7 of itself.
+search finds, over 30 samples at slow_cold, from a scratch deck of the trim search with device probes (not kept
+in the project). A current error moves gm by roughly 0.6 to 0.7 of itself.
 
 Comparator
 ----------
@@ -38,8 +39,10 @@ Comparator
 The first comparator's input pairs (32 um by 0.5 um at 10 uA a tail) ran in weak inversion at slow_cold, where
 the 100 mV step switched each pair nearly fully. The trip point then followed the mismatch of the two tails about
 six times over, and a comparator bench with mismatch read a trip-error sigma of 19% over 13 samples at slow_cold.
-In the whole bench with 30 samples at slow_cold (23 of them finished) the held code spread from 5 to 31 while the
-trim search on the same samples held 9 to 14, and the gm error had a sigma of 16.2%.
+In `signoff sim signoff/mulra.toml whole --corner slow_cold`, which also runs the 30 samples of the gm_sigma
+row, on the circuit of the second bias commit with one pair of tap capacitors (23 samples finished before the run
+was stopped), the held code spread from 5 to 31 while the trim search on the same samples held 9 to 14, and the
+gm error had a sigma of 16.2%.
 
 The input devices are now 4 um by 4 um on tails of 20 uA. The same comparator bench read 4.7% over 10 samples at
 slow_cold. That bench was a scratch copy of the comparator bench with 8 bisection steps over a sweep of 200 uA
@@ -48,7 +51,11 @@ and no decision runs, so its figures are a guide and stand in no row.
 Whole circuit
 -------------
 
-RESULT_TT
+With the resized comparator, `signoff sim signoff/mulra.toml whole --corner tt --samples 30` read a gm-error
+sigma of 4.51% over 30 samples (mean -1.60%, from -10.1 to +7.4%), with the held code from 7 to 14. The
+trim search on the same samples, which compares the differences directly, differed from the held code by up to
+5 codes (0 or 1 code in 13 samples), so the comparator is still the largest term at tt. No other corner has been
+run with samples since the fix.
 
 Breakdown by block
 ------------------
