@@ -4,9 +4,13 @@ CELLS := lna_core lna_passives bias_trim replica_pair replica_bias strongarm
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLIST_DIR := build/netlist
 RTL_DIR := build/rtl
+LAYOUTS := lna_core replica_pair
+GDS_DIR := build/gds
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists logic run test clean schematics-check
+.PHONY: all netlists logic layout rules pictures run test clean sizing test-sizing schematics-check
 .NOTPARALLEL:
 
 all: netlists logic
@@ -42,10 +46,55 @@ schematics-check:
 	  || { echo "cells/$$(basename $$file) differs from cells/make_schematics.py's output"; exit 1; }; done
 	@echo "schematics: every leaf cell matches cells/make_schematics.py"
 
-test: all schematics-check
+layout: $(LAYOUTS:%=$(GDS_DIR)/%.gds)
+
+# Draw one cell with Magic and the kit's device generators
+$(GDS_DIR)/%.gds: layout/%.tcl layout/extblock.py
+	@mkdir -p $(GDS_DIR)
+	@echo "drawing $*"
+	@magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(GDS_DIR)/$*.log 2>&1 \
+	  || { tail -20 $(GDS_DIR)/$*.log; exit 1; }
+	@test -s $@ || { tail -20 $(GDS_DIR)/$*.log; echo "magic wrote no $@"; exit 1; }
+	@$(PYTHON_EXE) layout/extblock.py $@
+
+# Latch-up and wide-metal spacing, measured by the own script
+rules: layout
+	$(PYTHON_EXE) layout/rules.py $(LAYOUTS:%=$(GDS_DIR)/%.gds)
+
+# Layout pictures for the documents
+pictures: layout
+	klayout -zz -r layout/render.py
+
+test: all layout schematics-check
 	@echo "open items (signoff/pending):"; cat signoff/pending
 	python3 tests/test_measures.py
-	status=0; signoff run signoff/mulra.toml || status=$$?; python3 tests/bench_times.py; exit $$status
+	python3 tests/test_sizing.py
+	$(PYTHON_EXE) tests/test_rules.py
+	$(PYTHON_EXE) layout/rules.py $(LAYOUTS:%=$(GDS_DIR)/%.gds)
+	status=0; \
+	  for config in $(LAYOUTS:%=signoff/%.toml) signoff/mulra.toml; do signoff run $$config || status=$$?; done; \
+	  python3 tests/bench_times.py; exit $$status
+
+# Shortest bench of each block at the four crossings, and the whole circuit at the first two.
+# Each bench runs its corners in turn, beside the other benches; logs in build/crossings/.
+CROSSINGS := ff_hot_low ss_cold_high ff_high_r ss_low_r
+crossings: all layout
+	@mkdir -p build/crossings
+	@for bench in ac replica comparator cm_loop; do \
+	  ( for corner in $(CROSSINGS); do \
+	      signoff sim signoff/crossings.toml $$bench --corner $$corner --samples 0; done \
+	    >build/crossings/$$bench.log 2>&1 ) & done; \
+	  ( for corner in ff_hot_low ss_cold_high; do \
+	      signoff sim signoff/crossings.toml whole --corner $$corner --samples 0; done \
+	    >build/crossings/whole.log 2>&1 ) & wait
+	@grep -h -E "^(ac|replica|comparator|cm_loop|whole) [a-z_]+:|^row " build/crossings/*.log
+
+# Fit sg13_lv_nmos at tt and size the LNA core, free and at the width and current that calibration holds
+sizing:
+	python3 sizing/size_lna.py --corner tt --held 128 4.27
+
+test-sizing:
+	python3 tests/test_sizing.py
 
 clean:
 	rm -rf build

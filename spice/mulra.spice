@@ -1,13 +1,14 @@
 * Mulra analog top
 
 * RF path: Lg, Ls and Ld are lumped Q = 10 models outside the drawn core, so
-* they live here. Values come from the match at 2.44 GHz with Ce = 0.30 pF.
+* they live here. Lg and Ls come from the sizing script's match at 2.44 GHz
+* with Ce = 0.546 pF. Lg is retuned on the extracted core for resonance at 2.44 GHz.
 .subckt mulra_rf rf_in rf_out vbias vcg done vdd vss
-xlg rf_in gate_in inductor_q10 lval=8.1n
+xlg rf_in gate_in inductor_q10 lval=5.52n
 xpassives gate_in gate rf_out cas_gate vbias vcg done vdd vss lna_passives
 xcore gate src cas_gate rf_out vss lna_core
-xls src vss inductor_q10 lval=0.63n
-xld vdd rf_out inductor_q10 lval=3n
+xls src vss inductor_q10 lval=0.978n
+xld vdd rf_out inductor_q10 lval=4.55n
 
 * estimated wire loads between the drawn core and the rest
 cw_gate gate vss 10f
