@@ -337,13 +337,32 @@ def strongarm():
 
     # pair A on the replica drains, pair B on the taps, crossed so the latch sees (dp - dn) - (sp - sn)
     sheet.column(800)
-    sheet.mos("nmos", "MA_P", "x", "dp", "tail_a", "4u", "4u", 1,
+    sheet.mos("nmos", "MA_P", "x", "dp_in", "tail_a", "4u", "4u", 1,
               "16 um2 gives 1.4 mV pair offset sigma; W/L of 1 keeps the pair out of weak inversion, where "
               "the 100 mV step switches it fully and the trip point follows the tail mismatch 6 times over")
-    sheet.mos("nmos", "MA_N", "y", "dn", "tail_a", "4u", "4u", 1, "equal to MA_P")
-    sheet.mos("nmos", "MB_N", "x", "sn", "tail_b", "4u", "4u", 1,
+    sheet.mos("nmos", "MA_N", "y", "dn_in", "tail_a", "4u", "4u", 1, "equal to MA_P")
+    sheet.mos("nmos", "MB_N", "x", "sn_in", "tail_b", "4u", "4u", 1,
               "equal to pair A so both pairs have one gain at one tail current")
-    sheet.mos("nmos", "MB_P", "y", "sp", "tail_b", "4u", "4u", 1, "equal to MB_N")
+    sheet.mos("nmos", "MB_P", "y", "sp_in", "tail_b", "4u", "4u", 1, "equal to MB_N")
+
+    # gate reservoirs of both pairs behind series resistors
+    sheet.res("R_IDP", "dp", "dp_in", "1e-6", R_IS_L,
+              "about 11 kohm: with C_IDP a 45 ns common-mode time constant, three decision times, so the "
+              "gate charge of pair A reaches the replica drains slowly; no DC current, so the trip point stays")
+    sheet.res("R_IDN", "dn", "dn_in", "1e-6", R_IS_L, "equal to R_IDP")
+    sheet.cap("C_IDP", "dp_in", "vss", "52e-6", "52e-6",
+              "4 pF, supplies the gate charge that pair A draws while tail_a pulls its sources down")
+    sheet.cap("C_IDN", "dn_in", "vss", "52e-6", "52e-6", "equal to C_IDP")
+    sheet.cap("C_IDPN", "dp_in", "dn_in", "24.5e-6", "24.5e-6",
+              "0.9 pF across: the pair, 100 mV out of balance, draws more charge on its high side; small, so "
+              "the differential time constant stays under 80 ns at wcs and settles between decisions")
+    sheet.res("R_ISP", "sp", "sp_in", "1e-6", R_IS_L,
+              "equal to R_IDP: pair B, 100 mV out of balance the same way, then kicks its own local nodes "
+              "as pair A kicks its, and the crossed pairs cancel the two in the comparison")
+    sheet.res("R_ISN", "sn", "sn_in", "1e-6", R_IS_L, "equal to R_IDP")
+    sheet.cap("C_ISP", "sp_in", "vss", "52e-6", "52e-6", "equal to C_IDP")
+    sheet.cap("C_ISN", "sn_in", "vss", "52e-6", "52e-6", "equal to C_IDP")
+    sheet.cap("C_ISPN", "sp_in", "sn_in", "24.5e-6", "24.5e-6", "equal to C_IDPN")
 
     # regenerative latch
     sheet.column(1600)
@@ -400,6 +419,7 @@ R_TB_L = "70e-6"
 R_TA_L = "11.8e-6"
 R_TX_L = "5.8e-6"
 R_REP_L = "3.86e-6"
+R_IS_L = "42e-6"
 C_LARGE = "0.982"
 CELLS = (lna_core, lna_passives, bias_trim, replica_pair, replica_bias, strongarm)
 
