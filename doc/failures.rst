@@ -153,20 +153,66 @@ leave weak inversion and the same bench read a sigma of 4.7% over 10 samples at 
 (see below).
 
 Kickback from the replica's operating point
--------------------------------------------
+--------------------------------------------
 
 Seen: the comparator bench at the crossing of slow devices with low-R passives (ss, 1.2 V, 27 C, bcs) read
-kickback_mv of 1.00, all of it on dp - dn. Two 5.4 pF capacitors across the drains raised it to 1.13 mV.
+kickback_mv of 1.00, all of it on dp - dn. Two 5.4 pF capacitors across the drains raised it to 1.13 mV. A second
+pair of 4 pF capacitors on sp and sn brought the crossing to 0.66 mV, but with the comparator inputs resized to 4
+um by 4 um the bench read 0.76 mV at tt, 0.75 mV at fast, 1.07 mV at slow, 1.73 mV at slow_cold and 1.56 mV at the
+crossing. Four 4 pF capacitors a tap moved slow_cold only to 1.63 mV.
 
-Cause: the drains are held by R_REP (107 ohm), so charge alone cannot move them by 1 mV. A transient of the same
-bench showed the replica tail current falling by 1.6% over 25 ns after the clock edge while the taps' common mode
-fell by 8 mV: the comparator's pair on the taps draws gate charge as its tail switches on, and the replica tail,
-in triode, follows the taps. With 100 mV on the drains, a 1% change of the replica current is 1 mV.
+Cause: the first reading was taken as the replica tail following the taps. The taps' common mode fell by 8 mV as
+the comparator's pair on the taps drew gate charge, and the replica tail, in triode, lowered the replica current by
+1.6%. With the resized inputs, a transient of one decision within 0.2 mV of the trip point at slow_cold (a scratch
+copy of the comparator bench's deck with 9 bisection steps and the nodes saved) showed a different picture. The
+taps' common mode fell by 5 mV but the replica current moved by only 0.2%, and nearly all of the kick was on the
+drains, in the direction of the decision. Pair A is 100 mV out of balance, so while tail_a pulls its sources down
+it draws more gate current on its high side, and the drain difference dropped 0.6 mV within 3 ns of the clock edge.
+When x and y part at the decision, the pair couples them onto its gates through its gate-drain capacitance, and at
+the decision the drain difference stood 1.74 mV under its value before the clock on one side and 0.94 mV over it on
+the other. R_REP holds the drains at only 214 ohm differentially, so a few microamperes of gate current show
+directly. Isolating the taps alone (series rppd and local capacitors for pair B) brought the taps' movement to 0.05
+mV but left 1.50 mV on the drains. It also moved the trip error from -0.51% to -1.19%, because pair B's kick, which
+had partly cancelled pair A's in the comparison, no longer reached the taps.
 
-Fix: a second pair of 4 pF capacitors on sp and sn brought the crossing to 0.66 mV with the first comparator.
-With the resized comparator inputs the bench reads 0.76 mV at tt, 0.75 mV at fast, 1.07 mV at slow, 1.73 mV at
-slow_cold and 1.56 mV at the crossing, and the drain difference now moves with the direction of the decision.
-Four 4 pF capacitors a tap moved slow_cold only to 1.63 mV. This is open (pending list, comparator_kickback).
+Fix: both pairs take their gates from local nodes inside strongarm (dp_in, dn_in for pair A, sp_in, sn_in for pair
+B). Each local node sits behind an 11 kohm rppd (R_IDP, R_IDN, R_ISP, R_ISN) and has a 4 pF cap_cmim to vss, and
+0.9 pF stands across each pair of local nodes. The charge of a decision now comes from the local capacitors and
+reaches the drains and taps over a 45 ns common-mode time constant. The differential time constant read from the
+recovery after the clock falls at slow_cold is about 80 ns, so more than seven time constants pass in the 600 ns
+that the logic waits after each code change. No DC current flows in the resistors, so the trip point is not moved
+at DC. The two local networks are equal, and both pairs are out of balance in the same sense, so each kicks its
+local nodes differentially by about 2.1 mV at slow_cold and the two cancel to about 0.1 mV in (dp - dn) - (sp - sn)
+before the decision. The comparator bench (`signoff sim signoff/mulra.toml comparator --corner C`, and the
+crossings configuration for ss_low_r) then read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - kickback_mv
+     - trip_error_pct
+     - resolve_ns
+   * - tt
+     - 0.081
+     - -0.11
+     - 10.9
+   * - slow
+     - 0.099
+     - -1.34
+     - 15.0
+   * - fast
+     - 0.073
+     - +0.003
+     - 8.3
+   * - slow_cold
+     - 0.090
+     - -0.69
+     - 14.8
+   * - ss_low_r
+     - 0.161
+     - -0.29
+     - 11.8
 
 Sizing sweep with wrong DC figures
 ----------------------------------

@@ -42,9 +42,9 @@ corners.
 | Core gm error against 4/(c R_REP) (%) | whole | -7.7 | -11.6 | -1.1 | -14.3 | within +/-10 (project row) |
 | Sigma of the gm error, 30 mismatch samples (%) | whole | 8.3 (mean -5.7) | | | | at most 10 |
 | Supply power after done (mW) | whole | 6.27 | 5.17 | 7.99 | 3.88 | at most 10 at tt |
-| Comparator trip error (%) | comparator | +0.01 | -1.58 | +0.12 | +0.58 | within +/-3 (project row) |
-| Kickback at the decision (mV) | comparator | 0.44 | 0.73 | 0.41 | 0.45 | at most 1 (project row) |
-| Resolution of 0.1 mV (ns) | comparator | 11.9 | 16.7 | 9.0 | 18.5 | |
+| Comparator trip error (%) | comparator | -0.11 | -1.34 | +0.003 | -0.69 | within +/-3 (project row) |
+| Kickback at the decision (mV) | comparator | 0.081 | 0.099 | 0.073 | 0.090 | at most 1 (project row) |
+| Resolution of 0.1 mV (ns) | comparator | 10.9 | 15.0 | 8.3 | 14.8 | |
 | Large-signal factor c | replica | 0.982 | 0.987 | 0.977 | 0.980 | |
 | Ratio rises over all 32 codes | replica | yes | yes | yes | yes | yes (project row) |
 | IIP3 (dBm) | iip3 | -0.7 | | | | at least -10 (stretch, tt only) |
