@@ -214,6 +214,10 @@ crossings configuration for ss_low_r) then read:
      - -0.29
      - 11.8
 
+With the local nodes in place, `signoff sim signoff/mulra.toml whole --corner tt --samples 0` held code 11, equal to
+the trim search on the reference copy (code_error_lsb 0), with gm_error_pct -0.38. The whole bench was not run at
+the other corners, and the comparator's offset sigma was not measured again with mismatch.
+
 Sizing sweep with wrong DC figures
 ----------------------------------
 
