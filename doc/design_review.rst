@@ -107,7 +107,7 @@ Second review
      - serious
      - A common-mode loop holds the drains: an amplifier compares the drains' midpoint with a point of the tap
        string and drives a wide pMOS M_CM beside R_CM, so the drop above R_REP no longer follows the code. At 1.08 V
-       and -40 C the loop reaches the end of its range (see the comparator row on the pending list).
+       and -40 C the loop reached the end of its range, which L5 below took up.
      - row replica_monotonic at every corner
    * - S2
      - The large-signal factor c was applied upside down. The loop trips at c*(gm1/4)*delta*R_REP = delta, so
@@ -116,3 +116,141 @@ Second review
      - serious
      - R_REP and gm_error_pct use the corrected forms.
      - row gm_error
+
+Review of the first circuit
+---------------------------
+
+The first circuit was run at the four corners, at four crossings and with 30 mismatch samples, and its netlists and
+waveforms were read. Each case names the run that showed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - gm_error_pct read -7.7 (tt), -11.6 (slow), -14.3 (slow_cold) and -1.1 (fast). MB's diode ran at Vds = Vgs
+       while M1 sat under the cascode, so I_M1/(8 I_MB) was 0.92 to 0.83. The replica tail ran 1.14 to 1.27 times
+       I1/2, M1's gds on the cascode node cost 4.1%, the Ls model's DC drop about 4% and the search's round-down
+       half an LSB.
+     - serious
+     - MB under MB2 with both cascode gates on one generated vcg, cascoded mirrors, a tail mirror whose diode's
+       drain is held at the tail's voltage, a source resistor under MB for the Ls drop and a half-unit leg
+       switched on with done. I_M1/(8 I_MB) is now 1.012 to 1.017. R_REP was not resized for the cascode loss:
+       R_REP sets the target and the held gm alike, so the loss stays in the figure (-0.4% at tt).
+     - row gm_error at every corner; row gm_error_ff_hot_low in the crossings configuration
+   * - L2
+     - The input was not noise-matched: Zopt 86+12j ohm at tt (Gamma_opt 0.28), NF - NFmin 0.19 dB, and the input
+       resonance at 2.474 GHz.
+     - serious
+     - The sizing script chooses W, Ce and I1 at the 50 ohm match with Zopt near 50 ohm, with Cgd and the
+       inductor losses in its equations, and Lg is trimmed for resonance at 2.44 GHz.
+     - sparam bench figures gamma_opt, nf_minus_nfmin_db and input_resonance_ghz at every corner; the note
+       Input match with Ce
+   * - L3
+     - Kickback read 1.049 mV at ss, 1.2 V, 27 C with low-R passives, over the 1 mV row.
+     - serious
+     - A second pair of tap capacitors brought the crossing to 0.66 mV. Resizing the comparator's inputs for
+       offset (L6) then raised the kickback to 1.74 mV at slow_cold, most of it from the drain pair. Both pairs
+       now take their gates from local capacitors behind series rppd: 0.07 to 0.16 mV at every corner and
+       crossing.
+     - row comparator_kickback at every corner; rows kickback_ss_low_r and kickback_ss_cold_high in the
+       crossings configuration
+   * - L4
+     - The macro drew 10.27 mW on average through calibration at tt and 11.98 mW during the first trial.
+     - serious
+     - M2's gate is held at vss until done, so the core draws nothing while the replica runs. The whole bench
+       reads 4.95 mW at tt and 6.58 mW at fast.
+     - row calibration_power_mw at tt
+   * - L5
+     - At slow_cold the common-mode loop ran out of range: DC gain 12 dB at code 31 and the drains 51 mV under the
+       taps.
+     - moderate
+     - M_CM doubled, and a loop-gain bench. The drains stay within 25 mV of the taps at every code and locked
+       corner. At ff, 1.08 V, 85 C with high-R passives they leave by up to 42 mV from code 27, which is listed
+       as out of reach (Crossings).
+     - rows phase_margin_deg, drain_offset and replica_monotonic at every corner
+   * - L6
+     - The gm-error sigma over 30 samples was 8.3% (mean -5.7%), and no breakdown by block existed.
+     - moderate
+     - The comparator's input pairs were found in weak inversion at slow_cold, where they amplify their tails'
+       mismatch six times, and were resized. The sigma at tt is 4.51% over 30 samples. The breakdown by block
+       has not been run (pending list).
+     - row gm_sigma; the note Mismatch
+   * - L7
+     - code_error_lsb was exactly 1 at ff, 1.08 V, 85 C with high-R passives.
+     - moderate
+     - Follows L1. The same crossing now reads 0 LSB.
+     - row code_error_ff_hot_low in the crossings configuration
+   * - L8
+     - The whole bench fixed c at 0.982 while the replica bench read 0.977 to 0.987.
+     - moderate
+     - The whole bench measures c on its own replica copy.
+     - row gm_error
+   * - L9
+     - The Ce note left out Cgd and the losses of Lg, Ls and the gate, which move the real part and the resonance
+       by 10 to 30%.
+     - moderate
+     - The note and the sizing script include them.
+     - the note Input match with Ce against the sparam bench; tests/test_sizing.py
+   * - L10
+     - Three schematic writers with their own helpers typed out the leaf cells.
+     - moderate
+     - One writer, cells/make_schematics.py, with a function a cell.
+     - make schematics-check in CI compares every committed schematic with its output
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The systematic budget of +/-5% could not close: the search's round-down, M1's gds on the cascode node and
+       the comparator's trip error alone took slow to -5.6 to -8.7% with a perfect MB.
+     - serious
+     - A half-unit leg switched on with done. R_REP was not resized (see L1). The systematic error is now -3.7
+       to -0.3% over the corners.
+     - row gm_error at every corner; row gm_error_ff_hot_low
+   * - P2
+     - MB2 with its gate on vdd goes into triode above 1.2 V, which would make the ratio error at fast worse than
+       the first circuit's.
+     - moderate
+     - One generated cascode gate voltage vcg for MB2 and M2. It clips about 0.12 V under vdd, which keeps MB2
+       saturated.
+     - row gm_error at fast; row gm_error_ff_hot_low
+   * - P3
+     - The sizing problem is not a geometric program: the correlation term is negative, Ct sits in denominators
+       and the match is an equality.
+     - serious
+     - The script searches over W and I1, with Ce, Ls and Lg in closed form from the match and the resonance.
+     - tests/test_sizing.py (long-channel case); the note Sizing the core
+   * - P4
+     - A 1.9 dB noise figure, a Gamma_opt magnitude of 0.1 and 5 mW during calibration cannot hold together.
+     - moderate
+     - Noise budget 2.0 dB at tt, 6 mW during calibration on the macro's own supply. The extracted core reads
+       1.97 dB at tt.
+     - noise and sparam benches; row calibration_power_mw
+   * - P5
+     - The first circuit held every measure of the mismatch budget and still measured 8.3%, because the kit's
+       length mismatch averages only over instances.
+     - moderate
+     - Eight instances a replica side and four for MB. The breakdown by block has not been run.
+     - row gm_sigma; the note Mismatch
+   * - P6
+     - A 10 MHz resonance budget is about 4 fF of Ct, while the drawn core drops its estimated gate load, so the
+       extracted resonance would move by about 25 MHz with no step to retune it.
+     - moderate
+     - Estimated loads stay in the top SPICE on every net between a drawn and a schematic leaf. The extracted
+       core resonated at 2.414 GHz, and Lg was retuned to 5.52 nH for 2.4405 GHz at tt.
+     - sparam bench on the extracted netlist (figure input_resonance_ghz)

@@ -282,4 +282,40 @@ Cause: Magic extracts every finger of an RF transistor as its own rfmode=1 devic
 instances), and device evaluation took three quarters of the run. Two copies of the bias and replica, used only
 by the operating points before the transient, were also simulated through it.
 
-Fix: the copies leave the circuit before the transient, and the transient uses the KLU solver.
+Fix: the copies leave the circuit before the transient, the transient uses the KLU solver, and the benches
+simulate the project's own extraction of lna_core, in which the fingers of each drawn instance are merged into
+one device with m (doc/layout.rst). It gives the same figures and took the whole bench at tt from 400 s to
+142 s in runs made side by side.
+
+Finger merge with wrong diffusion areas
+---------------------------------------
+
+Seen: Magic's own merge of parallel devices gave M1 as one device of m = 64 with the drain area of one end
+finger, and the first version of the project's merge swapped drain and source on every device.
+
+Cause: Magic merges per net and copies one finger's areas to the merged device, and the merge script's test of
+a finger's orientation was inverted.
+
+Fix: layout/merge_fingers.py merges per drawn instance, gives each merged device the mean areas and perimeters of
+its fingers, and orients every finger from the schematic's gate, drain and source. tests/test_merge_fingers.py
+checks it on a small case. Magic also exits 0 when its script fails, so the make rule deletes the old extraction
+first and checks the log for the script's last line.
+
+Whole bench stalled at -40 C
+----------------------------
+
+Seen: on the extracted cells, the whole bench did not finish in ten minutes at slow_cold and at ss, 1.32 V,
+-40 C, while it took under three minutes at tt. Its first 0.3 us did not finish in ten minutes either, with the
+time step near 2 fs from about 130 ns into the supply ramp.
+
+Cause: during the ramp M1's gate is still low and M2's gate is held at vss, so both are off and the cascode node
+hangs on capacitance alone. The extracted core couples it to out by 90 fF, most of it between M2's own source
+and drain fingers, and out rises with the supply. At -40 C the kit's RF model (rfmode=1) then took femtosecond
+steps. The same window ran in 3 to 5 s with that capacitance at 30 fF or less, with rfmode=0, or with the
+schematic core. Tolerances (abstol, gmin, rshunt, trtol, maxord, trapezoidal integration) did not help.
+
+Tried: the bench started from the operating point at full supply with reset held. The cold window then ran in
+3.4 s, but at tt the comparator's first decision never regenerated (the drains 110.5 mV apart against a
+98.6 mV step, the latch left low), so the search held code 16. The operating point had left the StrongARM in a
+state that its first clock did not resolve, and the bench went back to the supply ramp. The whole bench at
+-40 C is open on the pending list.

@@ -5,99 +5,138 @@ inductively degenerated sg13_lv nMOS cascode. A cap_cmim capacitor Ce across the
 lets the noise match and the 50 ohm input match be met together at a fixed current. The gate, source and load
 inductors are lumped models with a Q of 10, outside the drawn core, and the output drives a mixer input.
 
-The macro calibrates its own bias at start-up. A replica pair of two scaled input devices senses gm against rppd loads,
-a StrongARM comparator judges the replica's drain difference against the 100 mV gate step, and successive-approximation
-logic in SystemVerilog trims a 5-bit bias code until gm times R_REP is one. The code is then held, the replica is
-switched off, done is asserted and the comparator clock stops.
+The macro calibrates its own bias at start-up. A replica pair of two scaled input devices senses gm against rppd
+loads, a StrongARM comparator judges the replica's drain difference against the 100 mV gate step, and
+successive-approximation logic in SystemVerilog trims a 5-bit bias code until gm times R_REP is one. The bias copy MB
+sits under MB2, a copy of the cascode, on the same cascode gate voltage vcg as M2, so it sees M1's drain voltage.
+While the search runs, M2's gate is held at vss and the core draws nothing. The code is then held, a half-unit leg
+centres the search's last step, the replica is switched off, M2's gate joins vcg, done is asserted and the
+comparator clock stops.
 
 ```
  rf_in ─Lg─ Cin ─┬─ M1 gate (lna_core)       vdd ─ Ld ∥ R_SH ∥ Cd ─┐
  (50 Ω port)     Ce    M2 drain ── rf_out ───────────────────────────┴─ 1 pF ─ mixer gate
-                 └─ M1 source ─ Ls ─ vss
- vref ─► gm_replica ─ dp,dn,sp,sn ─► strongarm ─ cmp ─► mulra_cal ─ code[4:0] ─┐
-            ▲ itail, rep_en            ▲ cmp_clk, itail_cmp                      │
-            └──────────────── bias_trim ◄─────────────────────────────────────────┘
-                               └─► vbias (through R_G to the M1 gate)
+                 └─ M1 source ─ Ls ─ vss       M2 gate ◄─ vcg, or vss until done
+ vref ─► replica ─ dp,dn,sp,sn ─► strongarm ─ cmp ─► mulra_cal ─ code[4:0], done ─┐
+            ▲ itail, rep_en          ▲ cmp_clk, itail_cmp                            │
+            └──────────────── bias_trim ◄────────────────────────────────────────────┘
+                               └─► vbias (through R_G to the M1 gate), vcg
 ```
+
+## Cells
+
+| cell | contents | view simulated |
+|---|---|---|
+| lna_core | M1 (16 instances of 8 um, L = 0.13 um, rfmode=1), cascode M2, Ce 0.546 pF | extracted from layout/lna_core.tcl, fingers of each instance merged |
+| lna_passives | Cin, R_G, R_SH, Cd, the switch on M2's gate and its 9.6 pF decoupling | schematic |
+| bias_trim | reference, cascoded pMOS mirrors, 5-bit trim, MB under MB2, vcg, half-unit leg, tails | schematic |
+| replica_pair | two sides of eight instances, common-centroid with dummies, R_REP | extracted from layout/replica_pair.tcl |
+| replica_bias | tail mirror, common-mode loop, tap string and its decoupling, enables | schematic |
+| strongarm | StrongARM latch with two input pairs on their own tails, SR latch | schematic |
+
+Every leaf cell is typed out by cells/make_schematics.py, and spice/ joins them. The lumped inductors (Q of 10),
+the mixer input model and the estimated wire loads between drawn and schematic cells stand in spice/. The layouts
+are described in doc/layout.rst and the sizing of the core in doc/sizing.rst.
 
 ## Results
 
-All figures are from the schematic netlists (no layout is drawn yet), with the calibration code that each bench
-finds itself. Each was printed by `signoff sim signoff/mulra.toml BENCH --corner CORNER`, one bench at one
-corner, on the circuits of the commit that holds this table. The corners are those of the specification: tt (1.2 V, 27 C), slow
-(ss, 1.08 V, 85 C), fast (ff, 1.32 V, -40 C) and slow_cold (ss, 1.08 V, -40 C), with the passives at their own
-corners.
+Every figure below was printed by `signoff sim CONFIG BENCH --corner CORNER`, one bench at one corner, on the
+circuits of the commit that holds this table, with lna_core and replica_pair extracted from their layouts (the
+other cells are schematics with estimated wire loads). Each bench finds its own calibration code. The corners
+are those of the specification: tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C), fast (ff, 1.32 V, -40 C) and slow_cold
+(ss, 1.08 V, -40 C), with the passives at their own corners. The crossings are in doc/crossings.rst.
 
 | Figure | Bench | tt | slow | fast | slow_cold | Limit |
 |---|---|---|---|---|---|---|
-| Calibrated code (trim search) | ac | 9 | 14 | 7 | 10 | 2 to 29 |
-| Core current I1 (mA) | ac | 4.27 | 4.07 | 4.94 | 3.00 | |
-| Gain, input pin to mixer gate (dB) | ac | 20.47 | 19.96 | 20.44 | 19.97 | at least 14 |
-| Noise figure at 2.44 GHz (dB) | noise | 2.05 | 2.47 | 1.59 | 1.77 | at most 3.5 |
-| Worst S11, 2.40 to 2.48 GHz (dB) | sparam | -22.3 | -22.3 | -16.2 | -19.8 | at most -8 |
-| Least Rollett K, 0.1 to 10 GHz | sparam | 20.9 | 22.1 | 21.3 | 28.8 | at least 1 |
-| Tone gain after calibration (dB) | whole | 20.38 | 19.77 | 20.38 | 19.85 | at least 14 |
-| Cycles from reset to done | whole | 41.0 | 41.0 | 41.0 | 41.0 | at most 60 |
-| Held code, reference code | whole | 9, 9 | 13, 14 | 7, 7 | 10, 10 | within 1 LSB |
-| Core gm error against 4/(c R_REP) (%) | whole | -7.7 | -11.6 | -1.1 | -14.3 | within +/-10 (project row) |
-| Sigma of the gm error, 30 mismatch samples (%) | whole | 8.3 (mean -5.7) | | | | at most 10 |
-| Supply power after done (mW) | whole | 6.27 | 5.17 | 7.99 | 3.88 | at most 10 at tt |
-| Comparator trip error (%) | comparator | -0.11 | -1.34 | +0.003 | -0.69 | within +/-3 (project row) |
-| Kickback at the decision (mV) | comparator | 0.081 | 0.099 | 0.073 | 0.090 | at most 1 (project row) |
+| Calibrated code (trim search) | ac | 11 | 15 | 8 | 11 | 2 to 29 |
+| Core current I1 (mA) | ac | 5.04 | 4.92 | 5.26 | 3.81 | |
+| Gain, input pin to mixer gate (dB) | ac | 21.50 | 21.73 | 20.72 | 21.81 | at least 14 |
+| Noise figure at 2.44 GHz (dB) | noise | 1.87 | 2.43 | 1.37 | 1.69 | at most 3.5 |
+| Worst S11, 2.40 to 2.48 GHz (dB) | sparam | -27.9 | -19.6 | -18.1 | -19.1 | at most -8 |
+| Least Rollett K, 0.1 to 10 GHz | sparam | 11.9 | 10.7 | 13.2 | 9.5 | at least 1 |
+| Gamma_opt magnitude | sparam | 0.096 | 0.102 | 0.150 | 0.108 | plan 0.1 at tt |
+| NF - NFmin (dB) | sparam | 0.022 | 0.030 | 0.042 | 0.025 | plan 0.1 at tt |
+| Input resonance (GHz) | sparam | 2.456 | 2.355 | 2.565 | 2.345 | plan 2.44 +/- 0.02 at tt |
+| Tone gain after calibration (dB) | whole | 21.43 | 21.58 | 20.67 | (1) | at least 14 |
+| Cycles from reset to done | whole | 41.0 | 41.0 | 41.0 | (1) | at most 60 |
+| Held code, reference code | whole | 11, 11 | 14, 15 | 8, 8 | (1) | within 1 LSB |
+| Core gm error against 4/(c R_REP) (%) | whole | -0.38 | -3.68 | -0.47 | (1) | within +/-10 (project row) |
+| Supply power after done (mW) | whole | 6.92 | 5.85 | 7.98 | (1) | at most 10 at tt |
+| Supply power during calibration (mW) | whole | 4.95 | 3.67 | 6.58 | (1) | at most 10 at tt (project row) |
+| Comparator trip error (%) | comparator | -0.11 | -1.34 | +0.00 | -0.69 | within +/-3 (project row) |
+| Kickback at the decision (mV) | comparator | 0.08 | 0.10 | 0.07 | 0.09 | at most 1 (project row) |
 | Resolution of 0.1 mV (ns) | comparator | 10.9 | 15.0 | 8.3 | 14.8 | |
-| Large-signal factor c | replica | 0.982 | 0.987 | 0.977 | 0.980 | |
-| Ratio rises over all 32 codes | replica | yes | yes | yes | yes | yes (project row) |
-| IIP3 (dBm) | iip3 | -0.7 | | | | at least -10 (stretch, tt only) |
+| Large-signal factor c | replica | 0.972 | 0.978 | 0.969 | 0.961 | |
+| Drains' greatest offset from the taps (mV) | replica | 17.6 | 21.0 | 25.4 | 24.8 | at most 30 (project row) |
+| Common-mode loop phase margin (deg) | cm_loop | 74.3 | 77.7 | 72.3 | 75.4 | at least 45 (project row) |
+| IIP3 (dBm) | iip3 | -2.0 | | | | at least -10 (stretch, tt only) |
 
-The gm error misses its project row at slow and slow_cold. The bias diode MB runs at a drain voltage equal to its
-gate voltage (0.66 V at tt, 0.71 V at slow_cold), while M1 sits under the cascode at 0.56 V at tt and at 0.40 to
-0.44 V at 1.08 V. At L = 0.13 um M1 then carries 8.5% (tt) to 17% (slow_cold) less than eight times MB's current,
-and M1's output conductance acting on the cascode node takes another 4 to 5% off the gm seen at the output. The
-row stays on the pending list until MB sees M1's drain voltage. The mismatch sigma of 8.3% (samples with fixed
-seeds, `--samples 30` at tt) meets its row but not the plan's budget of 5.5%.
+(1) The whole bench does not finish at slow_cold on the extracted core: from the supply ramp, the kit's RF
+transistor model takes femtosecond steps at -40 C while M1 and M2 are both off and the cascode node hangs on the
+core's 90 fF to out. Its rows stand on the pending list, and doc/failures.rst records what was tried. On the
+schematic core the same bench held code 11 at slow_cold (gm error -3.45%).
 
-While it calibrates, the macro draws up to 10.2 mA at tt (12.2 mW, during the first trial at code 16, from a
-transient of the whole bench with the internal nodes saved), over the plan's 10 mW during calibration. The
-specification's power row, after done, is met.
-
-The note *Input match with Ce* in doc/ shows the technique on the same benches: at tt, Ce lets Lg
-fall from 17.5 nH to 8.1 nH and the noise figure from 2.93 dB to 2.05 dB at the same calibrated code.
+The gain spread over the four corners is 1.09 dB (stretch limit 2 dB). With the comparator's inputs resized for
+offset, `signoff sim signoff/mulra.toml whole --corner tt --samples 30` read a gm-error sigma of 4.51% over 30
+fixed-seed samples (mean -1.60%), against the specification's 10% and the plan's 6% (doc/mismatch.rst). M2's
+switched gate moves K and the noise figure a little against a gate held on vcg (K 18.2 against 21.4, NF 2.01
+against 2.10 dB at tt, from the sparam and noise benches and copies of them with the gate on an ideal copy of
+vcg, on the schematic core), well within the limits.
 
 ## Commands
 
-You build the netlists and the logic, then run the whole circuit at the typical corner:
+You build the netlists, the logic, the layouts and the core's extraction, then run the whole circuit at the
+typical corner:
 
     make all
     make run
 
 `make run` runs the whole circuit and the noise bench at tt and prints the calibration code, the cycles to done, the
-tone gain, the gm error, the supply power and the noise figure. `make test` is what CI runs (`bash .ci/run`): it
-prints the open items of `signoff/pending`, runs the measurement tests on signals with known answers, runs
-`signoff run signoff/mulra.toml` and then lists each bench run's simulation time.
+tone gain, the gm error, the supply power and the noise figure.
 
-One run of the whole bench takes 79 to 91 s of ngspice analysis time on one thread, over the 60 s aimed at in the
-plan. The 10 MHz clock's edges, not the tone, set most of its 24,000 time points.
+| target | what it does |
+|---|---|
+| `make layout` | draws lna_core and replica_pair with Magic into build/gds/ |
+| `make extract-own` | extracts lna_core with the fingers of each drawn instance merged, for the benches |
+| `make rules` | measures LU.b and the wide-metal spacing rules on both layouts with layout/rules.py |
+| `make sizing` | fits sg13_lv_nmos at tt and sizes the core (doc/sizing.rst) |
+| `make crossings` | runs each block's shortest bench at the four crossings and the whole circuit at two (doc/crossings.rst) |
+| `make pictures` | redraws the layout pictures in doc/ |
+| `make test` | what CI runs (`bash .ci/run`) |
+
+`make test` prints the open items of `signoff/pending`, checks that the committed schematics are the writer's
+output, runs the tests of the measurements, the sizing script, the finger merge and the rule script, runs the rule
+script on both layouts, signs off signoff/lna_core.toml, signoff/replica_pair.toml, signoff/mulra.toml and
+signoff/crossings.toml, and then lists each bench run's simulation time. Only a last line of SIGNOFF PASS is
+signed off; SIGNOFF OPEN means that every failure stands on the pending list.
+
+The whole bench takes about 140 to 200 s of ngspice analysis time on one thread at tt, over the 60 s aimed at
+in the plan, because the clock's edges set most of its time points.
 
 ## Tools
 
 | tool | use |
 |---|---|
-| signoff | the project's sign-off command. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands on the pending list |
+| signoff | the project's sign-off command. Only a last line of SIGNOFF PASS is signed off |
 | xschem | netlists the leaf cells in cells/ |
 | ngspice 45 with XSPICE d_cosim | every bench |
 | Icarus Verilog | compiles the calibration logic for co-simulation |
-| IHP SG13G2 PDK | devices, corners and standard cells, from $PDK_ROOT/ihp-sg13g2 |
+| Magic | draws and extracts the layouts with the kit's device generators |
+| KLayout (Python module) | the rule script, its tests and the layout pictures |
+| IHP SG13G2 PDK | devices, corners, standard cells and the Magic technology, from $PDK_ROOT/ihp-sg13g2 |
 | make, patch, git, python3 | build, tests and planted faults; `.ci/run` installs them from Debian where they are missing |
-| numpy | only for `python3 doc/ce_compare.py`, which CI does not run |
+| NumPy | the sizing script and its tests; `.ci/run` installs it where it is missing |
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| cells/ | xschem leaf cells lna_core, bias_trim, gm_replica and strongarm, each typed out by the Python script beside it |
-| spice/ | hand-written top level, lumped inductors, mixer input model and the co-simulation netlist |
+| cells/ | xschem leaf cells, all typed out by cells/make_schematics.py |
+| spice/ | hand-written levels above the cells (mulra, mulra_rf, gm_replica), lumped inductors, mixer input model and the co-simulation netlist |
+| layout/ | Magic scripts of lna_core and replica_pair, the core's own extraction and finger merge, the rule script and the picture script |
+| sizing/ | the sizing script |
 | rtl/ | calibration logic and its co-simulation wrapper |
-| benches/ | ngspice testbenches |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design failures, the Ce match note and its script |
-| tests/ | measurement tests on known signals (cases in tests/cases/) and the run-time listing |
+| benches/ | ngspice testbenches and their measurement blocks |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| doc/ | design review, design failures, sizing, the Ce match note, layout, mismatch and crossings |
+| tests/ | tests of the measurements, the sizing script, the finger merge and the rule script (cases in tests/cases/), the planted layout fault in tests/faults/, and the run-time listing |
