@@ -8,8 +8,10 @@ Mulra whole circuit: start-up, calibration, power, gm probe and 2.44 GHz tone
 * The logic joins only the last load, before the transient: Icarus runs once a process
 .param cal_logic=0
 
-* KLU solves this transient faster than the default solver (it would break .noise)
-.options klu
+* KLU solves this transient faster than the default solver (it would break .noise).
+* Trapezoidal integration, because with gear one mismatch sample stopped on a
+* time step too small 15 ns into the tone.
+.options klu method=trap
 
 * Timeline (us): supply ramp 0 to 0.2, reset released at 1.0, done by 7.0 at the latest (60 cycles),
 * power window 7.1 to 8.1, 10 MHz gm probe 8.1 to 8.5, tone from 8.52 to the end at 8.56

@@ -36,8 +36,8 @@ gain (dB)                          21.48       20.74        21.59     20.77
 ratio rises over 32 codes          yes         yes          yes       yes
 drains' greatest offset (mV)       42.2        12.4         25.6      11.9
 loop phase margin (deg)            none (1)    72.9         74.4      74.4
-comparator trip error (%)          TRIP_FHL    -0.08        TRIP_FHR  TRIP_SLR
-kickback (mV)                      KICK_FHL    0.13         KICK_FHR  KICK_SLR
+comparator trip error (%)          0.02    -0.08        0.07  -0.29
+kickback (mV)                      0.06    0.13         0.06  0.16
 held code, reference (whole)       WHOLE_FHL_CODE WHOLE_SCH_CODE
 gm error (%)                       WHOLE_FHL_GM WHOLE_SCH_GM
 tone gain (dB)                     WHOLE_FHL_RF WHOLE_SCH_RF

@@ -157,7 +157,9 @@ waveforms were read. Each case names the run that showed it.
      - A second pair of tap capacitors brought the crossing to 0.66 mV. Resizing the comparator's inputs for
        offset (L6) then raised the kickback to 1.74 mV at slow_cold, most of it from the drain pair. Both pairs
        now take their gates from local capacitors behind series rppd: 0.07 to 0.16 mV at every corner and
-       crossing.
+       crossing. Each pair still kicks its own local nodes by about 2.1 mV at slow_cold, and the crossed pairs
+       cancel the two, so the trip-error row and the gm_sigma samples, more than the kickback row, guard that
+       cancellation under mismatch.
      - row comparator_kickback at every corner; rows kickback_ss_low_r and kickback_ss_cold_high in the
        crossings configuration
    * - L4

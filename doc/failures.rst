@@ -319,3 +319,16 @@ Tried: the bench started from the operating point at full supply with reset held
 98.6 mV step, the latch left low), so the search held code 16. The operating point had left the StrongARM in a
 state that its first clock did not resolve, and the bench went back to the supply ramp. The whole bench at
 -40 C is open on the pending list.
+
+Mismatch sample lost in the tone window
+---------------------------------------
+
+Seen: in the 30 samples of the gm_sigma row at tt, sample 11 stopped with "timestep too small" at 8.535 us, 15 ns
+into the 2.44 GHz tone, on node rf_in, so the row had no value.
+
+Cause: the gear integration of the whole transient could not find a step through the tone's start on that
+sample's extracted core. The same deck finished with trapezoidal integration, with a looser reltol and without
+the pulse that forces a fine step, but only trapezoidal integration kept every figure: without the pulse, done
+was read a cycle later, and reltol 1e-3 moved the tone gain by 0.15 dB.
+
+Fix: the whole bench integrates with the trapezoidal method.
