@@ -19,7 +19,8 @@ You run the shortest bench of each block at every crossing, and the whole circui
     make crossings
 
 which runs ``signoff sim signoff/crossings.toml BENCH --corner CROSSING`` for every pair and prints the figures.
-The figures below were printed by those commands, one bench at one crossing, on the circuits of the commit that
+The figures below were printed by those commands (the whole bench at ff_hot_low by the CI run's sign-off of
+this configuration), one bench at one crossing, on the circuits of the commit that
 holds this page (lna_core and replica_pair extracted). signoff/crossings.toml keeps as rows the cases that once
 failed: the kickback at ss_low_r and ss_cold_high, and the held code and gm error at ff_hot_low. ``make test``
 signs it off, and only the benches of those rows run there.
@@ -27,21 +28,21 @@ signs it off, and only the benches of those rows run there.
 Results
 -------
 
-================================== =========== ============ ========= ========
-figure                             ff_hot_low  ss_cold_high ff_high_r ss_low_r
-================================== =========== ============ ========= ========
-trim code (ac)                     10          12           8         16
-core current I1 (mA)               4.85        5.23         4.46      6.00
-gain (dB)                          21.48       20.74        21.59     20.77
-ratio rises over 32 codes          yes         yes          yes       yes
-drains' greatest offset (mV)       42.2        12.4         25.6      11.9
-loop phase margin (deg)            none (1)    72.9         74.4      74.4
-comparator trip error (%)          0.02    -0.08        0.07  -0.29
-kickback (mV)                      0.06    0.13         0.06  0.16
-held code, reference (whole)       WHOLE_FHL_CODE WHOLE_SCH_CODE
-gm error (%)                       WHOLE_FHL_GM WHOLE_SCH_GM
-tone gain (dB)                     WHOLE_FHL_RF WHOLE_SCH_RF
-================================== =========== ============ ========= ========
+============================ ========== ============ ========= ========
+figure                       ff_hot_low ss_cold_high ff_high_r ss_low_r
+============================ ========== ============ ========= ========
+trim code (ac)               10         12           8         16
+core current I1 (mA)         4.85       5.23         4.46      6.00
+gain (dB)                    21.48      20.74        21.59     20.77
+ratio rises over 32 codes    yes        yes          yes       yes
+drains' greatest offset (mV) 42.2       12.4         25.6      11.9
+loop phase margin (deg)      none (1)   72.9         74.4      74.4
+comparator trip error (%)    0.02       -0.08        0.07      -0.29
+kickback (mV)                0.06       0.13         0.06      0.16
+held code, reference (whole) 10, 10     (2)
+gm error (%) (whole)         -0.30      (2)
+tone gain (dB) (whole)       21.45      (2)
+============================ ========== ============ ========= ========
 
 (1) At ff_hot_low the common-mode loop has no unity-gain crossing at code 31, and the drains fall more than
 30 mV under the taps' midpoint from code 27 on. There R_REP drops 0.25 V at code 31, which leaves M_CM 48 mV, so
@@ -63,3 +64,5 @@ The first runs at the crossings found three cases:
   ramp with uic, the kit's RF model stalled at -40 C while M1 and M2 were both off and the cascode node hung on
   the extracted core's 90 fF to out (Design failures, "Whole bench stalled at -40 C"). This is open on the
   pending list.
+
+(2) Not finished: the whole bench stalls at -40 C on the extracted core (see the last failure above).

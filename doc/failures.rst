@@ -331,4 +331,6 @@ sample's extracted core. The same deck finished with trapezoidal integration, wi
 the pulse that forces a fine step, but only trapezoidal integration kept every figure: without the pulse, done
 was read a cycle later, and reltol 1e-3 moved the tone gain by 0.15 dB.
 
-Fix: the whole bench integrates with the trapezoidal method.
+Tried: the whole bench integrates with the trapezoidal method. Sample 11 then finished, but sample 24 stopped
+the same way 17 ns into the tone, so the row stays open on the pending list. The 29 samples that finished give
+a sigma of 3.95%.

@@ -40,9 +40,12 @@ are described in doc/layout.rst and the sizing of the core in doc/sizing.rst.
 
 ## Results
 
-Every figure below was printed by `signoff sim CONFIG BENCH --corner CORNER`, one bench at one corner, on the
+Every figure below was printed by `signoff sim CONFIG BENCH --corner CORNER`, one bench at one corner, or (the
+whole bench, the loop margins and the mismatch samples) by the CI run's `signoff run signoff/mulra.toml`, on the
 circuits of the commit that holds this table, with lna_core and replica_pair extracted from their layouts (the
-other cells are schematics with estimated wire loads). Each bench finds its own calibration code. The corners
+other cells are schematics with estimated wire loads). signoff prints these rows as met "on the schematic"
+because every bench also holds schematic cells; the run folders' cells.spice show lna_core "extracted by the
+project" and replica_pair "extracted by Magic". Each bench finds its own calibration code. The corners
 are those of the specification: tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C), fast (ff, 1.32 V, -40 C) and slow_cold
 (ss, 1.08 V, -40 C), with the passives at their own corners. The crossings are in doc/crossings.rst.
 
@@ -57,7 +60,7 @@ are those of the specification: tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C), fast 
 | Gamma_opt magnitude | sparam | 0.096 | 0.102 | 0.150 | 0.108 | plan 0.1 at tt |
 | NF - NFmin (dB) | sparam | 0.022 | 0.030 | 0.042 | 0.025 | plan 0.1 at tt |
 | Input resonance (GHz) | sparam | 2.456 | 2.355 | 2.565 | 2.345 | plan 2.44 +/- 0.02 at tt |
-| Tone gain after calibration (dB) | whole | 21.43 | 21.58 | 20.67 | (1) | at least 14 |
+| Tone gain after calibration (dB) | whole | 21.48 | 21.65 | 20.70 | (1) | at least 14 |
 | Cycles from reset to done | whole | 41.0 | 41.0 | 41.0 | (1) | at most 60 |
 | Held code, reference code | whole | 11, 11 | 14, 15 | 8, 8 | (1) | within 1 LSB |
 | Core gm error against 4/(c R_REP) (%) | whole | -0.38 | -3.68 | -0.47 | (1) | within +/-10 (project row) |
@@ -68,7 +71,7 @@ are those of the specification: tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C), fast 
 | Resolution of 0.1 mV (ns) | comparator | 10.9 | 15.0 | 8.3 | 14.8 | |
 | Large-signal factor c | replica | 0.972 | 0.978 | 0.969 | 0.961 | |
 | Drains' greatest offset from the taps (mV) | replica | 17.6 | 21.0 | 25.4 | 24.8 | at most 30 (project row) |
-| Common-mode loop phase margin (deg) | cm_loop | 74.3 | 77.7 | 72.3 | 75.4 | at least 45 (project row) |
+| Common-mode loop phase margin (deg) | cm_loop | 75.5 | 78.7 | 73.5 | 76.5 | at least 45 (project row) |
 | IIP3 (dBm) | iip3 | -2.0 | | | | at least -10 (stretch, tt only) |
 
 (1) The whole bench does not finish at slow_cold on the extracted core: from the supply ramp, the kit's RF
@@ -76,9 +79,11 @@ transistor model takes femtosecond steps at -40 C while M1 and M2 are both off a
 core's 90 fF to out. Its rows stand on the pending list, and doc/failures.rst records what was tried. On the
 schematic core the same bench held code 11 at slow_cold (gm error -3.45%).
 
-The gain spread over the four corners is 1.09 dB (stretch limit 2 dB). With the comparator's inputs resized for
-offset, `signoff sim signoff/mulra.toml whole --corner tt --samples 30` read a gm-error sigma of 4.51% over 30
-fixed-seed samples (mean -1.60%), against the specification's 10% and the plan's 6% (doc/mismatch.rst). M2's
+The gain spread over the four corners is 1.10 dB (stretch limit 2 dB). In the CI run's 30 fixed-seed samples at
+tt, one sample (24) stopped with "timestep too small" 17 ns into the tone, which voids the gm_sigma row, so it
+stands on the pending list. The other 29 give a gm-error sigma of 3.95% (all 30 printed gm errors, taken before
+the tone, give 3.97% with a mean of -1.66% and held codes 7 to 14), against the specification's 10% and the plan's
+6% (doc/mismatch.rst). M2's
 switched gate moves K and the noise figure a little against a gate held on vcg (K 18.2 against 21.4, NF 2.01
 against 2.10 dB at tt, from the sparam and noise benches and copies of them with the gate on an ideal copy of
 vcg, on the schematic core), well within the limits.
@@ -110,8 +115,9 @@ script on both layouts, signs off signoff/lna_core.toml, signoff/replica_pair.to
 signoff/crossings.toml, and then lists each bench run's simulation time. Only a last line of SIGNOFF PASS is
 signed off; SIGNOFF OPEN means that every failure stands on the pending list.
 
-The whole bench takes about 140 to 200 s of ngspice analysis time on one thread at tt, over the 60 s aimed at
-in the plan, because the clock's edges set most of its time points.
+In the CI run the whole bench took 119 to 142 s of ngspice analysis time on one thread at tt, slow and fast, over
+the 60 s aimed at in the plan, because the clock's edges set most of its time points, and the two-tone bench took
+398 s at its reltol of 1e-6.
 
 ## Tools
 
