@@ -180,7 +180,8 @@ waveforms were read. Each case names the run that showed it.
      - The gm-error sigma over 30 samples was 8.3% (mean -5.7%), and no breakdown by block existed.
      - moderate
      - The comparator's input pairs were found in weak inversion at slow_cold, where they amplify their tails'
-       mismatch six times, and were resized. The sigma at tt is 4.51% over 30 samples. The breakdown by block
+       mismatch six times, and were resized. In the CI run the 29 samples at tt that finished give 3.95% (one
+       stopped in the tone window, pending list). The breakdown by block
        has not been run (pending list).
      - row gm_sigma; the note Mismatch
    * - L7
@@ -241,7 +242,7 @@ Review of the revised plan
      - A 1.9 dB noise figure, a Gamma_opt magnitude of 0.1 and 5 mW during calibration cannot hold together.
      - moderate
      - Noise budget 2.0 dB at tt, 6 mW during calibration on the macro's own supply. The extracted core reads
-       1.97 dB at tt.
+       1.87 dB at tt in the CI run.
      - noise and sparam benches; row calibration_power_mw
    * - P5
      - The first circuit held every measure of the mismatch budget and still measured 8.3%, because the kit's
@@ -254,5 +255,6 @@ Review of the revised plan
        extracted resonance would move by about 25 MHz with no step to retune it.
      - moderate
      - Estimated loads stay in the top SPICE on every net between a drawn and a schematic leaf. The extracted
-       core resonated at 2.414 GHz, and Lg was retuned to 5.52 nH for 2.4405 GHz at tt.
+       core resonated at 2.414 GHz, and Lg was retuned to 5.52 nH for 2.4405 GHz at tt. With the bias
+       repaired, calibration holds 5.04 mA and the CI run reads 2.456 GHz, inside the 20 MHz budget.
      - sparam bench on the extracted netlist (figure input_resonance_ghz)

@@ -270,7 +270,8 @@ the schematic, outside the 20 MHz budget.
 
 Cause: the drawn gate frame and Ce's straps add about 30 fF at the gate that the schematic's estimate lacks.
 
-Fix: Lg was retuned on the extracted core from 5.645 to 5.52 nH, which put the resonance at 2.4405 GHz at tt.
+Fix: Lg was retuned on the extracted core from 5.645 to 5.52 nH, which put the resonance at 2.4405 GHz at tt
+(sparam bench). Once the bias repairs raised the held current to 5.04 mA, the CI run read 2.456 GHz.
 
 Whole bench slowed by the extracted core
 ----------------------------------------
