@@ -11,7 +11,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists logic layout extract-own rules pictures run test clean sizing test-sizing schematics-check
+.PHONY: all netlists logic layout extract-own rules pictures run test clean sizing test-sizing schematics-check mismatch-breakdown
 .NOTPARALLEL:
 
 all: netlists logic
@@ -102,6 +102,10 @@ crossings: all layout extract-own
 	      signoff sim signoff/crossings.toml whole --corner $$corner --samples 0; done \
 	    >build/crossings/whole.log 2>&1 ) & wait
 	@grep -h -E "^(ac|replica|comparator|cm_loop|whole) [a-z_]+:|^row " build/crossings/*.log
+
+# The gm_sigma samples at tt with mismatch on one block at a time, in copies under build/mismatch/
+mismatch-breakdown: all layout extract-own
+	bash benches/mismatch_breakdown.sh
 
 # Fit sg13_lv_nmos at tt and size the LNA core, free and at the width and current that calibration holds
 sizing:

@@ -13,13 +13,16 @@ Mulra whole circuit: start-up, calibration, power, gm probe and 2.44 GHz tone
 * time step too small 15 ns into the tone.
 .options klu method=trap
 
-* Timeline (us): supply ramp 0 to 0.2, reset released at 1.0, done by 7.0 at the latest (60 cycles),
-* power window 7.1 to 8.1, 10 MHz gm probe 8.1 to 8.5, tone from 8.52 to the end at 8.56
-.param t_rst=1.0u t_probe0=8.1u t_probe1=8.5u t_tone=8.52u
+* Timeline (us): supply ramp 0 to 2, reset released at 2.8, done by 8.8 at the latest (60 cycles),
+* power window 8.9 to 9.9, 10 MHz gm probe 9.9 to 10.3, tone from 10.32 to the end at 10.36.
+* The ramp takes 2 us because a faster one drags the core's cascode node up through its
+* extracted coupling to out while M1 and M2 are both off, and at -40 C the kit's RF model
+* then takes femtosecond steps.
+.param t_ramp=2u t_rst=2.8u t_probe0=9.9u t_probe1=10.3u t_tone=10.32u
 
 * Supply, reference, clock and reset
-vdd vdd 0 pwl(0 0 0.2u {vdd})
-vref_src vref_src 0 pwl(0 0 0.2u 1.0)
+vdd vdd 0 pwl(0 0 {t_ramp} {vdd})
+vref_src vref_src 0 pwl(0 0 {t_ramp} 1.0)
 rref_src vref_src vref 100
 vclk clk_src 0 pulse(0 {vdd} 0.3u 1n 1n 49n 100n)
 rclk clk_src clk 1k
@@ -32,15 +35,16 @@ vprobe_off rf_b rf_a sin(0 -2m 10meg {t_probe1} 0 0)
 vtone rf_c rf_b sin(0 6.325m 2.44g {t_tone} 0 0)
 rsource rf_c rf_in 50
 
-* Force a fine time step in the tone window only
-vstep step 0 pwl(0 0 20p 1 40p 0) td={t_tone} r=0
+* Break the time step every 40 ps in the tone window only. Left to grow there, the step
+* stopped one mismatch sample with "timestep too small" 17 ns into the tone.
+vstep step 0 pulse(0 1 {t_tone} 10p 10p 0 40p)
 rstep step 0 1k
 
 * Device under test and its logic on vdd, the mixer load on a supply of its own so that vdd carries the macro alone
 xdut rf_in rf_out vref code4 code3 code2 code1 code0 cmp_clk rep_en done cmp vdd 0 mulra
 xlogic clk rst_n cmp code4 code3 code2 code1 code0 cmp_clk rep_en done cal_sat vdd 0 mulra_cal_cosim
 vmixer_bias vb 0 0.55
-vmixer_vdd mixer_vdd 0 pwl(0 0 0.2u {vdd})
+vmixer_vdd mixer_vdd 0 pwl(0 0 {t_ramp} {vdd})
 xmixer rf_out gate vb mixer_vdd 0 mixer_input
 
 * Reference: the trim search on a copy of bias_trim and gm_replica, its loads and its large-signal factor
@@ -60,7 +64,7 @@ reset
 * Power up, calibrate, probe and amplify
 save v(vdd) i(vdd) v(rst_n) v(done) v(cal_sat) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(rf_in) v(gate) v(xdut.xrf.src) v(xdut.xrf.gate) i(l.xdut.xrf.xls.l1)
-tran 2n 8.56u 0 2n uic
+tran 2n 10.36u 0 2n uic
 
 * Signals and windows for the figures
 let sig_vdd = v(vdd)
@@ -76,15 +80,15 @@ let sig_vgs = v(xdut.xrf.gate) - v(xdut.xrf.src)
 let sig_ids = i(l.xdut.xrf.xls.l1)
 let sig_pin = v(rf_in)
 let sig_gate = v(gate)
-set power_from = 7.1u
-set power_to = 8.1u
-set code_at = 7.05u
-set probe_from = 8.15u
-set probe_to = 8.5u
-set tone_from = 8.545u
-set tone_to = 8.56u
+set power_from = 8.9u
+set power_to = 9.9u
+set code_at = 8.85u
+set probe_from = 9.95u
+set probe_to = 10.3u
+set tone_from = 10.345u
+set tone_to = 10.36u
 set clock_period = 100n
-meas tran saturated find v(cal_sat) at=7.05u
+meas tran saturated find v(cal_sat) at=8.85u
 .endc
 
 .include benches/whole_measure.inc

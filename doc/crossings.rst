@@ -39,9 +39,9 @@ drains' greatest offset (mV) 42.2       12.4         25.6      11.9
 loop phase margin (deg)      none (1)   72.9         74.4      74.4
 comparator trip error (%)    0.02       -0.08        0.07      -0.29
 kickback (mV)                0.06       0.13         0.06      0.16
-held code, reference (whole) 10, 10     (2)
-gm error (%) (whole)         -0.30      (2)
-tone gain (dB) (whole)       21.45      (2)
+held code, reference (whole) 10, 10     12, 12
+gm error (%) (whole)         -0.30      -1.39
+tone gain (dB) (whole)       21.45      20.73
 ============================ ========== ============ ========= ========
 
 (1) At ff_hot_low the common-mode loop has no unity-gain crossing at code 31, and the drains fall more than
@@ -62,7 +62,6 @@ The first runs at the crossings found three cases:
 - The common-mode loop's range at ff_hot_low, above.
 - The whole bench at ss_cold_high did not finish in its ten minutes, and neither did slow_cold: from a supply
   ramp with uic, the kit's RF model stalled at -40 C while M1 and M2 were both off and the cascode node hung on
-  the extracted core's 90 fF to out (Design failures, "Whole bench stalled at -40 C"). This is open on the
-  pending list.
-
-(2) Not finished: the whole bench stalls at -40 C on the extracted core (see the last failure above).
+  the extracted core's 90 fF to out (Design failures, "Whole bench stalled at -40 C"). The supply now ramps
+  in 2 us, and the whole bench at ss_cold_high holds code 12 in 41 cycles with a gm error of -1.39%
+  (`signoff sim signoff/crossings.toml whole --corner ss_cold_high --samples 0`).

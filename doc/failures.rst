@@ -318,8 +318,14 @@ schematic core. Tolerances (abstol, gmin, rshunt, trtol, maxord, trapezoidal int
 Tried: the bench started from the operating point at full supply with reset held. The cold window then ran in
 3.4 s, but at tt the comparator's first decision never regenerated (the drains 110.5 mV apart against a
 98.6 mV step, the latch left low), so the search held code 16. The operating point had left the StrongARM in a
-state that its first clock did not resolve, and the bench went back to the supply ramp. The whole bench at
--40 C is open on the pending list.
+state that its first clock did not resolve, and the bench went back to the supply ramp.
+
+Fix: the supply ramps in 2 us instead of 0.2 us, and reset is released 0.8 us after the ramp as before. The
+slower ramp drags the cascode node to 0.14 V at most before M1's gate comes up through R_G and M1 pulls it to
+the source. A ramp of 0.5 us still stalled at 0.38 us, and 2 us ran the first 2.3 us at slow_cold in 30 s. The
+whole bench at slow_cold then held code 11 in 41 cycles with a gm error of -3.81%
+(`signoff sim signoff/mulra.toml whole --corner slow_cold --samples 0`, 125 s of analysis), and at ss, 1.32 V,
+-40 C it held code 12 with -1.39%.
 
 Mismatch sample lost in the tone window
 ---------------------------------------
@@ -333,5 +339,10 @@ the pulse that forces a fine step, but only trapezoidal integration kept every f
 was read a cycle later, and reltol 1e-3 moved the tone gain by 0.15 dB.
 
 Tried: the whole bench integrates with the trapezoidal method. Sample 11 then finished, but sample 24 stopped
-the same way 17 ns into the tone, so the row stays open on the pending list. The 29 samples that finished give
-a sigma of 3.95%.
+the same way 17 ns into the tone (8.53726 us, a step of 2.5e-21 s on rf_in). A tone whose amplitude rises over
+4 ns stopped sample 24 at the same instant, so the tone's onset was not the cause.
+
+Fix: the pulse source that forced one fine step at the tone's start became a pulse train with a 40 ps period
+through the whole tone window, so the step never grows past 40 ps there. Sample 24 then finished in 75 s of
+analysis with a tone gain of 21.44 dB. With the 2 us supply ramp above, all 30 samples at tt finished, with a
+gm-error sigma of 3.97% (`signoff sim signoff/mulra.toml whole --corner tt`).
