@@ -17,8 +17,10 @@ save v(ts_cmp) v(ts_cmp_clk) v(ts_dp) v(ts_dn) v(ts_sp) v(ts_sn) v(xcmp.outp) v(
 alterparam ts_code = $trim_code
 alterparam ts_rep = 1
 alterparam ts_clock = 1
-set sweep_low = -100u
-set sweep_high = 100u
+* The sweep takes dp - dn from about 0 to twice the step, so a trip point anywhere in
+* between is measured rather than failing the bracket check
+set sweep_low = -500u
+set sweep_high = 500u
 
 * Check that the sweep brackets the trip point
 alterparam trip_current = $sweep_low
