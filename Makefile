@@ -11,7 +11,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists logic logic-test layout extract-own rules pictures run test clean sizing test-sizing schematics-check
+.PHONY: all netlists logic logic-test flow layout extract-own rules pictures run test clean sizing test-sizing schematics-check
 .NOTPARALLEL:
 
 all: netlists logic
@@ -38,6 +38,10 @@ $(RTL_DIR)/mulra_cal_cosim.vvp: rtl/mulra_cal.sv rtl/mulra_cal_cosim.sv
 # Testbench of the calibration logic around the sense path's model, and the reset test
 logic-test:
 	bash tb/logic.sh
+
+# Calibration logic through the stock OpenROAD flow into build/flow, with its slacks and route violations
+flow:
+	bash flow/run.sh
 
 # The whole circuit and the noise bench at tt: code, done cycles, gain, gm error, power, noise figure
 run: all layout extract-own
