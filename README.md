@@ -88,6 +88,12 @@ switched gate moves K and the noise figure a little against a gate held on vcg (
 against 2.10 dB at tt, from the sparam and noise benches and copies of them with the gate on an ideal copy of
 vcg, on the schematic core), well within the limits.
 
+The calibration logic passes its testbench around the sense path's model with no failure in 47 searches and its
+reset test with no unknown output (`signoff sim signoff/mulra.toml logic --corner tt`). Through the stock
+OpenROAD flow it routes with no violation, with setup slacks of 68.671 ns (slow) and 69.167 ns (fast) and hold
+slacks of 0.292 ns (slow) and 0.123 ns (fast) under a 5% derate (`signoff sim signoff/mulra.toml flow --corner
+tt`). doc/logic.rst describes both.
+
 ## Commands
 
 You build the netlists, the logic, the layouts and the core's extraction, then run the whole circuit at the
@@ -107,6 +113,8 @@ tone gain, the gm error, the supply power and the noise figure.
 | `make sizing` | fits sg13_lv_nmos at tt and sizes the core (doc/sizing.rst) |
 | `make crossings` | runs each block's shortest bench at the four crossings and the whole circuit at two (doc/crossings.rst) |
 | `make pictures` | redraws the layout pictures in doc/ |
+| `make logic-test` | runs the calibration logic's testbench around the sense path's model and the reset test in Icarus (doc/logic.rst) |
+| `make flow` | takes the calibration logic through the stock OpenROAD flow into build/flow and prints its slacks (doc/logic.rst) |
 | `make test` | what CI runs (`bash .ci/run`) |
 
 `make test` prints the open items of `signoff/pending`, checks that the committed schematics are the writer's
@@ -126,7 +134,8 @@ the 60 s aimed at in the plan, because the clock's edges set most of its time po
 | signoff | the project's sign-off command. Only a last line of SIGNOFF PASS is signed off |
 | xschem | netlists the leaf cells in cells/ |
 | ngspice 45 with XSPICE d_cosim | every bench |
-| Icarus Verilog | compiles the calibration logic for co-simulation |
+| Icarus Verilog | compiles the calibration logic for co-simulation, its testbench and its reset test |
+| OpenROAD-flow-scripts with Yosys and OpenROAD | the stock flow of the ihp-sg13g2 platform for the calibration logic, from $FLOW_HOME |
 | Magic | draws and extracts the layouts with the kit's device generators |
 | KLayout (Python module) | the rule script, its tests and the layout pictures |
 | IHP SG13G2 PDK | devices, corners, standard cells and the Magic technology, from $PDK_ROOT/ihp-sg13g2 |
@@ -142,7 +151,9 @@ the 60 s aimed at in the plan, because the clock's edges set most of its time po
 | layout/ | Magic scripts of lna_core and replica_pair, the core's own extraction and finger merge, the rule script and the picture script |
 | sizing/ | the sizing script |
 | rtl/ | calibration logic and its co-simulation wrapper |
+| tb/ | testbench and reset test of the calibration logic, and the script that runs both |
+| flow/ | the flow script of the calibration logic, its configuration and constraints |
 | benches/ | ngspice testbenches and their measurement blocks |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | design review, design failures, sizing, the Ce match note, layout, mismatch and crossings |
-| tests/ | tests of the measurements, the sizing script, the finger merge and the rule script (cases in tests/cases/), the planted layout fault in tests/faults/, and the run-time listing |
+| doc/ | design review, design failures, sizing, the Ce match note, layout, mismatch, crossings and the calibration logic |
+| tests/ | tests of the measurements, the sizing script, the finger merge and the rule script (cases in tests/cases/), the planted layout and logic faults in tests/faults/, and the run-time listing |
