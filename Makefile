@@ -81,6 +81,7 @@ pictures: layout
 test: all layout extract-own schematics-check
 	@echo "open items (signoff/pending):"; cat signoff/pending
 	python3 tests/test_measures.py
+	python3 tests/test_model.py
 	python3 tests/test_sizing.py
 	python3 tests/test_merge_fingers.py
 	$(PYTHON_EXE) tests/test_rules.py

@@ -1,0 +1,225 @@
+// Mulra real-number model
+
+`timescale 1ns/1ps
+module mulra_model;
+
+  // Bias chain: I1 = mirror_ratio * pmos_ratio * (i_reference / reference_legs) * (10 + code + half_leg)
+  real reference_ua;
+  real reference_legs;
+  real pmos_ratio;
+  real mirror_ratio;
+  real fixed_legs;
+  real half_leg;
+
+  // Core gm: gm = gm_ref * (I1 / i1_ref) ^ (gm_slope + gm_bend * ln(I1 / i1_ref))
+  real gm_ref_ms;
+  real i1_ref_ma;
+  real gm_slope;
+  real gm_bend;
+
+  // Gain to the mixer gate: A = z_t * gm / (1 + gm * r_deg)
+  real z_t_ohm;
+  real r_deg_ohm;
+
+  // Noise factor: F = 1 + f_fixed + g_channel / gm
+  real f_fixed;
+  real g_channel_ms;
+
+  // Calibration draws
+  real offset_sigma_mv;
+  real gm_sigma;
+  integer draws;
+  integer seed;
+  integer draw_seed;
+
+  string  params_file;
+  real    drain_nominal_mv [0:31];
+
+  logic       clk = 1'b0;
+  logic       rst_n = 1'b0;
+  logic       cmp;
+  logic [4:0] code;
+  logic       cmp_clk;
+  logic       rep_en;
+  logic       done;
+  logic       cal_sat;
+
+  mulra_cal calibration (
+    .clk(clk), .rst_n(rst_n), .cmp(cmp), .code(code), .cmp_clk(cmp_clk),
+    .rep_en(rep_en), .done(done), .cal_sat(cal_sat)
+  );
+
+  mulra_sense #(.SEED(1)) sense (.code(code), .rep_en(rep_en), .cmp_clk(cmp_clk), .cmp(cmp));
+
+  // 10 MHz calibration clock
+  always #50 clk = ~clk;
+
+  function automatic real core_current_ma(input real code_value, input real half);
+    return mirror_ratio * pmos_ratio * (reference_ua / reference_legs) * (fixed_legs + code_value + half) * 1.0e-3;
+  endfunction
+
+  function automatic real core_gm_ms(input real i1_ma);
+    real ratio_log;
+    ratio_log = $ln(i1_ma / i1_ref_ma);
+    return gm_ref_ms * $exp((gm_slope + gm_bend * ratio_log) * ratio_log);
+  endfunction
+
+  function automatic real gain_db(input real gm_ms);
+    real gm;
+    gm = gm_ms * 1.0e-3;
+    return 20.0 * $log10(z_t_ohm * gm / (1.0 + gm * r_deg_ohm));
+  endfunction
+
+  function automatic real nf_db(input real gm_ms);
+    return 10.0 * $log10(1.0 + f_fixed + g_channel_ms / gm_ms);
+  endfunction
+
+  // Read one "name value" line a parameter, each exactly once
+  localparam int SCALARS = 17;
+
+  function automatic string scalar_name(input int item);
+    case (item)
+      0:  return "reference_ua";
+      1:  return "reference_legs";
+      2:  return "pmos_ratio";
+      3:  return "mirror_ratio";
+      4:  return "fixed_legs";
+      5:  return "half_leg";
+      6:  return "gm_ref_ms";
+      7:  return "i1_ref_ma";
+      8:  return "gm_slope";
+      9:  return "gm_bend";
+      10: return "z_t_ohm";
+      11: return "r_deg_ohm";
+      12: return "f_fixed";
+      13: return "g_channel_ms";
+      14: return "step_mv";
+      15: return "offset_mv";
+      16: return "noise_mv";
+      default: return "";
+    endcase
+  endfunction
+
+  task automatic read_params(input string file_name);
+    integer file;
+    integer status;
+    integer index;
+    integer slot;
+    string  name;
+    real    value;
+    real    scalar [SCALARS];
+    bit     seen [SCALARS + 32];
+
+    for (int item = 0; item < SCALARS + 32; item++) seen[item] = 1'b0;
+    file = $fopen(file_name, "r");
+    if (file == 0) $fatal(1, "model: cannot open parameter file %s", file_name);
+    while (!$feof(file)) begin
+      status = $fscanf(file, "%s %f\n", name, value);
+      if (status != 2) begin
+        if (!$feof(file)) $fatal(1, "model: unreadable line in %s", file_name);
+      end else begin
+        slot = -1;
+        for (int item = 0; item < SCALARS; item++) if (name == scalar_name(item)) slot = item;
+        if (slot < 0 && $sscanf(name, "drain_mv_%d", index) == 1 && index >= 0 && index < 32) slot = SCALARS + index;
+        if (slot < 0) $fatal(1, "model: unknown parameter %s", name);
+        if (seen[slot]) $fatal(1, "model: %s given twice", name);
+        seen[slot] = 1'b1;
+        if (slot < SCALARS) scalar[slot] = value;
+        else sense.drain_mv[slot - SCALARS] = value;
+      end
+    end
+    $fclose(file);
+    for (int item = 0; item < SCALARS + 32; item++)
+      if (!seen[item]) $fatal(1, "model: parameter %0d of %0d missing from %s", item, SCALARS + 32, file_name);
+
+    reference_ua = scalar[0];
+    reference_legs = scalar[1];
+    pmos_ratio = scalar[2];
+    mirror_ratio = scalar[3];
+    fixed_legs = scalar[4];
+    half_leg = scalar[5];
+    gm_ref_ms = scalar[6];
+    i1_ref_ma = scalar[7];
+    gm_slope = scalar[8];
+    gm_bend = scalar[9];
+    z_t_ohm = scalar[10];
+    r_deg_ohm = scalar[11];
+    f_fixed = scalar[12];
+    g_channel_ms = scalar[13];
+    sense.step_mv = scalar[14];
+    sense.offset_mv = scalar[15];
+    sense.noise_mv = scalar[16];
+  endtask
+
+  // Run the logic from reset to done against the sense model
+  task automatic calibrate(output integer held, output integer cycles, output logic saturated);
+    rst_n = 1'b0;
+    repeat (3) @(negedge clk);
+    rst_n = 1'b1;
+    cycles = 0;
+    while (!done && cycles < 100) begin
+      @(posedge clk);
+      cycles = cycles + 1;
+    end
+    if (!done) $fatal(1, "model: no done within 100 cycles");
+    held = code;
+    saturated = cal_sat;
+  endtask
+
+  // Print the calibrated figures, and the sweeps on request
+  initial begin
+    integer held;
+    integer cycles;
+    logic   saturated;
+    real    i1;
+    real    gm;
+
+    if (!$value$plusargs("params=%s", params_file)) $fatal(1, "model: no +params=FILE");
+    read_params(params_file);
+    for (int index = 0; index < 32; index++) drain_nominal_mv[index] = sense.drain_mv[index];
+
+    calibrate(held, cycles, saturated);
+    i1 = core_current_ma(held, half_leg);
+    gm = core_gm_ms(i1);
+    $display("model_code = %0d", held);
+    $display("model_cycles = %0d", cycles);
+    $display("model_cal_sat = %0d", saturated);
+    $display("model_i1_ma = %.4f", i1);
+    $display("model_gm_ms = %.3f", gm);
+    $display("model_gain_db = %.4f", gain_db(gm));
+    $display("model_nf_db = %.4f", nf_db(gm));
+
+    // Sweep the trim code with the search done
+    if ($test$plusargs("sweep_codes")) begin
+      $display("code  I1 (mA)  gm (mS)  gain (dB)  NF (dB)");
+      for (int code_value = 0; code_value < 32; code_value++) begin
+        i1 = core_current_ma(code_value, half_leg);
+        gm = core_gm_ms(i1);
+        $display("sweep %2d  %7.3f  %7.2f  %9.3f  %7.3f", code_value, i1, gm, gain_db(gm), nf_db(gm));
+      end
+    end
+
+    // Draw comparator offset and replica gain, then calibrate again
+    if ($value$plusargs("draws=%d", draws)) begin
+      if (!$value$plusargs("seed=%d", draw_seed)) $fatal(1, "model: draws need +seed=N");
+      if (!$value$plusargs("offset_sigma_mv=%f", offset_sigma_mv)) $fatal(1, "model: draws need +offset_sigma_mv");
+      if (!$value$plusargs("gm_sigma=%f", gm_sigma)) $fatal(1, "model: draws need +gm_sigma");
+      seed = draw_seed;
+      for (int draw = 0; draw < draws; draw++) begin
+        real offset;
+        real gain_scale;
+        offset = offset_sigma_mv * $dist_normal(seed, 0, 1000000) / 1.0e6;
+        gain_scale = 1.0 + gm_sigma * $dist_normal(seed, 0, 1000000) / 1.0e6;
+        sense.offset_mv = offset;
+        for (int index = 0; index < 32; index++) sense.drain_mv[index] = gain_scale * drain_nominal_mv[index];
+        calibrate(held, cycles, saturated);
+        i1 = core_current_ma(held, half_leg);
+        gm = core_gm_ms(i1);
+        $display("draw %4d  offset %7.3f mV  replica gain %6.4f  code %2d  cycles %0d  sat %0d  gain %7.3f dB  NF %6.3f dB",
+                 draw, offset, gain_scale, held, cycles, saturated, gain_db(gm), nf_db(gm));
+      end
+    end
+    $finish;
+  end
+
+endmodule
