@@ -11,7 +11,8 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists logic layout extract-own rules pictures run test clean sizing test-sizing schematics-check
+.PHONY: all netlists logic layout extract-own rules pictures run test clean sizing test-sizing schematics-check \
+	model-params model-sweeps
 .NOTPARALLEL:
 
 all: netlists logic
@@ -103,6 +104,21 @@ crossings: all layout extract-own
 	      signoff sim signoff/crossings.toml whole --corner $$corner --samples 0; done \
 	    >build/crossings/whole.log 2>&1 ) & wait
 	@grep -h -E "^(ac|replica|comparator|cm_loop|whole) [a-z_]+:|^row " build/crossings/*.log
+
+# Model parameters from the model bench at tt, committed as model/model_tt.params
+model-params: all layout extract-own
+	signoff sim signoff/mulra.toml model --corner tt --samples 0
+	cp build/signoff/mulra.sim.model/spec/model/tt/model.params model/model_tt.params
+
+# Model alone: gain, noise figure and held code over the trim range and 1,000 seeded
+# calibration draws. The replica's 3.1% and the comparator's 2.5 mV add to the 4% gm sigma
+# of the whole bench's 30 samples at tt.
+model-sweeps:
+	@mkdir -p build/model
+	iverilog -g2012 -s mulra_model -o build/model/mulra_model.vvp rtl/mulra_cal.sv model/mulra_sense.sv model/mulra_model.sv
+	vvp -n build/model/mulra_model.vvp +params=model/model_tt.params +sweep_codes \
+	  +draws=1000 +seed=2440 +offset_sigma_mv=2.5 +gm_sigma=0.031 >build/model/sweeps.log
+	@grep -v "^draw " build/model/sweeps.log
 
 # Fit sg13_lv_nmos at tt and size the LNA core, free and at the width and current that calibration holds
 sizing:

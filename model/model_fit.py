@@ -103,9 +103,9 @@ def fit_core(core, i1_ref_ma):
     return params, residuals
 
 
-def write_params(path, blocks, design, core_params, sense):
+def write_params(path, title, blocks, design, core_params, sense):
     """Write the model's parameter file, one "name value" a line."""
-    lines = [f"reference_ua {blocks['reference_ua']:.6g}"]
+    lines = [f"# {title}", f"reference_ua {blocks['reference_ua']:.6g}"]
     lines += [f"{name} {value:.6g}" for name, value in design.items()]
     lines += [f"{name} {value:.8g}" for name, value in core_params.items()]
     step = sum(blocks["replica"][code][1] for code in range(CODES)) / CODES

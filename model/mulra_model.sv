@@ -74,7 +74,7 @@ module mulra_model;
     return 10.0 * $log10(1.0 + f_fixed + g_channel_ms / gm_ms);
   endfunction
 
-  // Read one "name value" line a parameter, each exactly once
+  // Read one "name value" line a parameter, each exactly once; # starts a comment line
   localparam int SCALARS = 17;
 
   function automatic string scalar_name(input int item);
@@ -106,6 +106,7 @@ module mulra_model;
     integer index;
     integer slot;
     string  name;
+    string  line;
     real    value;
     real    scalar [SCALARS];
     bit     seen [SCALARS + 32];
@@ -113,11 +114,10 @@ module mulra_model;
     for (int item = 0; item < SCALARS + 32; item++) seen[item] = 1'b0;
     file = $fopen(file_name, "r");
     if (file == 0) $fatal(1, "model: cannot open parameter file %s", file_name);
-    while (!$feof(file)) begin
-      status = $fscanf(file, "%s %f\n", name, value);
-      if (status != 2) begin
-        if (!$feof(file)) $fatal(1, "model: unreadable line in %s", file_name);
-      end else begin
+    while ($fgets(line, file) > 0) begin
+      if (line.len() > 0 && line[0] != "#" && line != "\n") begin
+        status = $sscanf(line, "%s %f", name, value);
+        if (status != 2) $fatal(1, "model: unreadable line in %s: %s", file_name, line);
         slot = -1;
         for (int item = 0; item < SCALARS; item++) if (name == scalar_name(item)) slot = item;
         if (slot < 0 && $sscanf(name, "drain_mv_%d", index) == 1 && index >= 0 && index < 32) slot = SCALARS + index;
@@ -201,13 +201,27 @@ module mulra_model;
 
     // Draw comparator offset and replica gain, then calibrate again
     if ($value$plusargs("draws=%d", draws)) begin
+      real gm_nominal;
+      real code_sum, code_squares, gm_sum, gm_squares, gain_sum, gain_squares;
+      real gain_low, gain_high, nf_low, nf_high;
+      integer code_low, code_high, saturations;
+
+      if (draws < 2) $fatal(1, "model: at least 2 draws");
       if (!$value$plusargs("seed=%d", draw_seed)) $fatal(1, "model: draws need +seed=N");
       if (!$value$plusargs("offset_sigma_mv=%f", offset_sigma_mv)) $fatal(1, "model: draws need +offset_sigma_mv");
       if (!$value$plusargs("gm_sigma=%f", gm_sigma)) $fatal(1, "model: draws need +gm_sigma");
       seed = draw_seed;
+      gm_nominal = gm;
+      code_sum = 0; code_squares = 0; gm_sum = 0; gm_squares = 0; gain_sum = 0; gain_squares = 0;
+      gain_low = 1e9; gain_high = -1e9; nf_low = 1e9; nf_high = -1e9;
+      code_low = 31; code_high = 0; saturations = 0;
+
       for (int draw = 0; draw < draws; draw++) begin
         real offset;
         real gain_scale;
+        real gm_error;
+        real gain;
+        real noise_figure;
         offset = offset_sigma_mv * $dist_normal(seed, 0, 1000000) / 1.0e6;
         gain_scale = 1.0 + gm_sigma * $dist_normal(seed, 0, 1000000) / 1.0e6;
         sense.offset_mv = offset;
@@ -215,9 +229,38 @@ module mulra_model;
         calibrate(held, cycles, saturated);
         i1 = core_current_ma(held, half_leg);
         gm = core_gm_ms(i1);
+        gain = gain_db(gm);
+        noise_figure = nf_db(gm);
+        gm_error = 100.0 * (gm / gm_nominal - 1.0);
         $display("draw %4d  offset %7.3f mV  replica gain %6.4f  code %2d  cycles %0d  sat %0d  gain %7.3f dB  NF %6.3f dB",
-                 draw, offset, gain_scale, held, cycles, saturated, gain_db(gm), nf_db(gm));
+                 draw, offset, gain_scale, held, cycles, saturated, gain, noise_figure);
+
+        // Accumulate the spread
+        code_sum += held; code_squares += held * held;
+        gm_sum += gm_error; gm_squares += gm_error * gm_error;
+        gain_sum += gain; gain_squares += gain * gain;
+        if (held < code_low) code_low = held;
+        if (held > code_high) code_high = held;
+        if (gain < gain_low) gain_low = gain;
+        if (gain > gain_high) gain_high = gain;
+        if (noise_figure < nf_low) nf_low = noise_figure;
+        if (noise_figure > nf_high) nf_high = noise_figure;
+        if (saturated) saturations++;
       end
+
+      $display("draws = %0d", draws);
+      $display("draws_code_low = %0d", code_low);
+      $display("draws_code_high = %0d", code_high);
+      $display("draws_code_mean = %.3f", code_sum / draws);
+      $display("draws_code_sigma = %.3f", $sqrt((code_squares - code_sum * code_sum / draws) / (draws - 1)));
+      $display("draws_gm_error_mean_pct = %.3f", gm_sum / draws);
+      $display("draws_gm_error_sigma_pct = %.3f", $sqrt((gm_squares - gm_sum * gm_sum / draws) / (draws - 1)));
+      $display("draws_gain_low_db = %.3f", gain_low);
+      $display("draws_gain_high_db = %.3f", gain_high);
+      $display("draws_gain_sigma_db = %.4f", $sqrt((gain_squares - gain_sum * gain_sum / draws) / (draws - 1)));
+      $display("draws_nf_low_db = %.3f", nf_low);
+      $display("draws_nf_high_db = %.3f", nf_high);
+      $display("draws_saturated = %0d", saturations);
     end
     $finish;
   end

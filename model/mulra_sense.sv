@@ -7,13 +7,14 @@ module mulra_sense #(parameter int SEED = 1) (
   input  logic       cmp_clk,
   output logic       cmp
 );
+  // Defaults from the model bench's replica run at tt
   real drain_mv [0:31] = '{
-    65.0, 68.8, 72.5, 76.1, 79.5, 82.9, 86.2, 89.4,
-    92.5, 95.5, 98.5, 101.5, 104.3, 107.1, 109.9, 112.6,
-    115.3, 118.0, 120.6, 123.1, 125.7, 128.2, 130.6, 133.1,
-    135.5, 137.8, 140.2, 142.5, 144.8, 147.1, 149.3, 151.6
+    61.3, 65.3, 69.2, 72.9, 76.5, 80.0, 83.4, 86.7,
+    89.8, 92.8, 95.7, 98.5, 101.2, 103.7, 106.2, 108.5,
+    110.7, 112.9, 114.9, 116.9, 118.8, 120.6, 122.3, 123.9,
+    125.5, 126.9, 128.2, 129.4, 130.4, 131.4, 132.2, 132.9
   };   // replica drain difference dp - dn at each code, mV
-  real step_mv = 100.0;   // tap step sp - sn, mV
+  real step_mv = 98.8;    // tap step sp - sn, mV
   real offset_mv = 0.0;   // comparator input offset, mV
   real noise_mv = 0.3;    // comparator input noise sigma, mV (seeded)
 
