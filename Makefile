@@ -116,7 +116,7 @@ model-params: all layout extract-own
 model-sweeps:
 	@mkdir -p build/model
 	iverilog -g2012 -s mulra_model -o build/model/mulra_model.vvp rtl/mulra_cal.sv model/mulra_sense.sv model/mulra_model.sv
-	vvp -n build/model/mulra_model.vvp +params=model/model_tt.params +sweep_codes \
+	vvp -n build/model/mulra_model.vvp +params=model/model_tt.params +noise_seed=1 +sweep_codes \
 	  +draws=1000 +seed=2440 +offset_sigma_mv=2.5 +gm_sigma=0.031 >build/model/sweeps.log
 	@grep -v "^draw " build/model/sweeps.log
 

@@ -75,7 +75,7 @@ def main():
                                  capture_output=True, text=True)
     if compile_run.returncode != 0:
         fail(f"iverilog failed: {compile_run.stderr.strip()}")
-    model_run = subprocess.run(["vvp", "-n", compiled, f"+params={params}", f"+seed={seed}"],
+    model_run = subprocess.run(["vvp", "-n", compiled, f"+params={params}", f"+noise_seed={seed}"],
                                capture_output=True, text=True)
     with open(os.path.join(run_dir, "model.log"), "w") as file:
         file.write(model_run.stdout + model_run.stderr)

@@ -31,6 +31,7 @@ module mulra_model;
   integer draws;
   integer seed;
   integer draw_seed;
+  integer noise_seed;
 
   string  params_file;
   real    drain_nominal_mv [0:31];
@@ -173,14 +174,17 @@ module mulra_model;
     logic   saturated;
     real    i1;
     real    gm;
+    real    gm_calibrated;
 
     if (!$value$plusargs("params=%s", params_file)) $fatal(1, "model: no +params=FILE");
     read_params(params_file);
     for (int index = 0; index < 32; index++) drain_nominal_mv[index] = sense.drain_mv[index];
+    if ($value$plusargs("noise_seed=%d", noise_seed)) sense.seed = noise_seed;
 
     calibrate(held, cycles, saturated);
     i1 = core_current_ma(held, half_leg);
     gm = core_gm_ms(i1);
+    gm_calibrated = gm;
     $display("model_code = %0d", held);
     $display("model_cycles = %0d", cycles);
     $display("model_cal_sat = %0d", saturated);
@@ -201,7 +205,6 @@ module mulra_model;
 
     // Draw comparator offset and replica gain, then calibrate again
     if ($value$plusargs("draws=%d", draws)) begin
-      real gm_nominal;
       real code_sum, code_squares, gm_sum, gm_squares, gain_sum, gain_squares;
       real gain_low, gain_high, nf_low, nf_high;
       integer code_low, code_high, saturations;
@@ -211,7 +214,6 @@ module mulra_model;
       if (!$value$plusargs("offset_sigma_mv=%f", offset_sigma_mv)) $fatal(1, "model: draws need +offset_sigma_mv");
       if (!$value$plusargs("gm_sigma=%f", gm_sigma)) $fatal(1, "model: draws need +gm_sigma");
       seed = draw_seed;
-      gm_nominal = gm;
       code_sum = 0; code_squares = 0; gm_sum = 0; gm_squares = 0; gain_sum = 0; gain_squares = 0;
       gain_low = 1e9; gain_high = -1e9; nf_low = 1e9; nf_high = -1e9;
       code_low = 31; code_high = 0; saturations = 0;
@@ -231,7 +233,7 @@ module mulra_model;
         gm = core_gm_ms(i1);
         gain = gain_db(gm);
         noise_figure = nf_db(gm);
-        gm_error = 100.0 * (gm / gm_nominal - 1.0);
+        gm_error = 100.0 * (gm / gm_calibrated - 1.0);
         $display("draw %4d  offset %7.3f mV  replica gain %6.4f  code %2d  cycles %0d  sat %0d  gain %7.3f dB  NF %6.3f dB",
                  draw, offset, gain_scale, held, cycles, saturated, gain, noise_figure);
 

@@ -72,6 +72,7 @@ are those of the specification: tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C), fast 
 | Large-signal factor c | replica | 0.972 | 0.978 | 0.969 | 0.961 | |
 | Drains' greatest offset from the taps (mV) | replica | 17.6 | 21.0 | 25.4 | 24.8 | at most 30 (project row) |
 | Common-mode loop phase margin (deg) | cm_loop | 75.5 | 78.7 | 73.5 | 76.5 | at least 45 (project row) |
+| Model gain less transistor gain (dB) | model | -0.120 | -0.034 | -0.172 | -0.011 | magnitude at most 0.5 |
 | IIP3 (dBm) | iip3 | -2.0 | | | | at least -10 (stretch, tt only) |
 
 (1) The whole bench does not finish at slow_cold on the extracted core: from the supply ramp, the kit's RF
@@ -107,6 +108,8 @@ tone gain, the gm error, the supply power and the noise figure.
 | `make sizing` | fits sg13_lv_nmos at tt and sizes the core (doc/sizing.rst) |
 | `make crossings` | runs each block's shortest bench at the four crossings and the whole circuit at two (doc/crossings.rst) |
 | `make pictures` | redraws the layout pictures in doc/ |
+| `make model-sweeps` | runs the real-number model alone over the trim range and 1,000 seeded calibrations (doc/model.rst) |
+| `make model-params` | reruns the model bench at tt and copies its parameters to model/model_tt.params |
 | `make test` | what CI runs (`bash .ci/run`) |
 
 `make test` prints the open items of `signoff/pending`, checks that the committed schematics are the writer's
@@ -126,7 +129,7 @@ the 60 s aimed at in the plan, because the clock's edges set most of its time po
 | signoff | the project's sign-off command. Only a last line of SIGNOFF PASS is signed off |
 | xschem | netlists the leaf cells in cells/ |
 | ngspice 45 with XSPICE d_cosim | every bench |
-| Icarus Verilog | compiles the calibration logic for co-simulation |
+| Icarus Verilog | compiles the calibration logic for co-simulation, and runs the real-number model |
 | Magic | draws and extracts the layouts with the kit's device generators |
 | KLayout (Python module) | the rule script, its tests and the layout pictures |
 | IHP SG13G2 PDK | devices, corners, standard cells and the Magic technology, from $PDK_ROOT/ihp-sg13g2 |
@@ -142,7 +145,8 @@ the 60 s aimed at in the plan, because the clock's edges set most of its time po
 | layout/ | Magic scripts of lna_core and replica_pair, the core's own extraction and finger merge, the rule script and the picture script |
 | sizing/ | the sizing script |
 | rtl/ | calibration logic and its co-simulation wrapper |
+| model/ | real-number SystemVerilog model, its bench script, block deck and the parameters written at tt |
 | benches/ | ngspice testbenches and their measurement blocks |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | design review, design failures, sizing, the Ce match note, layout, mismatch and crossings |
-| tests/ | tests of the measurements, the sizing script, the finger merge and the rule script (cases in tests/cases/), the planted layout fault in tests/faults/, and the run-time listing |
+| doc/ | design review, design failures, sizing, the Ce match note, layout, mismatch, crossings and the model |
+| tests/ | tests of the measurements, the model bench, the sizing script, the finger merge and the rule script (cases in tests/cases/), the planted layout fault and the model's circuit fault in tests/faults/, and the run-time listing |
