@@ -75,7 +75,7 @@ module mulra_model;
     return 10.0 * $log10(1.0 + f_fixed + g_channel_ms / gm_ms);
   endfunction
 
-  // Read one "name value" line a parameter, each exactly once; # starts a comment line
+  // Read the parameter file, one "name value" line each, # for comments
   localparam int SCALARS = 17;
 
   function automatic string scalar_name(input int item);
