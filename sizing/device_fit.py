@@ -3,6 +3,7 @@
 import json
 import math
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -32,6 +33,7 @@ DENSITY_RANGE = (15.0, 70.0)
 DC_FIELDS = ("l_um", "w_um", "vgs", "id", "id_gate_up", "id_gate_down", "id_drain_up", "id_drain_down",
              "id_zero_up", "id_zero_down")
 DC_STEP = 0.002
+CE_FIELDS = ("farad",)
 SP_FIELDS = ("l_um", "w_um", "vgs", "y11r", "y11i", "y12r", "y12i", "y21r", "y21i", "y22r", "y22i",
              "nfmin_db", "rn", "soptr", "sopti", "cy11", "cy12r", "cy12i", "cy22")
 
@@ -63,13 +65,21 @@ def write_spiceinit(work, models):
     (work / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def sweep_deck(corner, models):
+def own_setup(corner, models):
+    """Model and temperature lines of a corner from the table above, for runs outside signoff."""
+    if corner not in CORNERS:
+        raise SweepError(f"unknown corner {corner}")
     section, temperature = CORNERS[corner]
+    return [f".lib {models / 'models' / 'cornerMOSlv.lib'} {section}", f".temp {temperature}"]
+
+
+def sweep_deck(title, setup, capacitors=()):
+    """The sweep deck: setup holds the model and temperature lines, capacitors any cap_cmim to measure."""
     lines = [
-        f"sg13_lv_nmos sweep at {corner}",
-        f".lib {models / 'models' / 'cornerMOSlv.lib'} {section}",
+        f"sg13_lv_nmos sweep at {title}",
+        *setup,
+        "* gm, gds and gd0 are differences over 2 mV, so the tolerance is tighter than the benches'",
         ".option reltol=1e-5 method=gear",
-        f".temp {temperature}",
         ".param wtot=64u fingers=32 length=0.13u",
         "* Port sources hold z0 in series at DC too, so the DC figures come from a copy on plain sources",
         f"vg g 0 dc {GATE_VOLTAGES[0]} ac 1 portnum 1 z0 {Z0}",
@@ -78,19 +88,40 @@ def sweep_deck(corner, models):
         f"vgdc gdc 0 dc {GATE_VOLTAGES[0]}",
         f"vddc ddc 0 dc {VDS}",
         "xm2 ddc gdc 0 0 sg13_lv_nmos w={wtot} l={length} ng={fingers} rfmode=1",
-        ".control",
     ]
-    points = [(0.13, w, True) for w in NOISE_WIDTHS_UM]
-    points += [(l, 32.0, False) for l in LENGTHS_UM if l != 0.13]
-    for length, width, noise in points:
+    if capacitors:
+        lines.append("vce ce 0 dc 0 ac 1")
+        lines += [f"xce{k} ce 0 cap_cmim {parameters}" for k, parameters in enumerate(capacitors)]
+    lines.append(".control")
+    for length, width, noise in sweep_points():
         lines += [f"alterparam wtot={width}u", f"alterparam fingers={int(width / FINGER_UM)}",
                   f"alterparam length={length}u", "reset"]
         for vgs in GATE_VOLTAGES:
             lines += dc_point(length, width, vgs)
             if noise:
                 lines += sp_point(length, width, vgs)
+    if capacitors:
+        lines += capacitance_point()
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def sweep_points():
+    """(L, W, with noise) of every instance that the sweep steps through."""
+    points = [(0.13, w, True) for w in NOISE_WIDTHS_UM]
+    points += [(l, 32.0, False) for l in LENGTHS_UM if l != 0.13]
+    return points
+
+
+def expected_rows():
+    """Number of dc and sp rows that a complete sweep prints."""
+    points = sweep_points()
+    return len(points) * len(GATE_VOLTAGES), sum(noise for _, _, noise in points) * len(GATE_VOLTAGES)
+
+
+def capacitance_point():
+    return [f"ac lin 1 {FREQUENCY} {FREQUENCY}",
+            f"let ce_farad = -imag(i(vce)) / (2 * pi * {FREQUENCY})", "echo ce $&ce_farad"]
 
 
 def dc_point(length, width, vgs):
@@ -121,14 +152,25 @@ def sp_point(length, width, vgs):
     return lines
 
 
-def run_sweep(corner, work):
-    """Write the sweep deck for a corner, run it and return the path of its log."""
-    if corner not in CORNERS:
-        raise SweepError(f"unknown corner {corner}")
+def run_sweep(corner, work, header=None, capacitors=()):
+    """Write the sweep deck for a corner, run it and return the path of its log.
+
+    With a header (signoff's models, temperature and options for the corner) the deck includes it in
+    place of the table's lines, and ngspice takes its start-up file from signoff's environment.
+    """
     models = kit_models()
     work.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(work, models)
-    (work / "sweep.sp").write_text(sweep_deck(corner, models))
+    if header is None:
+        setup = own_setup(corner, models)
+        write_spiceinit(work, models)
+    else:
+        header = Path(header)
+        if not header.is_file():
+            raise SweepError(f"header {header} is missing")
+        if not os.environ.get("SPICE_USERINIT_DIR"):
+            raise SweepError("SPICE_USERINIT_DIR is not set, so ngspice would load no kit models")
+        setup = [f".include {header.resolve()}"]
+    (work / "sweep.sp").write_text(sweep_deck(corner, setup, capacitors))
     print(f"running the {corner} sweep in {work}", flush=True)
     result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=work, capture_output=True, text=True)
     log = work / "sweep.log"
@@ -138,17 +180,45 @@ def run_sweep(corner, work):
     return log
 
 
+def analysis_temperature(text):
+    """The one temperature at which ngspice ran every analysis of a log, in C."""
+    found = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)}
+    if not found:
+        raise SweepError("the log names no analysis temperature")
+    if len(found) > 1:
+        raise SweepError("the log holds analyses at " + ", ".join(f"{value:g}" for value in sorted(found)) + " C")
+    return found.pop()
+
+
+def drawn_capacitance(rows, path):
+    """The one Ce value of a sweep that measured the core's capacitor, in F."""
+    if len(rows["ce"]) != 1:
+        raise SweepError(f"{path}: {len(rows['ce'])} ce rows, expected one")
+    farad = rows["ce"][0]["farad"]
+    if not farad > 0:
+        raise SweepError(f"{path}: Ce of {farad:g} F")
+    return farad
+
+
+def check_complete(rows, path):
+    """Refuse a sweep that printed fewer or more rows than its grid, as when ngspice stopped early."""
+    dc_count, sp_count = expected_rows()
+    if len(rows["dc"]) != dc_count or len(rows["sp"]) != sp_count:
+        raise SweepError(f"{path}: {len(rows['dc'])} dc and {len(rows['sp'])} sp rows, "
+                         f"the grid has {dc_count} and {sp_count}")
+
+
 def read_sweep(path):
     """Rows of a sweep log; a missing, short or garbled log raises SweepError."""
     path = Path(path)
     if not path.is_file():
         raise SweepError(f"sweep file {path} is missing")
-    rows = {"dc": [], "sp": []}
+    rows = {"dc": [], "sp": [], "ce": []}
     for number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split()
         if not words or words[0] not in rows:
             continue
-        fields = DC_FIELDS if words[0] == "dc" else SP_FIELDS
+        fields = {"dc": DC_FIELDS, "sp": SP_FIELDS, "ce": CE_FIELDS}[words[0]]
         if len(words) != len(fields) + 1:
             raise SweepError(f"{path}:{number}: expected {len(fields)} values, found {len(words) - 1}")
         try:
@@ -230,9 +300,15 @@ def noise_point(row, gd0):
     }
 
 
-def fit_technology(rows, corner):
-    """Fitted parameters of one sg13_lv_nmos instance at one corner, for the technology file."""
-    temperature = CORNERS[corner][1]
+def fit_technology(rows, corner, temperature=None):
+    """Fitted parameters of one sg13_lv_nmos instance at one corner, for the technology file.
+
+    The temperature (C) is the one the sweep ran at, by default the corner's in the table above.
+    """
+    if temperature is None:
+        if corner not in CORNERS:
+            raise SweepError(f"unknown corner {corner} and no temperature given")
+        temperature = CORNERS[corner][1]
     for row in rows["sp"]:
         row["temperature_c"] = temperature
 

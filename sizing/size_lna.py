@@ -15,7 +15,9 @@ ROOT = Path(__file__).resolve().parent.parent
 def fit(corner, work):
     log = device_fit.run_sweep(corner, work)
     print(f"reading {log}", flush=True)
-    technology = device_fit.fit_technology(device_fit.read_sweep(log), corner)
+    rows = device_fit.read_sweep(log)
+    device_fit.check_complete(rows, log)
+    technology = device_fit.fit_technology(rows, corner)
     path = work / "technology.json"
     device_fit.write_technology(path, technology)
     print(f"wrote {path}", flush=True)

@@ -12,6 +12,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 CASES = os.path.join(HERE, "cases")
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "sizing"))
 
+import core_netlist  # noqa: E402
 import device_fit  # noqa: E402
 import lna_model  # noqa: E402
 
@@ -176,9 +177,99 @@ def test_recorded_sweep():
           f"Zin {zin:.2f}, Zopt {optimum:.2f}, |Gamma_opt| {reflection:.3f}")
 
 
+def expect_error(name, action):
+    try:
+        action()
+        check(name, False, "no error raised")
+    except device_fit.SweepError as error:
+        check(name, True, str(error).replace(CASES + os.sep, ""))
+
+
+def test_core_netlist():
+    # SPICE numbers with and without scale suffixes
+    known = {"8u": 8e-6, "19.03u": 19.03e-6, "0.13U": 0.13e-6, "2meg": 2e6, "1.5e-15": 1.5e-15, "3.3pF": 3.3e-12,
+             "-4m": -4e-3, ".5n": 0.5e-9}
+    wrong = [text for text, value in known.items() if abs(core_netlist.spice_number(text) / value - 1) > 1e-12]
+    check("SPICE numbers read with their suffixes", not wrong, ", ".join(wrong))
+    expect_error("SPICE number that is a word refused", lambda: core_netlist.spice_number("eightu"))
+
+    # Schematic netlist: instance width in w, a continuation line, the cascode left out
+    core = core_netlist.read_core(os.path.join(CASES, "core_schematic.spice"))
+    check("schematic core: 3 instances of 8 um, L 0.13 um, one Ce",
+          (core.count, core.width_um, core.length_um, core.capacitors) == (3, 8.0, 0.13, ["w=19.03u l=19.03u m=1"]),
+          f"{core}")
+
+    # Extracted netlist: fingers in m, Ce written source first, another subcircuit ahead of it
+    core = core_netlist.read_core(os.path.join(CASES, "core_extracted.spice"))
+    check("extracted core: 2 instances of 4 x 2 um, W 16 um, one Ce",
+          (core.count, core.width_um, core.total_width_um, core.capacitors) == (2, 8.0, 16.0, ["w=19.03u l=19.03u"]),
+          f"{core}")
+
+    for case, what in (("no_such_core.spice", "missing netlist"), ("core_unequal.spice", "unequal M1 instances"),
+                       ("core_garbled_width.spice", "width that is not a number"), ("core_no_ce.spice", "no Ce"),
+                       ("core_no_ends.spice", "subcircuit without .ends"), ("sweep_tt.log", "no subcircuit")):
+        expect_error(f"core netlist with {what} refused",
+                     lambda case=case: core_netlist.read_core(os.path.join(CASES, case)))
+
+
+def test_header_deck():
+    # Under signoff the deck includes the header and writes no model or temperature of its own
+    deck = device_fit.sweep_deck("slow", [".include /run/header.spice"], ["w=19.03u l=19.03u"])
+    lines = deck.splitlines()
+    own = [line for line in lines if line.lower().startswith((".lib", ".temp"))]
+    check("header deck: header included, no .lib or .temp of its own",
+          lines[1] == ".include /run/header.spice" and not own, ", ".join(own))
+    check("header deck: Ce copied with its ac source and measured once",
+          "xce0 ce 0 cap_cmim w=19.03u l=19.03u" in lines and "vce ce 0 dc 0 ac 1" in lines
+          and sum(line.startswith("echo ce ") for line in lines) == 1)
+    dc_count, sp_count = device_fit.expected_rows()
+    echoed = (sum(line.startswith("echo dc ") for line in lines), sum(line.startswith("echo sp ") for line in lines))
+    check("header deck: 72 dc and 48 sp rows echoed", echoed == (dc_count, sp_count) == (72, 48), f"{echoed}")
+
+    # Outside signoff the table's lines stand in its place
+    setup = device_fit.own_setup("slow", device_fit.Path("/kit"))
+    check("own deck: slow corner from the table", setup == [".lib /kit/models/cornerMOSlv.lib mos_ss", ".temp 85.0"],
+          f"{setup}")
+    expect_error("own deck: unknown corner refused", lambda: device_fit.own_setup("nocorner", device_fit.Path("/kit")))
+
+
+def test_sweep_checks():
+    # Temperature read from the log
+    text = "Doing analysis at TEMP = 85.000000 and TNOM = 27.000000\n" * 3
+    check("analysis temperature 85 C read", device_fit.analysis_temperature(text) == 85.0)
+    expect_error("log without an analysis temperature refused", lambda: device_fit.analysis_temperature("ngspice stopped"))
+    with open(os.path.join(CASES, "sweep_two_temperatures.log")) as handle:
+        two = handle.read()
+    expect_error("log with two analysis temperatures refused", lambda: device_fit.analysis_temperature(two))
+
+    # The recorded tt sweep holds the whole grid, and one row less is refused
+    path = os.path.join(CASES, "sweep_tt.log")
+    rows = device_fit.read_sweep(path)
+    try:
+        device_fit.check_complete(rows, path)
+        check("recorded tt sweep holds the whole grid", True)
+    except device_fit.SweepError as error:
+        check("recorded tt sweep holds the whole grid", False, str(error))
+    short = {"dc": rows["dc"], "sp": rows["sp"][:-1]}
+    expect_error("sweep one sp row short of its grid refused", lambda: device_fit.check_complete(short, path))
+
+    # Ce of the drawn core
+    check("Ce row read", device_fit.drawn_capacitance({"ce": [{"farad": 5.46e-13}]}, path) == 5.46e-13)
+    expect_error("sweep without a Ce row refused", lambda: device_fit.drawn_capacitance(rows, path))
+    expect_error("negative Ce refused", lambda: device_fit.drawn_capacitance({"ce": [{"farad": -1e-13}]}, path))
+
+    # A fit at a corner outside the table needs the temperature that the sweep ran at
+    expect_error("fit at an unknown corner without a temperature refused",
+                 lambda: device_fit.fit_technology(rows, "nocorner"))
+    at_27 = device_fit.fit_technology(device_fit.read_sweep(path), "crossing", 27.0)
+    table = device_fit.fit_technology(device_fit.read_sweep(path), "tt")
+    check("fit at 27 C equals the table's tt", at_27["monomials"] == table["monomials"])
+
+
 def main():
     print("sizing tests", flush=True)
-    for test in (test_long_channel, test_monomial, test_noise_extraction, test_sweep_files, test_recorded_sweep):
+    for test in (test_long_channel, test_monomial, test_noise_extraction, test_sweep_files, test_recorded_sweep,
+                 test_core_netlist, test_header_deck, test_sweep_checks):
         print(f"-- {test.__name__}", flush=True)
         try:
             test()
