@@ -103,6 +103,66 @@ the free choice needs the replica, the bias and R_REP to follow. In the free sea
 falling as instances are added, because each one adds its gate resistance in parallel, so the upper bound of
 24 instances is set by the layout, not by the noise.
 
+Sizing bench
+------------
+
+The same fit and search also run as the command bench ``sizing`` of ``signoff/mulra.toml``, once at each corner
+of the specification. You run it at one corner with::
+
+    signoff sim signoff/mulra.toml sizing --corner tt --samples 0
+
+The bench (``sizing/sizing_bench.py``) includes signoff's header for the corner in the sweep deck in place of the
+script's own ``.lib`` and ``.temp`` lines, so the MOS, resistor and capacitor corners and the temperature are
+those of the other benches. The deck keeps its own reltol of 1e-5 after the header, because gm, gds and gd0 are
+differences over 2 mV. The fit uses the temperature that ngspice reports for its analyses, and the bench stops
+if it differs from the corner's. It reads the input device and Ce of ``lna_core`` from the netlist that signoff
+simulates (the extracted one), sizes the network for that M1 as well as freely, and measures the drawn
+cap_cmim at 2.44 GHz on the corner's models. It runs in ``$SIGNOFF_DIR``, where it leaves ``sweep.sp``,
+``sweep.log`` and ``technology.json``, and it exits non-zero when ngspice fails, when the sweep prints fewer
+rows than its grid or when a figure cannot be read. A corner takes about 10 s, so the sweep is the full one of
+``make sizing``. No row reads these figures, so ``signoff run`` does not run the bench.
+
+=======================  ===========================================================================
+Figure                   Meaning
+=======================  ===========================================================================
+gamma, beta              one instance at the chosen instance width and current density
+c_real, c_imag           correlation coefficient c of that instance
+gm_ms, cgs_ff            gm and Cgs of that instance
+width_um, instances      M1 of the free search, and its split into instances (instance_width_um)
+i1_ma, density_ua_um     I1 of the free search and its current density
+ce_pf, ls_nh, lg_nh      Ce, Ls and Lg of the free search at the 50 ohm match
+nf_db                    predicted noise figure of the free search
+``core_*``               the same, searched over I1 only for the M1 of the simulated ``lna_core``
+drawn_ce_pf              the drawn Ce, simulated at the corner
+=======================  ===========================================================================
+
+Each figure below was printed by ``signoff sim signoff/mulra.toml sizing --corner CORNER --samples 0``, with
+lna_core extracted from its layout.
+
+===============================  ===============  ===============  ===============  ===============
+Figure                           tt               slow             fast             slow_cold
+===============================  ===============  ===============  ===============  ===============
+gamma                            0.829            0.825            0.793            0.807
+beta                             1.392            1.348            1.415            1.460
+c                                -0.010 + 0.386j  -0.010 + 0.377j  -0.010 + 0.400j  -0.011 + 0.406j
+Free M1                          24 x 8 um        24 x 8 um        24 x 8 um        24 x 8 um
+Free I1 (mA)                     4.50             4.50             4.25             4.25
+Free Ce (pF)                     0.5445           0.5304           0.5600           0.5583
+Free Ls, Lg (nH)                 0.961, 5.007     0.981, 5.143     0.960, 4.840     0.933, 4.944
+Free predicted NF (dB)           1.94             2.28             1.54             1.54
+Drawn M1, I1 (mA)                16 x 8 um, 4.50  16 x 8 um, 4.50  16 x 8 um, 4.25  16 x 8 um, 4.25
+Ce for the drawn M1 (pF)         0.5501           0.5338           0.5647           0.5618
+Ls, Lg for the drawn M1 (nH)     0.955, 5.509     0.990, 5.657     0.950, 5.343     0.936, 5.440
+NF for the drawn M1 (dB)         2.04             2.41             1.62             1.63
+Drawn Ce, simulated (pF)         0.5463           0.6007           0.4918           0.6004
+===============================  ===============  ===============  ===============  ===============
+
+The fitted gamma, beta and c move by at most 9% over the corners, and the free search keeps the 24 instances of
+its upper bound at every corner. Ce as chosen stays within 3% of its tt value, while the drawn cap_cmim follows
+its own corner by plus or minus 10%. The script's surroundings (Cin of 9.6 pF and the wire loads) stay at their
+typical values, so its Ce, Ls and Lg at slow and fast describe the device corner alone. Its I1 is the search's
+choice on the grid of 3.5 to 5 mA, not the current that calibration holds at that corner.
+
 Prediction against simulation
 -----------------------------
 
@@ -112,9 +172,9 @@ for about 20 dB (Ld = 4.55 nH, R_SH = 300 ohm, Cd = 0.61 pF). Each figure was pr
 ``signoff sim signoff/mulra.toml BENCH --corner CORNER`` on the schematic netlists, at the code that each bench
 found itself.
 
-==========================================  =======  =======  =======  =========  ========
+==========================================  =======  =======  =======  ==========  =======
 Figure                                       tt       slow     fast     slow_cold  bench
-==========================================  =======  =======  =======  =========  ========
+==========================================  =======  =======  =======  ==========  =======
 Calibrated code                              9        14       7        10         ac
 I1 (mA)                                      4.18     3.99     4.82     2.95       ac
 Gain, input pin to mixer gate (dB)           20.64    20.67    20.20    20.62      ac
@@ -124,7 +184,7 @@ NF - NFmin (dB)                              0.014    0.023    0.043    0.021   
 Input resonance (GHz)                        2.4392   2.3463   2.5562   2.3298     sparam
 Worst S11, 2.40 to 2.48 GHz (dB)             -30.4    -18.4    -17.6    -16.9      sparam
 Least Rollett K, 0.1 to 10 GHz               24.8     24.9     23.0     25.9       sparam
-==========================================  =======  =======  =======  =========  ========
+==========================================  =======  =======  =======  ==========  =======
 
 At tt the script predicts 2.06 dB at 4.27 mA, and with the bench's own current and gain (4.18 mA, 20.64 dB) its
 equations give 2.06 dB against the simulated 2.04 dB, Zopt 59.0 - 4.1j ohm against 57.6 - 2.4j ohm (see *Input
@@ -142,5 +202,5 @@ Limits met and missed
 
 At tt the gain, S11, Rollett K, Gamma_opt, NF - NFmin and the resonance meet their budgets, and the noise figure
 misses its 2.0 dB budget by 0.04 dB. At slow the noise figure misses the 2.4 dB corner budget (2.63 dB). The
-specification's 3.5 dB is met at every corner. The figures are from schematic netlists. Nothing here was run on
-an extracted layout.
+specification's 3.5 dB is met at every corner. The figures of *Prediction against simulation* are from
+schematic netlists. Only the sizing bench reads the extracted core.

@@ -134,7 +134,7 @@ the 60 s aimed at in the plan, because the clock's edges set most of its time po
 | cells/ | xschem leaf cells, all typed out by cells/make_schematics.py |
 | spice/ | hand-written levels above the cells (mulra, mulra_rf, gm_replica), lumped inductors, mixer input model and the co-simulation netlist |
 | layout/ | Magic scripts of lna_core and replica_pair, the core's own extraction and finger merge, the rule script and the picture script |
-| sizing/ | the sizing script |
+| sizing/ | the sizing script and its command bench (`signoff sim signoff/mulra.toml sizing --corner tt --samples 0`) |
 | rtl/ | calibration logic and its co-simulation wrapper |
 | benches/ | ngspice testbenches and their measurement blocks |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
