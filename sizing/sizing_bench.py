@@ -63,7 +63,7 @@ def measure(corner, header, netlist, work, temperature):
     print(f"searching I1 for {core.count} instances of {core.width_um:g} um", flush=True)
     drawn, _ = lna_model.search(technology, widths_um=(core.width_um,), counts=[core.count])
 
-    # Noise parameters of one instance at the chosen width and density
+    # Take the noise parameters of one instance at the chosen width and density
     each = lna_model.instance_values(technology, design.width_um, design.current_ma / design.count)
     values = {
         "gamma": each["gamma"],
