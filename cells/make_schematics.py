@@ -168,18 +168,28 @@ def bias_trim():
 
     # trimmed legs, 10 fixed units and 1 2 4 8 16 switched by code
     sheet.column(800)
-    sheet.mos("nmos", "M_FIX", "nleg", "nref", "vss", "20u", "2u", 10,
+    sheet.mos("nmos", "M_FIX", "nleg_low", "nref", "vss", "20u", "2u", 10,
               "10 fixed units: I1 = I_unit*(10 + code)")
     for bit in range(5):
         units = 1 << bit
         sheet.mos("nmos", f"M_LEG{bit}", f"nsw{bit}", "nref", "vss", f"{2 * units}u", "2u", units,
                   f"{units} unit(s) of the trim law")
-        sheet.mos("nmos", f"M_SW{bit}", "nleg", f"code{bit}", f"nsw{bit}", f"{units}u", "0.13u", units,
+        sheet.mos("nmos", f"M_SW{bit}", "nleg_low", f"code{bit}", f"nsw{bit}", f"{units}u", "0.13u", units,
                   "switch, width scaled with its leg for equal drop")
     sheet.mos("nmos", "M_LEGH", "nswh", "nref", "vss", "1u", "2u", 1,
               "half unit: the search keeps 0 to -1 LSB, so half an LSB after done centres it")
-    sheet.mos("nmos", "M_SWH", "nleg", "done", "nswh", "1u", "0.13u", 1, "half-unit switch, on with done")
+    sheet.mos("nmos", "M_SWH", "nleg_low", "done", "nswh", "1u", "0.13u", 1, "half-unit switch, on with done")
     sheet.wire_load("C_W2", "nleg", "20f")
+
+    # cascode of the legs, so their drains sit at the reference diode's voltage and not at nleg,
+    # which rises with vdd (without it the unit current ran 9% high at tt and 19% at fast)
+    sheet.mos("nmos", "M_LC", "nleg", "nleg_cas", "nleg_low", "20u", "0.5u", 10,
+              "2 uA/um at code 11, the density of M_CB2")
+    sheet.res("R_CB", "vref", "nleg_cas", "1e-6", R_CB_L, "about 30 kohm: 9 uA from vref for the cascode gate")
+    sheet.mos("nmos", "M_CB2", "nleg_cas", "nleg_cas", "nleg_cb", "4u", "0.5u", 2,
+              "M_LC's density, so nleg_low sits one Vgs(M_CB1) up")
+    sheet.mos("nmos", "M_CB1", "nleg_cb", "nleg_cb", "vss", "10u", "2u", 5,
+              "5 units near the reference's density: its Vgs is nref")
 
     # pMOS mirror of the trimmed current, self-biased cascode
     sheet.column(1600)
@@ -413,6 +423,7 @@ def strongarm():
 
 R_REF_L = "139e-6"
 R_PC_L = "11.5e-6"
+R_CB_L = "116e-6"
 R_SB_L = "1.21e-6"
 R_CG_L = "14.2e-6"
 R_TB_L = "70e-6"

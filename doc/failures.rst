@@ -346,3 +346,21 @@ Fix: the pulse source that forced one fine step at the tone's start became a pul
 through the whole tone window, so the step never grows past 40 ps there. Sample 24 then finished in 75 s of
 analysis with a tone gain of 21.44 dB. With the 2 us supply ramp above, all 30 samples at tt finished, with a
 gm-error sigma of 3.97% (`signoff sim signoff/mulra.toml whole --corner tt`).
+
+Trim unit current following the supply
+---------------------------------------
+
+Seen: the model bench read the core current 10% (tt) to 16% (fast) under the transistors' at the held code,
+while it matched at slow_cold. The chain from the reference to M1 ran at 124 (tt) and 133 (fast) times a tenth of
+the reference diode's current, against 112 by design.
+
+Cause: the legs of the trim sat with their drains on nleg, the pMOS mirror's input, at 0.53 V at tt and 0.69 V
+at fast, while the reference diode sat at 0.32 V. In weak inversion at L = 2 um that difference raised every
+leg's current by 9% at tt and 19% at fast, so the unit current followed vdd. MB against M1 was within 1.5% at
+tt (their drains 28 mV apart).
+
+Fix: a cascode M_LC under nleg holds the legs' common drain node one Vgs(M_CB1) up, biased from vref through
+R_CB and a stack of two diodes at the reference's and the cascode's current densities. The legs' drains now sit
+within 12 mV of the reference diode at tt and fast (35 to 50 mV under it at 1.08 V, where M_LC leaves saturation),
+and the trim search holds codes 13, 16, 11 and 12 at tt, slow, fast and slow_cold instead of 11, 15, 8 and 11
+(`signoff sim signoff/mulra.toml ac --corner CORNER --samples 0`).
