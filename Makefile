@@ -11,8 +11,8 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists logic logic-test flow layout extract-own rules pictures run test clean sizing test-sizing \
-	schematics-check mismatch-breakdown model-params model-sweeps
+.PHONY: all netlists logic logic-test flow layout extract-own rules current-density pictures run test clean sizing \
+	test-sizing schematics-check mismatch-breakdown model-params model-sweeps
 .NOTPARALLEL:
 
 all: netlists logic
@@ -83,6 +83,10 @@ $(OWN_DIR)/lna_core.spice: $(GDS_DIR)/lna_core.gds $(NETLIST_DIR)/lna_core.spice
 rules: layout
 	$(PYTHON_EXE) layout/rules.py $(LAYOUTS:%=$(GDS_DIR)/%.gds)
 
+# Metal current density of the drawn paths against the kit's limits, by the own script
+current-density: layout
+	$(PYTHON_EXE) layout/current_density.py $(LAYOUTS:%=$(GDS_DIR)/%.gds)
+
 # Layout pictures for the documents
 pictures: layout
 	klayout -zz -r layout/render.py
@@ -95,6 +99,7 @@ test: all layout extract-own schematics-check
 	python3 tests/test_merge_fingers.py
 	$(PYTHON_EXE) tests/test_rules.py
 	$(PYTHON_EXE) layout/rules.py $(LAYOUTS:%=$(GDS_DIR)/%.gds)
+	$(PYTHON_EXE) tests/test_current_density.py
 	status=0; \
 	  for config in $(LAYOUTS:%=signoff/%.toml) signoff/mulra.toml signoff/crossings.toml; do signoff run $$config || status=$$?; done; \
 	  python3 tests/bench_times.py; exit $$status

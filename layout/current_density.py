@@ -266,11 +266,14 @@ def check_strips(report, path, strips):
 def check_strap(cell, report, path, strap, per_finger, total, fingers):
     """Strips, strap and taps of one strap; returns the taps with their currents and the fingers served."""
     strips, taps = strap_layout(cell, strap, per_finger, fingers)
+    strips = [strip for strip in strips if strip["fingers"]]
     if not strips:
         raise CheckError(f"{path}: a strap without strips")
     check_strips(report, path, strips)
     segments, tap_currents = catchments(strips, taps, total)
-    report.add(path, "strap", "Metal3", cell.um(narrow_side(strap)), max(segments))
+    low = min([strip["x"] for strip in strips] + [tap["x1"] for tap in taps])
+    high = max([strip["x"] for strip in strips] + [tap["x2"] for tap in taps])
+    report.add(path, "strap", "Metal3", cell.um(cross_section(strap, low, high)), max(segments))
     for tap, current in zip(taps, tap_currents):
         tap["current"] = current
         report.add(path, "Via3 onto a trunk", "Via3", tap["via3"], current)
@@ -400,17 +403,26 @@ def check_replica_pair(cell):
         served, heads = set(), 0
         for track in straps_on(cell, trunk):
             strips, taps = strap_layout(cell, track, per_finger, fingers)
-            if strips and all(not strip["fingers"] for strip in strips):
-                path = f"{net} to R_REP"
-                for head in regions["Metal2"].interacting(regions["Via2"].inside(track)).each():
-                    check_head(cell, report, path, db.Region(head), SIDE_MA)
-                    heads += 1
-                report.add(path, "track to the head", "Metal3", cell.um(narrow_side(track)), SIDE_MA)
-                for tap in taps:
-                    report.add(path, "Via3 onto the trunk", "Via3", tap["via3"], SIDE_MA)
+            if any(strip["fingers"] for strip in strips):
+                _, track_fingers = check_strap(cell, report, net, track, per_finger, SIDE_MA, fingers)
+                served |= track_fingers
+            head_strips = [strip for strip in strips if not strip["fingers"]]
+            if not head_strips:
                 continue
-            _, track_fingers = check_strap(cell, report, net, track, per_finger, SIDE_MA, fingers)
-            served |= track_fingers
+
+            # The head's track may join a row's track over the trunk, so it is measured beside the trunk
+            path = f"{net} to R_REP"
+            tap = next((tap for tap in taps if not tap["piece"].interacting(trunk).is_empty()), None)
+            if tap is None:
+                raise CheckError(f"replica_pair: the R_REP track of {net} has no via to its trunk")
+            for head in regions["Metal2"].interacting(regions["Via2"].inside(track)).each():
+                head = db.Region(head)
+                if any(strip["x"] == head.bbox().center().x for strip in head_strips):
+                    check_head(cell, report, path, head, SIDE_MA)
+                    heads += 1
+                    width = cross_section(track, tap["x2"], head.bbox().left)
+                    report.add(path, "track to the head", "Metal3", cell.um(width), SIDE_MA)
+            report.add(path, "Via3 onto the trunk", "Via3", tap["via3"], SIDE_MA)
         expect_fingers(net, served, SIDE_FINGERS)
         if heads != 1:
             raise CheckError(f"replica_pair: {heads} R_REP heads on {net}, 1 expected")
