@@ -28,8 +28,10 @@ set active_y0 0.59
 
 # Row tracks on Metal3 (relative to the row), trunks on Metal4
 set line_h 0.37
-set trunk_w 1.0
+set trunk_w 2.0
 set trunk_gap 1.0
+# Metal3 from each outer R_REP head to its trunk, tall enough for a side's current
+set head_track_h 1.5
 
 drc off
 random seed 1
@@ -156,17 +158,20 @@ rect via2 $head_x1 [expr {$r_h + [lindex $head_low 0]}] $head_x2 $top_y2
 pin top metal3 $head_x1 $top_y1 $head_x2 $top_y2
 
 # Reach dp and dn on Metal3 from the outer heads
+# The dp track grows upwards and the dn track downwards, away from the rows' own tracks
 set dp_x [dict get $trunk_x dp]
 lassign $head_low dp_y1 dp_y2
+set dp_top [expr {$dp_y1 + $head_track_h}]
 rect via2 $head_x1 $dp_y1 $head_x2 $dp_y2
-rect metal3 $dp_x $dp_y1 $head_x2 $dp_y2
-rect via3 $dp_x $dp_y1 [expr {$dp_x + $trunk_w}] $dp_y2
+rect metal3 $dp_x $dp_y1 $head_x2 $dp_top
+rect via3 $dp_x $dp_y1 [expr {$dp_x + $trunk_w}] $dp_top
 set dn_x [dict get $trunk_x dn]
 set dn_y1 [expr {$r_h + [lindex $head_high 0]}]
 set dn_y2 [expr {$r_h + [lindex $head_high 1]}]
+set dn_bottom [expr {$dn_y2 - $head_track_h}]
 rect via2 $head_x1 $dn_y1 $head_x2 $dn_y2
-rect metal3 $dn_x $dn_y1 $head_x2 $dn_y2
-rect via3 $dn_x $dn_y1 [expr {$dn_x + $trunk_w}] $dn_y2
+rect metal3 $dn_x $dn_bottom $head_x2 $dn_y2
+rect via3 $dn_x $dn_bottom [expr {$dn_x + $trunk_w}] $dn_y2
 
 pin vss metal1 -0.08 0.6 0.08 1.6
 
