@@ -47,9 +47,9 @@ row    columns
 ====== ====================
 
 Each dummy has its gate, source and drain shorted to its guard ring, so LVS drops it. Every row carries five
-Metal3 tracks (sp, dn, tail, dp and sn) out to five Metal4 trunks beside the array. R_REP1 and R_REP2 are two
-identical rppd instances stacked beside the trunks in the same orientation. Their inner heads are joined as top,
-and their outer heads reach the dp and dn trunks on Metal3.
+Metal3 tracks (sp, dn, tail, dp and sn) out to five 2 um Metal4 trunks beside the array. R_REP1 and R_REP2 are
+two identical rppd instances stacked beside the trunks in the same orientation. Their inner heads are joined as
+top, and their outer heads reach the dp and dn trunks on 1.5 um Metal3 tracks.
 
 Ports
 -----
@@ -90,7 +90,7 @@ core_cell.gm_ms              36.5     33.2     39.4     38.3       at least 30
 pair_cell.pair_gain          0.892    0.912    0.870    1.051      0.75 to 1.25
 ============================ ======== ======== ======== ========== ============
 
-The cell areas are 1447.0 um² (lna_core, at most 1500) and 553.7 um² (replica_pair, at most 800). Each figure
+The cell areas are 1447.0 um² (lna_core, at most 1500) and 632.3 um² (replica_pair, at most 800). Each figure
 is from ``signoff sim signoff/CELL.toml BENCH --corner CORNER`` or, for the areas, ``signoff run``.
 
 The specification also names two rules that are measured by a script of the project's own,
@@ -105,6 +105,66 @@ kit's layer properties and prints a count of violations for each rule:
 
 It exits non-zero on any violation and on a file that is missing or cannot be read. ``make rules`` runs it on
 both cells, and ``$PYTHON_EXE tests/test_rules.py`` runs its tests, each of which draws its own small case.
+
+Current density
+---------------
+
+The paths that carry the core's and the replica's DC current are compared with the kit's limits for 11 years
+at 105 C (SG13G2 process specification, section 2.15 "Maximum Current Densities") by layout/current_density.py.
+You run it on both cells with::
+
+    make current-density
+
+The script finds the paths by their layers and their connections in the GDS, starting from the port labels
+(src, out and gate in lna_core, tail, dp, dn and top in replica_pair), and separates M1 from M2 by the gate
+fingers beside each strip. For every path it measures the narrowest metal across the current and counts the
+contacts and vias where the current changes layer, from the kit's device strips (contact, Metal1, Via1, Metal2,
+Via2) up to the straps, tracks, trunks, the src tab and the out bar. Each strip carries its share of the net's
+current by the gate fingers beside it. A strap segment between two trunk vias is taken to carry every strip
+current that enters it, and a trunk via all of its own strips and both segments beside it, which bounds the
+real division from above. Every figure is capped at the net's whole current.
+
+The currents come from simulations at fast, the corner with the largest currents:
+
+- I1 = 5.263 mA in the core, from ``signoff sim signoff/mulra.toml ac --corner fast --samples 0`` (i1_ma; tt
+  5.04, slow 4.92 and slow_cold 3.81 mA).
+- 3.665 mA in the replica's tail and 2.462 mA in its side on sp at the search's largest trial (code 16), from
+  ``signoff sim signoff/mulra.toml replica --corner fast --samples 0`` (tail_ma_search_max and
+  side_ma_search_max). The replica bench takes both from the voltages across R_REP1 and R_REP2 and the R_REP it
+  measures itself. Every replica finger is taken at the current of a finger on the side on sp.
+
+The replica conducts only during the 41 cycles of calibration, so its figures are peaks that the limits for
+continuous current treat as if they lasted. The tightest elements of every path, from the command above on the
+GDS files of ``make layout``:
+
+============ ================== ========= =========== ========== ======== ========
+cell         path               layer     size        current    limit    margin
+============ ================== ========= =========== ========== ======== ========
+lna_core     M1 source strip    Metal1    0.260 um    0.164 mA   0.36 mA  54%
+lna_core     M1 source strap    Metal3    0.715 um    0.329 mA   1.43 mA  77%
+lna_core     M2 source strap    Metal3    0.715 um    0.493 mA   1.43 mA  65%
+lna_core     src trunk          Metal4    1.5 um      1.645 mA   3.0 mA   45%
+lna_core     cascode trunk      Metal4    1.5 um      1.645 mA   3.0 mA   45%
+lna_core     out trunk          Metal4    1.5 um      0.987 mA   3.0 mA   67%
+lna_core     src tab            Metal5    3.0 um      5.263 mA   6.0 mA   12%
+lna_core     out bar            Metal4    3.0 um      5.263 mA   6.0 mA   12%
+replica_pair tail strip         Metal1    0.260 um    0.308 mA   0.36 mA  15%
+replica_pair tail strip Via2    Via2      1 cut       0.308 mA   0.4 mA   23%
+replica_pair tail track         Metal3    0.370 um    1.231 mA   0.74 mA  -66%
+replica_pair tail trunk         Metal4    2.0 um      3.665 mA   4.0 mA   8%
+replica_pair dp and dn tracks   Metal3    0.370 um    0.616 mA   0.74 mA  17%
+replica_pair R_REP head tracks  Metal3    1.5 um      2.462 mA   3.0 mA   18%
+replica_pair top plate          Metal3    1.87 um     3.665 mA   3.74 mA  2%
+============ ================== ========= =========== ========== ======== ========
+
+Margin is the share of the limit left over. The 0.37 um Metal3 tail track of every replica row exceeds its
+limit. Each row holds two devices of each side, so the row carries exactly a quarter of the tail, 0.916 mA,
+which is over the limit as well. At the held code (2.595 mA in the tail at fast) a row carries 0.649 mA. The
+track's width is set by the five tracks that share one 2 um row, so it cannot be widened alone. The script
+exits non-zero when an element exceeds its limit and when a path, a port or the expected number of fingers (64
+for M1, 128 for M2 and 16 for each replica side) is not found. ``$PYTHON_EXE tests/test_current_density.py``
+tests its limits, its bound along a strap and its cross-sections on known cases, and that a missing file or a
+cell without its ports fails.
 
 Planted layout fault
 --------------------

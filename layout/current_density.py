@@ -456,7 +456,10 @@ def print_report(report):
     over = 0
     for element in report.elements:
         size, current, limit, margin = element.worst
-        size_text = f"{size} cuts" if element.layer in CUT_LIMITS else f"{size:.3f} um"
+        if element.layer in CUT_LIMITS:
+            size_text = f"{size} cut" + ("" if size == 1 else "s")
+        else:
+            size_text = f"{size:.3f} um"
         flag = "" if current <= limit else "  OVER"
         over += current > limit
         print(f"  {element.path:16} {element.what:22} {element.layer:7} {size_text:>10} {current:8.3f} mA "
