@@ -163,23 +163,19 @@ def narrow_side(region):
     return min(box.width(), box.height())
 
 
-def cross_section(region, low, high, vertical_cut=True):
-    """Shortest cut through region, across the direction of current, between low and high (dbu)."""
+def cross_section(region, low, high):
+    """Shortest vertical cut through region between x = low and x = high (dbu), for current along x."""
     stops = {low, high}
     for polygon in region.each():
         for point in polygon.each_point_hull():
-            coordinate = point.x if vertical_cut else point.y
-            if low < coordinate < high:
-                stops.add(coordinate)
+            if low < point.x < high:
+                stops.add(point.x)
     stops = sorted(stops)
     box = region.bbox()
     least = None
     for left, right in zip(stops, stops[1:]):
         middle = (left + right) // 2
-        if vertical_cut:
-            cut = db.Region(db.Box(middle, box.bottom - 1, middle + 1, box.top + 1))
-        else:
-            cut = db.Region(db.Box(box.left - 1, middle, box.right + 1, middle + 1))
+        cut = db.Region(db.Box(middle, box.bottom - 1, middle + 1, box.top + 1))
         length = (region & cut).area()
         if least is None or length < least:
             least = length
@@ -374,7 +370,7 @@ def check_lna_core(cell):
 
 def check_head(cell, report, path, head, current):
     """Cuts of one R_REP head, from its Metal2 bar down to the poly."""
-    via1_count, metal1, contact_count = strip_stack(cell, head)
+    via1_count, metal1, _ = strip_stack(cell, head)
     report.add(path, "contacts of a head", "Cont", cell.regions["Cont"].inside(metal1).count(), current)
     report.add(path, "Via1 of a head", "Via1", via1_count, current)
     report.add(path, "Via2 onto a head", "Via2", cell.regions["Via2"].interacting(head).count(), current)
