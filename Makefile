@@ -11,7 +11,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists logic layout extract-own rules pictures run test clean sizing test-sizing schematics-check
+.PHONY: all netlists logic layout extract-own rules pictures plots run test clean sizing test-sizing schematics-check
 .NOTPARALLEL:
 
 all: netlists logic
@@ -77,6 +77,10 @@ rules: layout
 # Layout pictures for the documents
 pictures: layout
 	klayout -zz -r layout/render.py
+
+# Datasheet curves from signoff runs of the RF benches at four corners and the whole bench at tt
+plots: all layout extract-own
+	python3 doc/plots/make_plots.py
 
 test: all layout extract-own schematics-check
 	@echo "open items (signoff/pending):"; cat signoff/pending

@@ -1,0 +1,344 @@
+#!/usr/bin/env python3
+"""Datasheet plots.
+
+Makes the datasheet's PNG plots in doc/plots/ from runs of `signoff sim signoff/mulra.toml BENCH --corner CORNER
+--samples 0`: the ac, noise and sparam benches at tt, slow, fast and slow_cold, and the whole bench at tt. Each
+run's deck is copied to build/plots/ and run again by ngspice with a frequency sweep or a waveform dump added.
+"""
+
+import csv
+import io
+import os
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as pyplot
+from PIL import Image
+
+ROOT = Path(__file__).resolve().parents[2]
+CONFIG = "signoff/mulra.toml"
+SCRATCH = ROOT / "build" / "plots"
+PLOTS = ROOT / "doc" / "plots"
+CORNERS = ["tt", "slow", "fast", "slow_cold"]
+COLOURS = {"tt": "tab:blue", "slow": "tab:red", "fast": "tab:green", "slow_cold": "tab:purple"}
+
+# Sweep of 5 MHz steps, so that 2.44 GHz and the in-band points of the sparam bench are on the grid
+SWEEP = "lin 401 1.5G 3.5G"
+CENTRE = 2.44e9
+BAND = (2.40e9, 2.48e9)
+AGREEMENT_DB = 0.01
+
+# Added to a copy of each bench's deck, after the bench's own control blocks
+CURVE_BLOCKS = {
+    "ac": f"""
+ac {SWEEP}
+let curve_gain_db = db(v(mix_gate) / v(rf_in))
+set wr_singlescale
+set wr_vecnames
+wrdata curve.txt curve_gain_db
+""",
+    # The spectrum is the plot before the integrated noise that .noise leaves current.
+    "noise": f"""
+op
+let curve_kelvin = v(temperature) + 273.15
+set curve_kelvin = "$&curve_kelvin"
+noise v(mix_gate) vsource {SWEEP}
+setplot previous
+let curve_boltzmann = 1.380649e-23
+let curve_excess = inoise_spectrum^2 - 4 * curve_boltzmann * $curve_kelvin * 50
+let curve_nf_db = 10 * log10(1 + curve_excess / (4 * curve_boltzmann * 290 * 50))
+set wr_singlescale
+set wr_vecnames
+wrdata curve.txt curve_nf_db
+""",
+    "sparam": f"""
+sp {SWEEP}
+let curve_s11_db = db(s_1_1)
+set wr_singlescale
+set wr_vecnames
+wrdata curve.txt curve_s11_db
+""",
+    "whole": """
+set wr_singlescale
+set wr_vecnames
+wrdata curve.txt sig_vdd sig_idd sig_rst sig_done sig_code4 sig_code3 sig_code2 sig_code1 sig_code0
+""",
+}
+
+# Row of signoff/mulra.toml that each curve is checked against at 2.44 GHz
+RF_ROWS = {"ac": "gain", "noise": "noise_figure", "sparam": "s11"}
+
+
+class PlotError(Exception):
+    pass
+
+
+def run(command, log, cwd=ROOT, env=None):
+    """Run one command with its output in log, and stop on a non-zero exit."""
+    print("running", " ".join(command), flush=True)
+    with open(log, "w") as stream:
+        status = subprocess.run(command, cwd=cwd, env=env, stdout=stream, stderr=subprocess.STDOUT).returncode
+    if status != 0:
+        raise PlotError(f"{' '.join(command)} exited with {status}, see {log}")
+
+
+def signoff(benches, corners, out):
+    """Run benches at corners through signoff, one at a time; returns the folder of the runs."""
+    out = SCRATCH / out
+    run(["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners), "--samples", "0", "-j", "1",
+         "--out", str(out.relative_to(ROOT))], SCRATCH / f"{out.name}.log")
+    return out / "spec"
+
+
+def rerun(runs, bench, corner):
+    """Run a copy of signoff's deck for bench at corner with its curve block; returns the folder."""
+    source = runs / bench / corner
+    target = SCRATCH / "curves" / bench / corner
+    if target.exists():
+        shutil.rmtree(target)
+    target.mkdir(parents=True)
+    for name in ("run.sp", "cells.spice"):
+        if not (source / name).is_file():
+            raise PlotError(f"signoff left no {source / name}")
+        shutil.copy(source / name, target / name)
+
+    # kit's ngspice start-up file, one thread
+    kit_init = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    shutil.copy(kit_init, target / ".spiceinit")
+    with open(target / ".spiceinit", "a") as stream:
+        stream.write("\nset num_threads=1\n")
+
+    # insert the curve block before the deck's .end
+    lines = (target / "run.sp").read_text().rstrip("\n").split("\n")
+    if lines[-1].strip().lower() != ".end":
+        raise PlotError(f"{source / 'run.sp'} does not end with .end")
+    lines[-1:] = [".control", CURVE_BLOCKS[bench].strip("\n"), ".endc", ".end"]
+    (target / "run.sp").write_text("\n".join(lines) + "\n")
+
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    run(["ngspice", "-b", "run.sp"], target / "run.log", cwd=target, env=env)
+    return target
+
+
+def read_curve(folder, rows=None):
+    """Read the columns that wrdata wrote; rows, when given, is the number of points expected."""
+    path = folder / "curve.txt"
+    if not path.is_file():
+        raise PlotError(f"ngspice wrote no {path}, see {folder / 'run.log'}")
+    with open(path) as stream:
+        names = stream.readline().split()
+        data = numpy.loadtxt(stream, ndmin=2)
+    if data.shape[1] != len(names) or (rows is not None and data.shape[0] != rows):
+        raise PlotError(f"{path} holds {data.shape[0]} rows of {data.shape[1]} columns, not as expected")
+    if not numpy.all(numpy.isfinite(data)):
+        raise PlotError(f"{path} holds values that are not finite")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def corner_label(runs, bench, corner):
+    """Corner name with the process, supply and temperature from the first line of signoff's deck."""
+    title = (runs / bench / corner / "run.sp").read_text().split("\n", 1)[0]
+    if not title.startswith("* run at "):
+        raise PlotError(f"unexpected first line in {runs / bench / corner / 'run.sp'}: {title}")
+    process, supply, temperature = [field.strip() for field in title[len("* run at "):].split(",")[:3]]
+    return f"{corner}: {process}, {supply}, {temperature}"
+
+
+def row_values(runs):
+    table = runs / "values.csv"
+    if not table.is_file():
+        raise PlotError(f"signoff wrote no {table}")
+    with open(table) as stream:
+        return {(line["row"], line["where"]): float(line["value"]) for line in csv.DictReader(stream)}
+
+
+def new_figure(rows=1, heights=None):
+    figure, axes = pyplot.subplots(rows, 1, figsize=(6.4, 4.2), dpi=100, sharex=True,
+                                   gridspec_kw={"height_ratios": heights} if heights else None)
+    return figure, axes
+
+
+def save(figure, name):
+    """Write the figure as a PNG of 64 colours, which keeps it near 20 kB."""
+    path = PLOTS / name
+    buffer = io.BytesIO()
+    figure.savefig(buffer, dpi=100, format="png")
+    pyplot.close(figure)
+    buffer.seek(0)
+    Image.open(buffer).convert("RGB").quantize(colors=64).save(path, optimize=True)
+    size = path.stat().st_size
+    if size > 100_000:
+        raise PlotError(f"{path} is {size} bytes, over 100 kB")
+    print(f"wrote {path.relative_to(ROOT)} ({size // 1000} kB)", flush=True)
+
+
+def rf_plots(runs, curves):
+    """Gain, noise figure and S11 against frequency at the four corners."""
+    values = row_values(runs)
+    settings = {
+        "ac": ("gain.png", "curve_gain_db", "Gain, input pin to mixer gate (dB)", 14, "at least 14 dB at 2.44 GHz"),
+        "noise": ("noise_figure.png", "curve_nf_db", "Noise figure (dB)", 3.5, "at most 3.5 dB at 2.44 GHz"),
+        "sparam": ("s11.png", "curve_s11_db", "S11 (dB)", -8, "at most -8 dB, 2.40 to 2.48 GHz"),
+    }
+    print("bench corner: curve at 2.44 GHz (worst in band for S11) against signoff's row", flush=True)
+    for bench, (name, column, label, limit, limit_text) in settings.items():
+        figure, axes = new_figure()
+        axes.axvspan(BAND[0] / 1e9, BAND[1] / 1e9, color="0.85", label="2.40 to 2.48 GHz")
+        axes.axvline(CENTRE / 1e9, color="0.4", linestyle=":", linewidth=1, label="2.44 GHz")
+        for corner in CORNERS:
+            curve = curves[(bench, corner)]
+            hertz = curve["frequency"]
+            decibels = curve[column]
+
+            # compare the curve with the row that signoff printed
+            if bench == "sparam":
+                inside = (hertz > BAND[0] - 1e3) & (hertz < BAND[1] + 1e3)
+                if numpy.count_nonzero(inside) != 17:
+                    raise PlotError("the sweep does not hold the sparam bench's 17 in-band points")
+                read = decibels[inside].max()
+            else:
+                centre = numpy.abs(hertz - CENTRE) < 1e3
+                if numpy.count_nonzero(centre) != 1:
+                    raise PlotError("the sweep holds no point at 2.44 GHz")
+                read = decibels[centre][0]
+            key = (RF_ROWS[bench], corner)
+            if key not in values:
+                raise PlotError(f"signoff printed no row {key[0]} at {corner}")
+            printed = values[key]
+            print(f"{bench} {corner}: curve {read:.4f} dB, signoff {printed:.4f} dB", flush=True)
+            if abs(read - printed) > AGREEMENT_DB:
+                raise PlotError(f"{bench} at {corner}: the curve reads {read:.4f} dB, signoff printed {printed:.4f} dB")
+
+            axes.plot(hertz / 1e9, decibels, color=COLOURS[corner], label=corner_label(runs, bench, corner))
+        axes.axhline(limit, color="black", linestyle="--", linewidth=1, label=f"limit, {limit_text}")
+        axes.set_xlabel("Frequency (GHz)")
+        axes.set_ylabel(label)
+        axes.set_xlim(1.5, 3.5)
+        axes.grid(True, linewidth=0.4)
+        axes.legend(fontsize=7.5, loc="best")
+        axes.set_title("Extracted lna_core and replica_pair, after the trim search", fontsize=9)
+        figure.tight_layout()
+        save(figure, name)
+
+
+def crossing(time, signal, level):
+    """First time that signal rises through level."""
+    above = signal > level
+    rising = numpy.nonzero(~above[:-1] & above[1:])[0]
+    if len(rising) == 0:
+        raise PlotError("a signal of the whole bench never rises through mid supply")
+    index = rising[0]
+    return time[index] + (level - signal[index]) * (time[index + 1] - time[index]) / (signal[index + 1] - signal[index])
+
+
+def calibration_plot(runs, curve):
+    """Code, reset, done and supply current at tt, from reset release to a little after done."""
+    values = row_values(runs)
+    time = curve["time"]
+    half = curve["sig_vdd"][-1] / 2
+    bits = [curve[f"sig_code{bit}"] > half for bit in range(4, -1, -1)]
+    code = sum((1 << (4 - position)) * bit for position, bit in enumerate(bits))
+    current_ma = -curve["sig_idd"] * 1e3
+
+    # compare the cycles to done and the held code with signoff's rows
+    released = crossing(time, curve["sig_rst"], half)
+    done = crossing(time, curve["sig_done"], half)
+    cycles = (done - released) / 100e-9
+    held = int(code[-1])
+    for row, read in (("done", cycles), ("code_range", held)):
+        if (row, "tt") not in values:
+            raise PlotError(f"signoff printed no row {row} at tt")
+        printed = values[(row, "tt")]
+        print(f"whole tt: {row} from the waveforms {read:.2f}, signoff {printed:.2f}", flush=True)
+        if abs(read - printed) > 0.05:
+            raise PlotError(f"whole at tt: {row} reads {read:.2f} from the waveforms, signoff printed {printed:.2f}")
+
+    # 100 ns running mean of the supply current on a 1 ns grid
+    grid = numpy.arange(time[0], time[-1], 1e-9)
+    charge = numpy.concatenate(([0], numpy.cumsum(numpy.diff(time) * (current_ma[1:] + current_ma[:-1]) / 2)))
+    charge_grid = numpy.interp(grid, time, charge)
+    mean_ma = (charge_grid[100:] - charge_grid[:-100]) / 100e-9
+    mean_time = grid[100:] - 50e-9
+
+    start = released - 0.3e-6
+    stop = done + 0.7e-6
+    shown = (time >= start) & (time <= stop)
+    mean_shown = (mean_time >= start) & (mean_time <= stop)
+    label = corner_label(runs, "whole", "tt")
+
+    figure, (code_axes, logic_axes, current_axes) = new_figure(3, [1.2, 0.8, 1.3])
+    code_axes.step(time[shown] * 1e6, code[shown], where="post", color="tab:blue", label=f"code[4:0], {label}")
+    code_axes.set_ylabel("Code")
+    code_axes.set_ylim(-1, 32)
+    code_axes.set_yticks([0, 8, 16, 24, 31])
+    code_axes.annotate(f"held {held}", (done * 1e6, held), textcoords="offset points", xytext=(6, 6), fontsize=8)
+
+    logic_axes.plot(time[shown] * 1e6, curve["sig_rst"][shown], color="tab:orange", label="rst_n")
+    logic_axes.plot(time[shown] * 1e6, curve["sig_done"][shown], color="tab:green", label="done")
+    logic_axes.set_ylabel("Level (V)")
+    logic_axes.set_ylim(-0.15, 1.45)
+
+    current_axes.plot(time[shown] * 1e6, current_ma[shown], color="0.7", linewidth=0.5, label="supply current")
+    current_axes.plot(mean_time[mean_shown] * 1e6, mean_ma[mean_shown], color="tab:red", label="100 ns mean")
+    current_axes.set_ylabel("Current (mA)")
+    current_axes.set_xlabel("Time (us)")
+    current_axes.set_xlim(start * 1e6, stop * 1e6)
+    mean_range = mean_ma[mean_shown]
+    current_axes.set_ylim(0, 1.6 * mean_range.max())
+
+    for axes in (code_axes, logic_axes, current_axes):
+        axes.grid(True, linewidth=0.4)
+        axes.axvline(released * 1e6, color="0.4", linestyle=":", linewidth=1)
+        axes.axvline(done * 1e6, color="0.4", linestyle=":", linewidth=1)
+        axes.legend(fontsize=7, loc="upper left", ncol=2)
+    code_axes.set_title(f"Calibration in the whole bench: {cycles:.1f} cycles from reset release to done",
+                        fontsize=9)
+    figure.tight_layout(h_pad=0.3)
+    save(figure, "calibration.png")
+
+
+def main():
+    PLOTS.mkdir(parents=True, exist_ok=True)
+    SCRATCH.mkdir(parents=True, exist_ok=True)
+
+    # Two ngspice processes at most: the whole bench in one lane, the RF benches in the other
+    def whole_lane():
+        runs = signoff(["whole"], ["tt"], "signoff_whole")
+        return runs, read_curve(rerun(runs, "whole", "tt"))
+
+    def rf_lane():
+        runs = signoff(["ac", "noise", "sparam"], CORNERS, "signoff_rf")
+        curves = {}
+        for bench in RF_ROWS:
+            for corner in CORNERS:
+                curves[(bench, corner)] = read_curve(rerun(runs, bench, corner), rows=401)
+        return runs, curves
+
+    lanes = {"rf": rf_lane, "calibration": whole_lane}
+    chosen = sys.argv[1:] or list(lanes)
+    unknown = [name for name in chosen if name not in lanes]
+    if unknown:
+        raise PlotError(f"unknown plot {' '.join(unknown)}, choose from {' '.join(lanes)}")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = {name: pool.submit(lanes[name]) for name in chosen}
+        results = {name: future.result() for name, future in futures.items()}
+
+    if "rf" in results:
+        rf_plots(*results["rf"])
+    if "calibration" in results:
+        calibration_plot(*results["calibration"])
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (PlotError, OSError, ValueError, KeyError) as error:
+        print(f"make_plots: {error}", file=sys.stderr)
+        sys.exit(1)

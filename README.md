@@ -107,6 +107,7 @@ tone gain, the gm error, the supply power and the noise figure.
 | `make sizing` | fits sg13_lv_nmos at tt and sizes the core (doc/sizing.rst) |
 | `make crossings` | runs each block's shortest bench at the four crossings and the whole circuit at two (doc/crossings.rst) |
 | `make pictures` | redraws the layout pictures in doc/ |
+| `make plots` | runs the RF benches at the four corners and the whole bench at tt, and draws the datasheet's curves into doc/plots/ (about 6 minutes) |
 | `make test` | what CI runs (`bash .ci/run`) |
 
 `make test` prints the open items of `signoff/pending`, checks that the committed schematics are the writer's
@@ -132,6 +133,7 @@ the 60 s aimed at in the plan, because the clock's edges set most of its time po
 | IHP SG13G2 PDK | devices, corners, standard cells and the Magic technology, from $PDK_ROOT/ihp-sg13g2 |
 | make, patch, git, python3 | build, tests and planted faults; `.ci/run` installs them from Debian where they are missing |
 | NumPy | the sizing script and its tests; `.ci/run` installs it where it is missing |
+| Matplotlib | the datasheet's curves (`make plots`), installed with `python3 -m pip install matplotlib`; CI does not run `make plots` |
 
 ## Layout of the repository
 
@@ -144,5 +146,5 @@ the 60 s aimed at in the plan, because the clock's edges set most of its time po
 | rtl/ | calibration logic and its co-simulation wrapper |
 | benches/ | ngspice testbenches and their measurement blocks |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | design review, design failures, sizing, the Ce match note, layout, mismatch and crossings |
+| doc/ | design review, design failures, sizing, the Ce match note, layout, mismatch and crossings, and the datasheet's curves with their script in doc/plots/ |
 | tests/ | tests of the measurements, the sizing script, the finger merge and the rule script (cases in tests/cases/), the planted layout fault in tests/faults/, and the run-time listing |
