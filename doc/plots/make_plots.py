@@ -103,11 +103,12 @@ def rerun(runs, bench, corner):
     target = SCRATCH / "curves" / bench / corner
     if target.exists():
         shutil.rmtree(target)
-    target.mkdir(parents=True)
     for name in ("run.sp", "cells.spice"):
         if not (source / name).is_file():
             raise PlotError(f"signoff left no {source / name}")
-        shutil.copy(source / name, target / name)
+
+    # copy the deck with what it reads beside it (the whole bench's compiled logic), not signoff's log
+    shutil.copytree(source, target, ignore=shutil.ignore_patterns("run.log*"))
 
     # kit's ngspice start-up file, one thread
     kit_init = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
@@ -148,7 +149,7 @@ def corner_label(runs, bench, corner):
     if not title.startswith("* run at "):
         raise PlotError(f"unexpected first line in {runs / bench / corner / 'run.sp'}: {title}")
     process, supply, temperature = [field.strip() for field in title[len("* run at "):].split(",")[:3]]
-    return f"{corner}: {process}, {supply}, {temperature}"
+    return f"{corner} ({process}, {supply}, {temperature})"
 
 
 def row_values(runs):
@@ -243,15 +244,25 @@ def calibration_plot(runs, curve):
     values = row_values(runs)
     time = curve["time"]
     half = curve["sig_vdd"][-1] / 2
-    bits = [curve[f"sig_code{bit}"] > half for bit in range(4, -1, -1)]
-    code = sum((1 << (4 - position)) * bit for position, bit in enumerate(bits))
     current_ma = -curve["sig_idd"] * 1e3
+
+    # Decode the code on a 1 ns grid and drop values shorter than 3 ns. The bits' output buffers
+    # cross mid supply some 100 ps apart, so a step from 16 to 8 would show a spike to 24.
+    grid = numpy.arange(time[0], time[-1], 1e-9)
+    code = numpy.zeros(len(grid), dtype=int)
+    for bit in range(5):
+        code += (numpy.interp(grid, time, curve[f"sig_code{bit}"]) > half).astype(int) << bit
+    changes = numpy.concatenate(([0], numpy.nonzero(numpy.diff(code))[0] + 1, [len(code)]))
+    for first, last in zip(changes[:-1], changes[1:]):
+        if last - first < 3 and first > 0:
+            code[first:last] = code[first - 1]
 
     # compare the cycles to done and the held code with signoff's rows
     released = crossing(time, curve["sig_rst"], half)
     done = crossing(time, curve["sig_done"], half)
     cycles = (done - released) / 100e-9
     held = int(code[-1])
+    code_time = grid
     for row, read in (("done", cycles), ("code_range", held)):
         if (row, "tt") not in values:
             raise PlotError(f"signoff printed no row {row} at tt")
@@ -260,21 +271,21 @@ def calibration_plot(runs, curve):
         if abs(read - printed) > 0.05:
             raise PlotError(f"whole at tt: {row} reads {read:.2f} from the waveforms, signoff printed {printed:.2f}")
 
-    # 100 ns running mean of the supply current on a 1 ns grid
-    grid = numpy.arange(time[0], time[-1], 1e-9)
+    # 100 ns running mean of the supply current on the same grid
     charge = numpy.concatenate(([0], numpy.cumsum(numpy.diff(time) * (current_ma[1:] + current_ma[:-1]) / 2)))
     charge_grid = numpy.interp(grid, time, charge)
     mean_ma = (charge_grid[100:] - charge_grid[:-100]) / 100e-9
     mean_time = grid[100:] - 50e-9
 
     start = released - 0.3e-6
-    stop = done + 0.7e-6
+    stop = min(done + 1.2e-6, time[-1])
     shown = (time >= start) & (time <= stop)
+    code_shown = (code_time >= start) & (code_time <= stop)
     mean_shown = (mean_time >= start) & (mean_time <= stop)
     label = corner_label(runs, "whole", "tt")
 
     figure, (code_axes, logic_axes, current_axes) = new_figure(3, [1.2, 0.8, 1.3])
-    code_axes.step(time[shown] * 1e6, code[shown], where="post", color="tab:blue", label=f"code[4:0], {label}")
+    code_axes.plot(code_time[code_shown] * 1e6, code[code_shown], color="tab:blue", label="code[4:0] at tt")
     code_axes.set_ylabel("Code")
     code_axes.set_ylim(-1, 32)
     code_axes.set_yticks([0, 8, 16, 24, 31])
@@ -298,8 +309,7 @@ def calibration_plot(runs, curve):
         axes.axvline(released * 1e6, color="0.4", linestyle=":", linewidth=1)
         axes.axvline(done * 1e6, color="0.4", linestyle=":", linewidth=1)
         axes.legend(fontsize=7, loc="upper left", ncol=2)
-    code_axes.set_title(f"Calibration in the whole bench: {cycles:.1f} cycles from reset release to done",
-                        fontsize=9)
+    code_axes.set_title(f"Whole bench at {label}: {cycles:.1f} cycles from reset release to done", fontsize=9)
     figure.tight_layout(h_pad=0.3)
     save(figure, "calibration.png")
 
