@@ -82,7 +82,7 @@ class PlotError(Exception):
 
 def run(command, log, cwd=ROOT, env=None):
     """Run one command with its output in log, and stop on a non-zero exit."""
-    print("running", " ".join(command), flush=True)
+    print(f"running {' '.join(command)} in {Path(cwd).relative_to(ROOT) if cwd != ROOT else '.'}", flush=True)
     with open(log, "w") as stream:
         status = subprocess.run(command, cwd=cwd, env=env, stdout=stream, stderr=subprocess.STDOUT).returncode
     if status != 0:
@@ -166,6 +166,12 @@ def new_figure(rows=1, heights=None):
     return figure, axes
 
 
+def finish(figure, source, **layout):
+    """Name the run under the plot and fit the axes above it."""
+    figure.text(0.99, 0.01, source, fontsize=6.5, color="0.35", ha="right", va="bottom")
+    figure.tight_layout(rect=(0, 0.03, 1, 1), **layout)
+
+
 def save(figure, name):
     """Write the figure as a PNG of 64 colours, which keeps it near 20 kB."""
     path = PLOTS / name
@@ -225,7 +231,7 @@ def rf_plots(runs, curves):
         axes.grid(True, linewidth=0.4)
         axes.legend(fontsize=7.5, loc="best")
         axes.set_title("Extracted lna_core and replica_pair, after the trim search", fontsize=9)
-        figure.tight_layout()
+        finish(figure, f"signoff sim {CONFIG} {bench} --corner {','.join(CORNERS)} --samples 0, deck swept {SWEEP}")
         save(figure, name)
 
 
@@ -277,6 +283,17 @@ def calibration_plot(runs, curve):
     mean_ma = (charge_grid[100:] - charge_grid[:-100]) / 100e-9
     mean_time = grid[100:] - 50e-9
 
+    # compare the greatest 100 ns mean power during calibration, which the bench takes in 20 ns steps
+    during = (grid[:-100] >= released) & (grid[100:] <= done)
+    power_mw = (mean_ma[during] * numpy.interp(mean_time[during], time, curve["sig_vdd"])).max()
+    printed = values.get(("calibration_power_mw", "tt"))
+    if printed is None:
+        raise PlotError("signoff printed no row calibration_power_mw at tt")
+    print(f"whole tt: calibration_power_mw from the waveforms {power_mw:.3f}, signoff {printed:.3f}", flush=True)
+    if abs(power_mw - printed) > 0.02 * printed:
+        raise PlotError(f"whole at tt: the calibration power reads {power_mw:.3f} mW from the waveforms, "
+                        f"signoff printed {printed:.3f} mW")
+
     start = released - 0.3e-6
     stop = min(done + 1.2e-6, time[-1])
     shown = (time >= start) & (time <= stop)
@@ -310,7 +327,8 @@ def calibration_plot(runs, curve):
         axes.axvline(done * 1e6, color="0.4", linestyle=":", linewidth=1)
         axes.legend(fontsize=7, loc="upper left", ncol=2)
     code_axes.set_title(f"Whole bench at {label}: {cycles:.1f} cycles from reset release to done", fontsize=9)
-    figure.tight_layout(h_pad=0.3)
+    finish(figure, f"signoff sim {CONFIG} whole --corner tt --samples 0, deck rerun with its waveforms written",
+           h_pad=0.3)
     save(figure, "calibration.png")
 
 
