@@ -79,7 +79,7 @@ rules: layout
 pictures: layout
 	klayout -zz -r layout/render.py
 
-# Datasheet curves from signoff runs of the RF benches at four corners and the whole bench at tt
+# Datasheet curves from signoff runs of the RF and model benches at four corners and the whole bench at tt
 plots: all layout extract-own
 	python3 doc/plots/make_plots.py
 

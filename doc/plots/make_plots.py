@@ -2,8 +2,9 @@
 """Datasheet plots.
 
 Makes the datasheet's PNG plots in doc/plots/ from runs of `signoff sim signoff/mulra.toml BENCH --corner CORNER
---samples 0`: the ac, noise and sparam benches at tt, slow, fast and slow_cold, and the whole bench at tt. Each
-run's deck is copied to build/plots/ and run again by ngspice with a frequency sweep or a waveform dump added.
+--samples 0`: the ac, noise, sparam and model benches at tt, slow, fast and slow_cold, and the whole bench at tt.
+The decks of the ac, noise, sparam and whole runs are copied to build/plots/ and run again by ngspice with a
+frequency sweep or a waveform dump added. Arguments (rf, calibration, model) choose the plots; none makes all.
 """
 
 import csv
@@ -82,7 +83,8 @@ class PlotError(Exception):
 
 def run(command, log, cwd=ROOT, env=None):
     """Run one command with its output in log, and stop on a non-zero exit."""
-    print(f"running {' '.join(command)} in {Path(cwd).relative_to(ROOT) if cwd != ROOT else '.'}", flush=True)
+    where = "" if cwd == ROOT else f" in {Path(cwd).relative_to(ROOT)}"
+    print(f"running {' '.join(command)}{where}", flush=True)
     with open(log, "w") as stream:
         status = subprocess.run(command, cwd=cwd, env=env, stdout=stream, stderr=subprocess.STDOUT).returncode
     if status != 0:
@@ -143,13 +145,20 @@ def read_curve(folder, rows=None):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
-def corner_label(runs, bench, corner):
-    """Corner name with the process, supply and temperature from the first line of signoff's deck."""
-    title = (runs / bench / corner / "run.sp").read_text().split("\n", 1)[0]
-    if not title.startswith("* run at "):
-        raise PlotError(f"unexpected first line in {runs / bench / corner / 'run.sp'}: {title}")
-    process, supply, temperature = [field.strip() for field in title[len("* run at "):].split(",")[:3]]
-    return f"{corner} ({process}, {supply}, {temperature})"
+def corner_label(deck, corner):
+    """Corner name with the MOS section, supply and temperature that signoff's deck sets."""
+    process = supply = temperature = None
+    for line in deck.read_text().split("\n"):
+        words = line.split()
+        if len(words) == 3 and words[0] == ".lib" and words[1].endswith("cornerMOSlv.lib"):
+            process = words[2].removeprefix("mos_")
+        elif len(words) == 2 and words[0] == ".temp":
+            temperature = words[1]
+        elif len(words) == 2 and words[0] == ".param" and words[1].startswith("vdd="):
+            supply = words[1].removeprefix("vdd=")
+    if None in (process, supply, temperature):
+        raise PlotError(f"{deck} sets no MOS corner, supply or temperature")
+    return f"{corner} ({process}, {supply} V, {temperature} C)"
 
 
 def row_values(runs):
@@ -195,7 +204,7 @@ def rf_plots(runs, curves):
         "sparam": ("s11.png", "curve_s11_db", "S11 (dB)", -8, "at most -8 dB, 2.40 to 2.48 GHz"),
     }
     print("bench corner: curve at 2.44 GHz (worst in band for S11) against signoff's row", flush=True)
-    for bench, (name, column, label, limit, limit_text) in settings.items():
+    for bench, (name, column, axis_label, limit, limit_text) in settings.items():
         figure, axes = new_figure()
         axes.axvspan(BAND[0] / 1e9, BAND[1] / 1e9, color="0.85", label="2.40 to 2.48 GHz")
         axes.axvline(CENTRE / 1e9, color="0.4", linestyle=":", linewidth=1, label="2.44 GHz")
@@ -221,12 +230,14 @@ def rf_plots(runs, curves):
             printed = values[key]
             print(f"{bench} {corner}: curve {read:.4f} dB, signoff {printed:.4f} dB", flush=True)
             if abs(read - printed) > AGREEMENT_DB:
-                raise PlotError(f"{bench} at {corner}: the curve reads {read:.4f} dB, signoff printed {printed:.4f} dB")
+                raise PlotError(f"{bench} at {corner}: the curve reads {read:.4f} dB, "
+                                f"signoff printed {printed:.4f} dB")
 
-            axes.plot(hertz / 1e9, decibels, color=COLOURS[corner], label=corner_label(runs, bench, corner))
+            label = corner_label(runs / bench / corner / "run.sp", corner)
+            axes.plot(hertz / 1e9, decibels, color=COLOURS[corner], label=label)
         axes.axhline(limit, color="black", linestyle="--", linewidth=1, label=f"limit, {limit_text}")
         axes.set_xlabel("Frequency (GHz)")
-        axes.set_ylabel(label)
+        axes.set_ylabel(axis_label)
         axes.set_xlim(1.5, 3.5)
         axes.grid(True, linewidth=0.4)
         axes.legend(fontsize=7.5, loc="best")
@@ -242,7 +253,8 @@ def crossing(time, signal, level):
     if len(rising) == 0:
         raise PlotError("a signal of the whole bench never rises through mid supply")
     index = rising[0]
-    return time[index] + (level - signal[index]) * (time[index + 1] - time[index]) / (signal[index + 1] - signal[index])
+    slope = (signal[index + 1] - signal[index]) / (time[index + 1] - time[index])
+    return time[index] + (level - signal[index]) / slope
 
 
 def calibration_plot(runs, curve):
@@ -299,7 +311,7 @@ def calibration_plot(runs, curve):
     shown = (time >= start) & (time <= stop)
     code_shown = (code_time >= start) & (code_time <= stop)
     mean_shown = (mean_time >= start) & (mean_time <= stop)
-    label = corner_label(runs, "whole", "tt")
+    label = corner_label(runs / "whole" / "tt" / "run.sp", "tt")
 
     figure, (code_axes, logic_axes, current_axes) = new_figure(3, [1.2, 0.8, 1.3])
     code_axes.plot(code_time[code_shown] * 1e6, code[code_shown], color="tab:blue", label="code[4:0] at tt")
@@ -332,11 +344,84 @@ def calibration_plot(runs, curve):
     save(figure, "calibration.png")
 
 
+def read_figures(log):
+    """Read the "name = value" lines that the model bench prints."""
+    if not log.is_file():
+        raise PlotError(f"signoff left no {log}")
+    figures = {}
+    for line in log.read_text().split("\n"):
+        words = line.split()
+        if len(words) == 3 and words[1] == "=":
+            figures[words[0]] = float(words[2])
+    return figures
+
+
+def model_plot(runs, rf_runs=None):
+    """Gain at 2.44 GHz from the model and from the transistors at the four corners."""
+    values = row_values(runs)
+    rf_values = row_values(rf_runs) if rf_runs else {}
+    model_db, transistor_db, labels = [], [], []
+    for corner in CORNERS:
+        figures = read_figures(runs / "model" / corner / "command.log")
+        if "model_gain_db" not in figures or "transistor_gain_db" not in figures:
+            raise PlotError(f"the model bench printed no model_gain_db or transistor_gain_db at {corner}")
+        model_db.append(figures["model_gain_db"])
+        transistor_db.append(figures["transistor_gain_db"])
+        labels.append(corner_label(runs / "model" / corner / "header.spice", corner).replace(" (", "\n("))
+
+        # compare the difference with signoff's row, and the transistor gain with the ac bench's
+        if ("model_gain", corner) not in values:
+            raise PlotError(f"signoff printed no row model_gain at {corner}")
+        difference = abs(model_db[-1] - transistor_db[-1])
+        print(f"model {corner}: model {model_db[-1]:.4f} dB, transistors {transistor_db[-1]:.4f} dB, "
+              f"difference {difference:.4f} dB, signoff's model_gain {values[('model_gain', corner)]:.4f} dB",
+              flush=True)
+        if abs(difference - values[("model_gain", corner)]) > 1e-3:
+            raise PlotError(f"model at {corner}: the printed gains differ by {difference:.4f} dB, "
+                            f"signoff printed {values[('model_gain', corner)]:.4f} dB")
+        if ("gain", corner) in rf_values:
+            print(f"model {corner}: transistors {transistor_db[-1]:.4f} dB, "
+                  f"ac bench {rf_values[('gain', corner)]:.4f} dB", flush=True)
+            if abs(transistor_db[-1] - rf_values[("gain", corner)]) > AGREEMENT_DB:
+                raise PlotError(f"model at {corner}: the transistor gain differs from the ac bench's row")
+
+    figure, (gain_axes, error_axes) = new_figure(2, [1.6, 1])
+    place = numpy.arange(len(CORNERS))
+    gain_axes.bar(place - 0.18, transistor_db, width=0.36, color="tab:blue", label="transistors (extracted core)")
+    gain_axes.bar(place + 0.18, model_db, width=0.36, color="tab:orange", label="real-number model")
+    for index in range(len(CORNERS)):
+        gain_axes.text(place[index] - 0.18, transistor_db[index] + 0.05, f"{transistor_db[index]:.2f}",
+                       ha="center", va="bottom", fontsize=7.5)
+        gain_axes.text(place[index] + 0.18, model_db[index] + 0.05, f"{model_db[index]:.2f}",
+                       ha="center", va="bottom", fontsize=7.5)
+    gain_axes.axhline(14, color="black", linestyle="--", linewidth=1, label="gain limit, at least 14 dB")
+    gain_axes.set_ylim(12, 26)
+    gain_axes.set_ylabel("Gain at 2.44 GHz (dB)")
+    gain_axes.legend(fontsize=7.5, loc="upper center", ncol=3)
+
+    error = numpy.array(model_db) - numpy.array(transistor_db)
+    error_axes.bar(place, error, width=0.36, color="tab:gray", label="model less transistors")
+    error_axes.axhline(0.5, color="black", linestyle="--", linewidth=1, label="limit, within 0.5 dB")
+    error_axes.axhline(-0.5, color="black", linestyle="--", linewidth=1)
+    error_axes.axhline(0, color="black", linewidth=0.5)
+    error_axes.set_ylim(-0.7, 0.7)
+    error_axes.set_ylabel("Difference (dB)")
+    error_axes.set_xticks(place, labels, fontsize=8)
+    error_axes.legend(fontsize=7.5, loc="upper right", ncol=2)
+    for axes in (gain_axes, error_axes):
+        axes.grid(True, axis="y", linewidth=0.4)
+    gain_axes.set_title("Model against transistors after calibration, at the four corners", fontsize=9)
+    finish(figure, f"signoff sim {CONFIG} model --corner {','.join(CORNERS)} --samples 0", h_pad=0.3)
+    save(figure, "model_gain.png")
+
+
 def main():
+    if "PDK_ROOT" not in os.environ:
+        raise PlotError("PDK_ROOT is not set")
     PLOTS.mkdir(parents=True, exist_ok=True)
     SCRATCH.mkdir(parents=True, exist_ok=True)
 
-    # Two ngspice processes at most: the whole bench in one lane, the RF benches in the other
+    # Two ngspice processes at most: two lanes at a time, each running one simulation at a time
     def whole_lane():
         runs = signoff(["whole"], ["tt"], "signoff_whole")
         return runs, read_curve(rerun(runs, "whole", "tt"))
@@ -349,7 +434,10 @@ def main():
                 curves[(bench, corner)] = read_curve(rerun(runs, bench, corner), rows=401)
         return runs, curves
 
-    lanes = {"rf": rf_lane, "calibration": whole_lane}
+    def model_lane():
+        return signoff(["model"], CORNERS, "signoff_model")
+
+    lanes = {"rf": rf_lane, "calibration": whole_lane, "model": model_lane}
     chosen = sys.argv[1:] or list(lanes)
     unknown = [name for name in chosen if name not in lanes]
     if unknown:
@@ -362,6 +450,8 @@ def main():
         rf_plots(*results["rf"])
     if "calibration" in results:
         calibration_plot(*results["calibration"])
+    if "model" in results:
+        model_plot(results["model"], results["rf"][0] if "rf" in results else None)
 
 
 if __name__ == "__main__":

@@ -102,7 +102,7 @@ tone gain, the gm error, the supply power and the noise figure.
 | `make sizing` | fits sg13_lv_nmos at tt and sizes the core (doc/sizing.rst) |
 | `make crossings` | runs each block's shortest bench at the four crossings and the whole circuit at two (doc/crossings.rst) |
 | `make pictures` | redraws the layout pictures in doc/ |
-| `make plots` | runs the RF benches at the four corners and the whole bench at tt, and draws the datasheet's curves into doc/plots/ (about 6 minutes) |
+| `make plots` | runs the RF and model benches at the four corners and the whole bench at tt, and draws the datasheet's curves into doc/plots/ (about 6 minutes) |
 | `make model-sweeps` | runs the real-number model alone over the trim range and 1,000 seeded calibrations (doc/model.rst) |
 | `make model-params` | reruns the model bench at tt and copies its parameters to model/model_tt.params |
 | `make test` | what CI runs (`bash .ci/run`) |
