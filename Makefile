@@ -11,8 +11,8 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists logic logic-test flow layout extract-own rules current-density pictures run test clean sizing \
-	test-sizing schematics-check mismatch-breakdown model-params model-sweeps
+.PHONY: all netlists logic logic-test flow layout extract-own rules current-density pictures plots run test \
+	clean sizing test-sizing schematics-check mismatch-breakdown model-params model-sweeps
 .NOTPARALLEL:
 
 all: netlists logic
@@ -91,6 +91,10 @@ current-density: layout
 pictures: layout
 	klayout -zz -r layout/render.py
 
+# Datasheet curves from signoff runs of the RF and model benches at four corners and the whole bench at tt
+plots: all layout extract-own
+	python3 doc/plots/make_plots.py
+
 test: all layout extract-own schematics-check
 	@echo "open items (signoff/pending):"; cat signoff/pending
 	python3 tests/test_measures.py
@@ -121,6 +125,7 @@ crossings: all layout extract-own
 # The gm_sigma samples at tt with mismatch on one block at a time, in copies under build/mismatch/
 mismatch-breakdown: all layout extract-own
 	bash benches/mismatch_breakdown.sh
+
 # Model parameters from the model bench at tt, committed as model/model_tt.params
 model-params: all layout extract-own
 	signoff sim signoff/mulra.toml model --corner tt --samples 0

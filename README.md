@@ -110,6 +110,7 @@ tone gain, the gm error, the supply power and the noise figure.
 | `make pictures` | redraws the layout pictures in doc/ |
 | `make logic-test` | runs the calibration logic's testbench around the sense path's model and the reset test in Icarus (doc/logic.rst) |
 | `make flow` | takes the calibration logic through the stock OpenROAD flow into build/flow and prints its slacks (doc/logic.rst) |
+| `make plots` | runs the RF and model benches at the four corners and the whole bench at tt, and draws the datasheet's curves into doc/plots/ (about 6 minutes) |
 | `make model-sweeps` | runs the real-number model alone over the trim range and 1,000 seeded calibrations (doc/model.rst) |
 | `make model-params` | reruns the model bench at tt and copies its parameters to model/model_tt.params |
 | `make test` | what CI runs (`bash .ci/run`) |
@@ -138,6 +139,7 @@ the 60 s aimed at in the plan, because the clock's edges set most of its time po
 | IHP SG13G2 PDK | devices, corners, standard cells and the Magic technology, from $PDK_ROOT/ihp-sg13g2 |
 | make, patch, git, python3 | build, tests and planted faults; `.ci/run` installs them from Debian where they are missing |
 | NumPy | the sizing script and its tests; `.ci/run` installs it where it is missing |
+| Matplotlib | the datasheet's curves (`make plots`), installed with `python3 -m pip install matplotlib`; CI does not run `make plots` |
 
 ## Layout of the repository
 
@@ -153,5 +155,5 @@ the 60 s aimed at in the plan, because the clock's edges set most of its time po
 | flow/ | the flow script of the calibration logic, its configuration and constraints |
 | benches/ | ngspice testbenches and their measurement blocks |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | design review, design failures, sizing, the Ce match note, layout, mismatch, crossings, the calibration logic, the model and the datasheet |
+| doc/ | design review, design failures, sizing, the Ce match note, layout, mismatch, crossings, the calibration logic, the model, the datasheet, and its curves with their script in doc/plots/ |
 | tests/ | tests of the measurements, the model bench, the sizing script, the finger merge and the rule script (cases in tests/cases/), the planted layout, circuit and logic faults in tests/faults/, and the run-time listing |
