@@ -68,8 +68,12 @@ set tracks [dict create \
     dp [list [expr {$strip_high - $line_h}] $strip_high] \
     sn [list [expr {$active_y0 + $finger_w + [lindex $bar_high 0]}] [expr {$active_y0 + $finger_w + [lindex $bar_high 0] + $line_h}]]]
 
+# Tail strap on Metal4 over each row, filling the space between the dn and dp tracks
+lassign [list [lindex [dict get $tracks dn] 1] [lindex [dict get $tracks dp] 0]] tail_strap_low tail_strap_high
+
 # Trunks to the right of the array, in this order
-set trunk_order {sp sn tail dp dn}
+# The tail trunk comes first so that the rows' tail straps reach it on Metal4 without crossing another trunk.
+set trunk_order {tail sp sn dp dn}
 set trunk_x [dict create]
 set x [expr {$array_w + $trunk_gap}]
 foreach net $trunk_order {
@@ -114,10 +118,24 @@ for {set row 0} {$row < [llength $rows]} {incr row} {
             set left [expr {$x + $strip_x0 + $k * $pitch}]
             rect via2 $left [expr {$y + $y1}] [expr {$left + $strip_w}] [expr {$y + $y2}]
         }
+
+        # Lift the tail strip through a Metal3 pad to the row's tail strap, with Via3 on both sides of its Via2
+        lassign [dict get $tracks tail] y1 y2
+        set pad_x1 [expr {$x + $strip_x0}]
+        set pad_x2 [expr {$x + $strip_x0 + $fingers * $pitch + $strip_w}]
+        set tail_x [expr {$x + $strip_x0 + $pitch}]
+        rect metal3 $pad_x1 [expr {$y + $y1}] $pad_x2 [expr {$y + $y2}]
+        rect via3 $pad_x1 [expr {$y + $y1}] [expr {$tail_x - 0.1}] [expr {$y + $y2}]
+        rect via3 [expr {$tail_x + $strip_w + 0.1}] [expr {$y + $y1}] $pad_x2 [expr {$y + $y2}]
     }
 
-    # Run each track of the row out to its trunk
+    # Run the row's tail strap and its other tracks out to their trunks
+    set tail_end [expr {[dict get $trunk_x tail] + $trunk_w}]
+    rect metal4 [expr {$cell_w + $strip_x0}] [expr {$y + $tail_strap_low}] $tail_end [expr {$y + $tail_strap_high}]
     foreach net $trunk_order {
+        if {$net eq "tail"} {
+            continue
+        }
         lassign [dict get $tracks $net] y1 y2
         set end [expr {[dict get $trunk_x $net] + $trunk_w}]
         rect metal3 $cell_w [expr {$y + $y1}] $end [expr {$y + $y2}]
