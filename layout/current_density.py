@@ -23,13 +23,13 @@ METAL_LIMITS = {
 # Cuts: mA each
 CUT_LIMITS = {"Cont": 0.3, "Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, "TopVia1": 1.4, "TopVia2": 10.0}
 
-# Core current I1 at fast, the largest of the four corners
-# (signoff sim signoff/mulra.toml ac --corner fast --samples 0, i1_ma; tt 5.04, slow 4.92, slow_cold 3.81)
-CORE_MA = 5.2633
+# Core current I1 at fast, the largest of the four corners (signoff sim signoff/mulra.toml ac --corner fast
+# --samples 0, i1_ma)
+CORE_MA = 5.2536
 # Replica at the search's largest trial at fast, code 16: both sides and the side on sp, which conducts more
 # (signoff sim signoff/mulra.toml replica --corner fast --samples 0, tail_ma_search_max and side_ma_search_max)
-TAIL_MA = 3.6654
-SIDE_MA = 2.462
+TAIL_MA = 3.2098
+SIDE_MA = 2.1847
 
 # Fingers on each net as the schematic has them
 M1_FINGERS = 64
@@ -269,10 +269,12 @@ def check_strap(cell, report, path, strap, per_finger, total, fingers):
     segments, tap_currents = catchments(strips, taps, total)
     low = min([strip["x"] for strip in strips] + [tap["x1"] for tap in taps])
     high = max([strip["x"] for strip in strips] + [tap["x2"] for tap in taps])
-    report.add(path, "strap", "Metal3", cell.um(cross_section(strap, low, high)), max(segments))
+    # A strip under a tap still crosses the strap to reach the tap's vias
+    current = max(segments + [strip["current"] for strip in strips])
+    report.add(path, "strap", "Metal3", cell.um(cross_section(strap, low, high)), min(total, current))
     for tap, current in zip(taps, tap_currents):
         tap["current"] = current
-        report.add(path, "Via3 onto a trunk", "Via3", tap["via3"], current)
+        report.add(path, "Via3 onto Metal4", "Via3", tap["via3"], current)
     served = set()
     for strip in strips:
         served |= strip["fingers"]
@@ -296,6 +298,29 @@ def trunk_currents(trunks, taps):
         trunk = db.Region(trunk)
         sums.append((trunk, sum(tap["current"] for tap in taps if not tap["piece"].interacting(trunk).is_empty())))
     return sums
+
+
+def trunk_and_straps(metal, pin, taps, total):
+    """Split a port's Metal4 into the trunk under its pin and the straps that join it from the side.
+
+    Each strap is taken to carry every tap current that enters it, bounded by the net's total, and is
+    measured by its narrowest cut between its first tap and the trunk.
+    """
+    box = metal.bbox()
+    trunk = metal & db.Region(db.Box(pin.left, box.bottom, pin.right, box.top))
+    straps = []
+    for strap in (metal - trunk).each():
+        strap = db.Region(strap)
+        collected = [tap for tap in taps if not tap["piece"].interacting(strap).is_empty()]
+        if not collected:
+            raise CheckError("a Metal4 strap beside a trunk has no via from a track")
+        if strap.bbox().left < pin.left:
+            low, high = min(tap["x1"] for tap in collected), pin.left
+        else:
+            low, high = pin.right, max(tap["x2"] for tap in collected)
+        current = min(total, sum(tap["current"] for tap in collected))
+        straps.append((cross_section(strap, low, high), current))
+    return trunk, straps
 
 
 def check_lna_core(cell):
@@ -382,15 +407,18 @@ def check_replica_pair(cell):
     fingers = gates(cell)
     per_finger = SIDE_MA / SIDE_FINGERS
 
-    # Tail tracks into the tail trunk; every finger taken at the larger side's current
+    # Tail pads or tracks up to the tail trunk and its straps; every finger taken at the larger side's current
     path = "tail"
-    trunk, _ = cell.port("tail")
+    metal, pin = cell.port("tail")
     taps, served = [], set()
-    for track in straps_on(cell, trunk):
+    for track in straps_on(cell, metal):
         track_taps, track_fingers = check_strap(cell, report, path, track, per_finger, TAIL_MA, fingers)
         taps += track_taps
         served |= track_fingers
     expect_fingers(path, served, 2 * SIDE_FINGERS)
+    trunk, straps = trunk_and_straps(metal, pin, taps, TAIL_MA)
+    for width, current in straps:
+        report.add(path, "tail strap", "Metal4", cell.um(width), current)
     report.add(path, "tail trunk", "Metal4", cell.um(narrow_side(trunk)), TAIL_MA)
 
     # Drain tracks, trunks and the R_REP heads they reach

@@ -75,6 +75,34 @@ def cross_section():
     return problems
 
 
+# Trunk 2 um wide with two straps from the left: 1 um with two taps, 0.5 um with one
+def trunk_and_straps():
+    metal = db.Region(db.Box(20000, -1000, 22000, 12000))
+    metal += db.Region(db.Box(0, 1000, 22000, 2000))
+    metal += db.Region(db.Box(4000, 5000, 22000, 5500))
+    metal.merge()
+    pin = db.Box(20000, 10000, 22000, 12000)
+    taps = [{"x1": x1, "x2": x1 + 1000, "piece": db.Region(db.Box(x1, y1, x1 + 1000, y1 + 300)), "current": current}
+            for x1, y1, current in [(1000, 1200, 0.3), (6000, 1200, 0.3), (5000, 5100, 0.5)]]
+    problems = []
+    trunk, straps = density.trunk_and_straps(metal, pin, taps, total=10.0)
+    if density.narrow_side(trunk) != 2000:
+        problems.append(f"trunk {density.narrow_side(trunk)} wide, expected 2000")
+    expected = [(500, 0.5), (1000, 0.6)]
+    got = sorted(straps)
+    if len(got) != 2 or any(a != b or not close(c, d) for (a, c), (b, d) in zip(got, expected)):
+        problems.append(f"straps {got}, expected {expected}")
+    _, straps = density.trunk_and_straps(metal, pin, taps, total=0.4)
+    if max(current for _, current in straps) > 0.4 + 1e-12:
+        problems.append("strap currents not bounded by the net's total")
+    try:
+        density.trunk_and_straps(metal, pin, taps[:2], total=1.0)
+        problems.append("a strap without taps passed")
+    except density.CheckError:
+        pass
+    return problems
+
+
 def run_script(*paths):
     result = subprocess.run([sys.executable, SCRIPT, *paths], capture_output=True, text=True)
     return result.returncode, result.stdout + result.stderr
@@ -93,7 +121,7 @@ def write_cell(folder, name):
 def main():
     passed = failed = 0
     checks = [("kit limits at known widths", limits), ("catchments along a strap", catchments),
-              ("cross-section of a stepped bar", cross_section)]
+              ("cross-section of a stepped bar", cross_section), ("straps beside a trunk", trunk_and_straps)]
     for name, check in checks:
         print(f"running {name}")
         if report(name, check()):
