@@ -104,6 +104,7 @@ test: all layout extract-own schematics-check
 	$(PYTHON_EXE) tests/test_rules.py
 	$(PYTHON_EXE) layout/rules.py $(LAYOUTS:%=$(GDS_DIR)/%.gds)
 	$(PYTHON_EXE) tests/test_current_density.py
+	$(PYTHON_EXE) layout/current_density.py $(LAYOUTS:%=$(GDS_DIR)/%.gds)
 	status=0; \
 	  for config in $(LAYOUTS:%=signoff/%.toml) signoff/mulra.toml signoff/crossings.toml; do signoff run $$config || status=$$?; done; \
 	  python3 tests/bench_times.py; exit $$status
