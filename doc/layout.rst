@@ -46,10 +46,14 @@ row    columns
 4      D P N N P D
 ====== ====================
 
-Each dummy has its gate, source and drain shorted to its guard ring, so LVS drops it. Every row carries five
-Metal3 tracks (sp, dn, tail, dp and sn) out to five 2 um Metal4 trunks beside the array. R_REP1 and R_REP2 are
-two identical rppd instances stacked beside the trunks in the same orientation. Their inner heads are joined as
-top, and their outer heads reach the dp and dn trunks on 1.5 um Metal3 tracks.
+Each dummy has its gate, source and drain shorted to its guard ring, so LVS drops it. Every row carries four
+0.37 um Metal3 tracks (sp, dn, dp and sn) out to their 2 um Metal4 trunks beside the array. The tail takes a
+wider path because it carries both sides' current. The middle strip of every device rises through a short
+Metal3 pad, with a Via3 on either side of its Via2, to a 0.99 um Metal4 strap that fills the space between the
+row's dn and dp tracks. The strap runs straight into the tail trunk, which is the first trunk beside the array,
+so it crosses no other trunk. It lies centred between the two drain tracks, so both sides see the same wiring.
+R_REP1 and R_REP2 are two identical rppd instances stacked beside the trunks in the same orientation. Their
+inner heads are joined as top, and their outer heads reach the dp and dn trunks on 1.5 um Metal3 tracks.
 
 Ports
 -----
@@ -119,52 +123,55 @@ The script finds the paths by their layers and their connections in the GDS, sta
 (src, out and gate in lna_core, tail, dp, dn and top in replica_pair), and separates M1 from M2 by the gate
 fingers beside each strip. For every path it measures the narrowest metal across the current and counts the
 contacts and vias where the current changes layer, from the kit's device strips (contact, Metal1, Via1, Metal2,
-Via2) up to the straps, tracks, trunks, the src tab and the out bar. Each strip carries its share of the net's
-current by the gate fingers beside it. A strap segment between two trunk vias is taken to carry every strip
-current that enters it, and a trunk via all of its own strips and both segments beside it, which bounds the
-real division from above. Every figure is capped at the net's whole current.
+Via2) up to the straps, tracks, pads, trunks, the src tab and the out bar. Each strip carries its share of the
+net's current by the gate fingers beside it. A strap segment between two trunk vias is taken to carry every
+strip current that enters it, and a trunk via all of its own strips and both segments beside it, which bounds
+the real division from above. A strip under a trunk via still crosses the strap to reach it, so a strap is
+never taken to carry less than its largest strip. A Metal4 strap that joins a trunk from the side (the
+replica's tail) is taken to carry every via current that enters it and is measured between its first via and
+the trunk. Every figure is capped at the net's whole current.
 
 The currents come from simulations at fast, the corner with the largest currents:
 
-- I1 = 5.263 mA in the core, from ``signoff sim signoff/mulra.toml ac --corner fast --samples 0`` (i1_ma; tt
-  5.04, slow 4.92 and slow_cold 3.81 mA).
-- 3.665 mA in the replica's tail and 2.462 mA in its side on sp at the search's largest trial (code 16), from
+- I1 = 5.254 mA in the core, from ``signoff sim signoff/mulra.toml ac --corner fast --samples 0`` (i1_ma).
+- 3.210 mA in the replica's tail and 2.185 mA in its side on sp at the search's largest trial (code 16), from
   ``signoff sim signoff/mulra.toml replica --corner fast --samples 0`` (tail_ma_search_max and
   side_ma_search_max). The replica bench takes both from the voltages across R_REP1 and R_REP2 and the R_REP it
   measures itself. Every replica finger is taken at the current of a finger on the side on sp.
 
 The replica conducts only during the 41 cycles of calibration, so its figures are peaks that the limits for
-continuous current treat as if they lasted. The tightest elements of every path, from the command above on the
-GDS files of ``make layout``:
+continuous current treat as if they lasted. The tightest elements of every path, from ``make current-density``
+on the GDS files of ``make layout``:
 
 ============ ================== ========= =========== ========== ======== ========
 cell         path               layer     size        current    limit    margin
 ============ ================== ========= =========== ========== ======== ========
 lna_core     M1 source strip    Metal1    0.260 um    0.164 mA   0.36 mA  54%
-lna_core     M1 source strap    Metal3    0.715 um    0.329 mA   1.43 mA  77%
-lna_core     M2 source strap    Metal3    0.715 um    0.493 mA   1.43 mA  65%
-lna_core     src trunk          Metal4    1.5 um      1.645 mA   3.0 mA   45%
-lna_core     cascode trunk      Metal4    1.5 um      1.645 mA   3.0 mA   45%
-lna_core     out trunk          Metal4    1.5 um      0.987 mA   3.0 mA   67%
-lna_core     src tab            Metal5    3.0 um      5.263 mA   6.0 mA   12%
-lna_core     out bar            Metal4    3.0 um      5.263 mA   6.0 mA   12%
-replica_pair tail strip         Metal1    0.260 um    0.308 mA   0.36 mA  15%
-replica_pair tail strip Via2    Via2      1 cut       0.308 mA   0.4 mA   23%
-replica_pair tail track         Metal3    0.370 um    1.231 mA   0.74 mA  -66%
-replica_pair tail trunk         Metal4    2.0 um      3.665 mA   4.0 mA   8%
-replica_pair dp and dn tracks   Metal3    0.370 um    0.616 mA   0.74 mA  17%
-replica_pair R_REP head tracks  Metal3    1.5 um      2.462 mA   3.0 mA   18%
-replica_pair top plate          Metal3    1.87 um     3.665 mA   3.74 mA  2%
+lna_core     M1 source strap    Metal3    0.715 um    0.328 mA   1.43 mA  77%
+lna_core     M2 source strap    Metal3    0.715 um    0.493 mA   1.43 mA  66%
+lna_core     src trunk          Metal4    1.5 um      1.642 mA   3.0 mA   45%
+lna_core     cascode trunk      Metal4    1.5 um      1.642 mA   3.0 mA   45%
+lna_core     out trunk          Metal4    1.5 um      0.985 mA   3.0 mA   67%
+lna_core     src tab            Metal5    3.0 um      5.254 mA   6.0 mA   12%
+lna_core     out bar            Metal4    3.0 um      5.254 mA   6.0 mA   12%
+replica_pair tail strip         Metal1    0.260 um    0.273 mA   0.36 mA  24%
+replica_pair tail strip Via2    Via2      1 cut       0.273 mA   0.4 mA   32%
+replica_pair tail pad           Metal3    0.370 um    0.273 mA   0.74 mA  63%
+replica_pair tail strap         Metal4    0.990 um    1.092 mA   1.98 mA  45%
+replica_pair tail trunk         Metal4    2.0 um      3.210 mA   4.0 mA   20%
+replica_pair dp and dn tracks   Metal3    0.370 um    0.546 mA   0.74 mA  26%
+replica_pair R_REP head tracks  Metal3    1.5 um      2.185 mA   3.0 mA   27%
+replica_pair top plate          Metal3    1.87 um     3.210 mA   3.74 mA  14%
 ============ ================== ========= =========== ========== ======== ========
 
-Margin is the share of the limit left over. The 0.37 um Metal3 tail track of every replica row exceeds its
-limit. Each row holds two devices of each side, so the row carries exactly a quarter of the tail, 0.916 mA,
-which is over the limit as well. At the held code (2.595 mA in the tail at fast) a row carries 0.649 mA. The
-track's width is set by the five tracks that share one 2 um row, so it cannot be widened alone. The script
-exits non-zero when an element exceeds its limit and when a path, a port or the expected number of fingers (64
-for M1, 128 for M2 and 16 for each replica side) is not found. ``$PYTHON_EXE tests/test_current_density.py``
-tests its limits, its bound along a strap and its cross-sections on known cases, and that a missing file or a
-cell without its ports fails.
+Margin is the share of the limit left over. Each replica row holds two devices of each side, so a tail strap
+carries a quarter of the tail, 0.802 mA, which the bound above overstates because it takes every finger at the
+current of the side on sp. Each pad carries one strip only, so the 0.37 um Metal3 stays well within its
+limit. The script exits non-zero when an element exceeds its limit and when a path, a port or the expected
+number of fingers (64 for M1, 128 for M2 and 16 for each replica side) is not found. ``make test`` runs it on
+both cells. ``$PYTHON_EXE tests/test_current_density.py`` tests its limits, its bound along a strap, its
+straps beside a trunk and its cross-sections on known cases, and that a missing file or a cell without its
+ports fails.
 
 Planted layout fault
 --------------------
