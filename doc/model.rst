@@ -30,6 +30,8 @@ channel part that falls with gm:
 The calibration is the real logic against model/mulra_sense.sv. At each rising edge of cmp_clk with rep_en high,
 the comparator output takes the value of (drain difference at the current code + offset + noise > tap step), and
 holds it until the next edge. The noise is a seeded normal draw. With rep_en low the drain difference is zero.
+The model releases reset between clock edges and prints model_cycles, the rising edges until done, which is 42.
+The whole bench releases reset on a clock edge and reads 41 clock periods from the release to done.
 
 Parameters
 ----------

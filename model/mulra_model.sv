@@ -158,9 +158,10 @@ module mulra_model;
     repeat (3) @(negedge clk);
     rst_n = 1'b1;
     cycles = 0;
+    // Look at done just after each rising edge, once its registers have updated
     while (!done && cycles < 100) begin
       @(posedge clk);
-      cycles = cycles + 1;
+      #1 cycles = cycles + 1;
     end
     if (!done) $fatal(1, "model: no done within 100 cycles");
     held = code;
