@@ -185,7 +185,9 @@ def bias_trim():
     # which rises with vdd (without it the unit current ran 9% high at tt and 19% at fast)
     sheet.mos("nmos", "M_LC", "nleg", "nleg_cas", "nleg_low", "20u", "0.5u", 10,
               "2 uA/um at code 11, the density of M_CB2")
-    sheet.res("R_CB", "vref", "nleg_cas", "1e-6", R_CB_L, "about 30 kohm: 9 uA from vref for the cascode gate")
+    sheet.res("R_CB", "vdd", "nleg_cas", "1e-6", R_CB_L,
+              "about 54 kohm: 9 uA at 1.2 V for the cascode gate, from vdd so that vref feeds R_REF and the taps "
+              "alone; +/-10% of supply moves nleg_low by a few mV")
     sheet.mos("nmos", "M_CB2", "nleg_cas", "nleg_cas", "nleg_cb", "4u", "0.5u", 2,
               "M_LC's density, so nleg_low sits one Vgs(M_CB1) up")
     sheet.mos("nmos", "M_CB1", "nleg_cb", "nleg_cb", "vss", "10u", "2u", 5,
@@ -423,7 +425,7 @@ def strongarm():
 
 R_REF_L = "139e-6"
 R_PC_L = "11.5e-6"
-R_CB_L = "116e-6"
+R_CB_L = "208e-6"
 R_SB_L = "1.21e-6"
 R_CG_L = "14.2e-6"
 R_TB_L = "70e-6"

@@ -359,8 +359,10 @@ at fast, while the reference diode sat at 0.32 V. In weak inversion at L = 2 um 
 leg's current by 9% at tt and 19% at fast, so the unit current followed vdd. MB against M1 was within 1.5% at
 tt (their drains 28 mV apart).
 
-Fix: a cascode M_LC under nleg holds the legs' common drain node one Vgs(M_CB1) up, biased from vref through
-R_CB and a stack of two diodes at the reference's and the cascode's current densities. The legs' drains now sit
+Fix: a cascode M_LC under nleg holds the legs' common drain node one Vgs(M_CB1) up, biased from vdd through
+R_CB and a stack of two diodes at the reference's and the cascode's current densities. R_CB first hung from vref,
+which put its current into the model bench's reading of the reference current (the model then read I1 50% high
+at fast), and vref should feed only R_REF and the taps. The legs' drains now sit
 within 12 mV of the reference diode at tt and fast (35 to 50 mV under it at 1.08 V, where M_LC leaves saturation),
 and the trim search holds codes 13, 16, 11 and 12 at tt, slow, fast and slow_cold instead of 11, 15, 8 and 11
 (`signoff sim signoff/mulra.toml ac --corner CORNER --samples 0`).

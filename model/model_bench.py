@@ -43,12 +43,17 @@ def main():
 
     # Simulate the blocks
     print("model bench: simulating the replica and the core", flush=True)
+    # Keep ngspice's notes on stderr apart, because they can land in the middle of a printed line
     log = os.path.join(run_dir, "model_blocks.log")
-    with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=run_dir, stdout=output, stderr=subprocess.STDOUT)
+    notes = os.path.join(run_dir, "model_blocks.err")
+    with open(log, "w") as output, open(notes, "w") as error_output:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=run_dir, stdout=output, stderr=error_output)
     with open(log) as file:
         lines = file.read().splitlines()
-    errors = [line for line in lines if line.lower().startswith("error") or "simulation interrupted" in line.lower()]
+    with open(notes) as file:
+        note_lines = file.read().splitlines()
+    errors = [line for line in lines + note_lines
+              if line.lower().startswith("error") or "simulation interrupted" in line.lower()]
     if result.returncode != 0 or errors:
         fail(f"ngspice failed ({result.returncode}): {errors[:3]}")
     try:
