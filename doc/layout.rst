@@ -133,8 +133,8 @@ the trunk. Every figure is capped at the net's whole current.
 
 The currents come from simulations at fast, the corner with the largest currents:
 
-- I1 = 5.254 mA in the core, from ``signoff sim signoff/mulra.toml ac --corner fast --samples 0`` (i1_ma).
-- 3.210 mA in the replica's tail and 2.185 mA in its side on sp at the search's largest trial (code 16), from
+- I1 = 5.293 mA in the core, from ``signoff sim signoff/mulra.toml ac --corner fast --samples 0`` (i1_ma).
+- 3.236 mA in the replica's tail and 2.201 mA in its side on sp at the search's largest trial (code 16), from
   ``signoff sim signoff/mulra.toml replica --corner fast --samples 0`` (tail_ma_search_max and
   side_ma_search_max). The replica bench takes both from the voltages across R_REP1 and R_REP2 and the R_REP it
   measures itself. Every replica finger is taken at the current of a finger on the side on sp.
@@ -146,26 +146,26 @@ on the GDS files of ``make layout``:
 ============ ================== ========= =========== ========== ======== ========
 cell         path               layer     size        current    limit    margin
 ============ ================== ========= =========== ========== ======== ========
-lna_core     M1 source strip    Metal1    0.260 um    0.164 mA   0.36 mA  54%
-lna_core     M1 source strap    Metal3    0.715 um    0.328 mA   1.43 mA  77%
-lna_core     M2 source strap    Metal3    0.715 um    0.493 mA   1.43 mA  66%
-lna_core     src trunk          Metal4    1.5 um      1.642 mA   3.0 mA   45%
-lna_core     cascode trunk      Metal4    1.5 um      1.642 mA   3.0 mA   45%
-lna_core     out trunk          Metal4    1.5 um      0.985 mA   3.0 mA   67%
-lna_core     src tab            Metal5    3.0 um      5.254 mA   6.0 mA   12%
-lna_core     out bar            Metal4    3.0 um      5.254 mA   6.0 mA   12%
-replica_pair tail strip         Metal1    0.260 um    0.273 mA   0.36 mA  24%
-replica_pair tail strip Via2    Via2      1 cut       0.273 mA   0.4 mA   32%
-replica_pair tail pad           Metal3    0.370 um    0.273 mA   0.74 mA  63%
-replica_pair tail strap         Metal4    0.990 um    1.092 mA   1.98 mA  45%
-replica_pair tail trunk         Metal4    2.0 um      3.210 mA   4.0 mA   20%
-replica_pair dp and dn tracks   Metal3    0.370 um    0.546 mA   0.74 mA  26%
-replica_pair R_REP head tracks  Metal3    1.5 um      2.185 mA   3.0 mA   27%
-replica_pair top plate          Metal3    1.87 um     3.210 mA   3.74 mA  14%
+lna_core     M1 source strip    Metal1    0.260 um    0.165 mA   0.36 mA  54%
+lna_core     M1 source strap    Metal3    0.715 um    0.331 mA   1.43 mA  77%
+lna_core     M2 source strap    Metal3    0.715 um    0.496 mA   1.43 mA  65%
+lna_core     src trunk          Metal4    1.5 um      1.654 mA   3.0 mA   45%
+lna_core     cascode trunk      Metal4    1.5 um      1.654 mA   3.0 mA   45%
+lna_core     out trunk          Metal4    1.5 um      0.992 mA   3.0 mA   67%
+lna_core     src tab            Metal5    3.0 um      5.293 mA   6.0 mA   12%
+lna_core     out bar            Metal4    3.0 um      5.293 mA   6.0 mA   12%
+replica_pair tail strip         Metal1    0.260 um    0.275 mA   0.36 mA  24%
+replica_pair tail strip Via2    Via2      1 cut       0.275 mA   0.4 mA   31%
+replica_pair tail pad           Metal3    0.370 um    0.275 mA   0.74 mA  63%
+replica_pair tail strap         Metal4    0.990 um    1.101 mA   1.98 mA  44%
+replica_pair tail trunk         Metal4    2.0 um      3.236 mA   4.0 mA   19%
+replica_pair dp and dn tracks   Metal3    0.370 um    0.550 mA   0.74 mA  26%
+replica_pair R_REP head tracks  Metal3    1.5 um      2.201 mA   3.0 mA   27%
+replica_pair top plate          Metal3    1.87 um     3.236 mA   3.74 mA  13%
 ============ ================== ========= =========== ========== ======== ========
 
 Margin is the share of the limit left over. Each replica row holds two devices of each side, so a tail strap
-carries a quarter of the tail, 0.802 mA, which the bound above overstates because it takes every finger at the
+carries a quarter of the tail, 0.809 mA, which the bound above overstates because it takes every finger at the
 current of the side on sp. Each pad carries one strip only, so the 0.37 um Metal3 stays well within its
 limit. The script exits non-zero when an element exceeds its limit and when a path, a port or the expected
 number of fingers (64 for M1, 128 for M2 and 16 for each replica side) is not found. ``make test`` runs it on

@@ -25,11 +25,11 @@ CUT_LIMITS = {"Cont": 0.3, "Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, "
 
 # Core current I1 at fast, the largest of the four corners (signoff sim signoff/mulra.toml ac --corner fast
 # --samples 0, i1_ma)
-CORE_MA = 5.2536
+CORE_MA = 5.2931
 # Replica at the search's largest trial at fast, code 16: both sides and the side on sp, which conducts more
 # (signoff sim signoff/mulra.toml replica --corner fast --samples 0, tail_ma_search_max and side_ma_search_max)
-TAIL_MA = 3.2098
-SIDE_MA = 2.1847
+TAIL_MA = 3.2363
+SIDE_MA = 2.2015
 
 # Fingers on each net as the schematic has them
 M1_FINGERS = 64
