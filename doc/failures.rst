@@ -366,3 +366,19 @@ at fast), and vref should feed only R_REF and the taps. The legs' drains now sit
 within 12 mV of the reference diode at tt and fast (35 to 50 mV under it at 1.08 V, where M_LC leaves saturation),
 and the trim search holds codes 13, 16, 11 and 12 at tt, slow, fast and slow_cold instead of 11, 15, 8 and 11
 (`signoff sim signoff/mulra.toml ac --corner CORNER --samples 0`).
+
+Replica wiring over the kit's current density
+---------------------------------------------
+
+Seen: the first run of layout/current_density.py at fast, at the search's first trial (code 16), found the
+replica's 1 um Metal4 tail trunk carrying 3.67 mA against 2.0 mA, the dp and dn trunks 2.46 mA against 2.0 mA,
+the outer R_REP head tracks (0.37 um Metal3, two Via3 cuts) 2.46 mA against 0.74 mA, and each row's 0.37 um
+Metal3 tail track about 0.9 mA against 0.74 mA (SG13G2 process specification, section 2.15).
+
+Cause: the replica's trunks and tracks were sized before its current was known, and five tracks shared each
+2 um row, so the tail track could not simply be widened.
+
+Fix: 2 um trunks, 1.5 um head tracks with 12 to 16 Via3 cuts, and the tail taken off Metal3: each device's tail
+strip rises through a short pad to a 0.99 um Metal4 strap that runs straight into the tail trunk, now placed
+first. Every path of both cells is within its limit (`make current-density`), DRC and LVS stay clean, and the
+extraction shows the dn and dp couplings to the tail equal (14.0 fF each, against 20.5 and 21.3 fF before).
