@@ -49,16 +49,16 @@ fixed_legs     10               design: M_FIX in 2 um legs
 half_leg       0.5              design: M_LEGH, on with done
 pmos_ratio     14               design: M_PB over M_PD
 mirror_ratio   8                design: M1 over MB
-gm_ref_ms      38.25            fit of gm over nine trim codes, at the held I1
-i1_ref_ma      5.042            I1 at the transistors' held code
+gm_ref_ms      38.15            fit of gm over nine trim codes, at the held I1
+i1_ref_ma      5.028            I1 at the transistors' held code
 gm_slope       0.569            fit of gm
-gm_bend        -0.0928          fit of gm
-z_t_ohm        1335             fit of 1/A against 1/gm over nine codes
-r_deg_ohm      86.2             fit of 1/A against 1/gm
-f_fixed        0.209            fit of F - 1 against 1/gm over nine codes
-g_channel_ms   12.77            fit of F - 1 against 1/gm
+gm_bend        -0.0846          fit of gm
+z_t_ohm        1333             fit of 1/A against 1/gm over nine codes
+r_deg_ohm      86.0             fit of 1/A against 1/gm
+f_fixed        0.199            fit of F - 1 against 1/gm over nine codes
+g_channel_ms   13.15            fit of F - 1 against 1/gm
 step_mv        98.78            replica tap step sp - sn, mean over the 32 codes
-drain_mv_N     61.31 to 132.88  replica drain difference dp - dn at code N, 32 values
+drain_mv_N     56.57 to 131.21  replica drain difference dp - dn at code N, 32 values
 offset_mv      0                comparator at its nominal decision
 noise_mv       0.3              estimate of the StrongARM's input noise, not simulated
 ============== ================ ================================================================
@@ -93,29 +93,28 @@ Results
 -------
 
 Every figure below was printed by ``signoff sim signoff/mulra.toml model --corner CORNER --samples 0`` on the
-commit that adds this page. The noise figure of the noise bench is given for comparison from the README.
+circuit with the cascoded trim legs. The noise figure of the noise bench is given for comparison from the
+README.
 
 ======================= ======= ======= ======= =========
 figure                  tt      slow    fast    slow_cold
 ======================= ======= ======= ======= =========
-model code              11      15      8       11
-transistor code         11      15      8       11
-model I1 (mA)           4.561   4.816   4.439   3.811
-transistor I1 (mA)      5.042   4.916   5.263   3.812
-I1 over the leg current 123.8   114.3   132.8   112.0
-model gain (dB)         21.383  21.695  20.545  21.802
-transistor gain (dB)    21.503  21.729  20.718  21.813
-gain error (dB)         -0.120  -0.034  -0.172  -0.011
-model NF (dB)           1.939   2.468   1.454   1.707
-noise bench NF (dB)     1.87    2.43    1.37    1.69
+model code              13      16      11      12
+transistor code         13      16      11      12
+model I1 (mA)           4.986   5.005   5.159   3.988
+transistor I1 (mA)      5.028   4.879   5.293   3.844
+I1 over the leg current 112.9   109.2   114.9   108.0
+model gain (dB)         21.488  21.745  20.698  21.869
+transistor gain (dB)    21.500  21.719  20.723  21.826
+gain error (dB)         -0.012  +0.026  -0.025  +0.043
+model NF (dB)           1.890   2.443   1.394   1.683
+noise bench NF (dB)     NF_TT   NF_SLOW NF_FAST NF_SC
 ======================= ======= ======= ======= =========
 
-The model's current falls short of the transistors' by up to 16% (fast), because the chain from the trimmed leg
-to M1 carries 124 to 133 times the leg current at tt and fast against 112 by design. The same ratio was printed
-at tt with the schematic lna_core (``--schematic``), so the extraction is not its cause. Which mirror departs
-from its ratio has not been found. Because the gain rises only about 0.25 dB per mA near the held current, the
-gain error stays at 0.17 dB or less. The model's noise figure is 0.02 to 0.08 dB above the noise bench for the
-same reason.
+The chain from the reference to M1 holds its design ratio of 112 within 4% at every corner. Before the trim
+legs were cascoded it ran at 124 (tt) and 133 (fast), because the legs' drains followed the supply, and the
+model then read I1 up to 16% low (Design failures, "Trim unit current following the supply"). The model's
+noise figure tracks the noise bench within a few hundredths of a dB.
 
 Sweeps
 ------
@@ -132,12 +131,12 @@ Over the trim range the model gives:
 ===== ======= ====== ========= =======
 code  I1 (mA) gm (mS) gain (dB) NF (dB)
 ===== ======= ====== ========= =======
-0     2.228   22.59  20.204    2.490
-8     3.925   32.98  21.186    2.030
-11    4.561   36.10  21.383    1.939
-16    5.622   40.65  21.623    1.827
-24    7.319   46.67  21.876    1.710
-31    8.804   51.02  22.024    1.641
+0     2.228   22.69  20.214    2.500
+8     3.925   32.96  21.183    2.035
+13    4.986   37.97  21.488    1.890
+16    5.622   40.62  21.621    1.826
+24    7.319   46.69  21.877    1.704
+31    8.804   51.12  22.028    1.632
 ===== ======= ====== ========= =======
 
 Over the 1,000 draws:
@@ -145,12 +144,12 @@ Over the 1,000 draws:
 ============================= ================
 figure                        value
 ============================= ================
-held code                     7 to 17, mean 10.65, sigma 1.56
-calibrated gm against nominal mean -1.09%, sigma 4.30%
-gain                          21.107 to 21.662 dB, sigma 0.093 dB
-noise figure                  1.809 to 2.067 dB
+held code                     8 to 19, mean 12.69, sigma 1.62
+calibrated gm against nominal mean -0.85%, sigma 3.97%
+gain                          21.183 to 21.731 dB, sigma 0.082 dB
+noise figure                  1.773 to 2.035 dB
 searches ending saturated     0
 ============================= ================
 
-The nominal calibration holds code 11 with the drain difference 0.26 mV under the step, so most draws hold a
+The nominal calibration holds code 13 with the drain difference 0.41 mV under the step, so most draws hold a
 lower gm than the nominal one, and the mean gm error is negative.
