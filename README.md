@@ -23,13 +23,16 @@ comparator clock stops.
                                └─► vbias (through R_G to the M1 gate), vcg
 ```
 
+The datasheet, doc/datasheet.rst, is the guide for the receiver designer: pins and levels, the calibration
+sequence, operating conditions, every row over the corners from the last CI run, and the main curves.
+
 ## Cells
 
 | cell | contents | view simulated |
 |---|---|---|
 | lna_core | M1 (16 instances of 8 um, L = 0.13 um, rfmode=1), cascode M2, Ce 0.546 pF | extracted from layout/lna_core.tcl, fingers of each instance merged |
 | lna_passives | Cin, R_G, R_SH, Cd, the switch on M2's gate and its 9.6 pF decoupling | schematic |
-| bias_trim | reference, cascoded pMOS mirrors, 5-bit trim, MB under MB2, vcg, half-unit leg, tails | schematic |
+| bias_trim | reference, 5-bit trim with its legs cascoded, cascoded pMOS mirrors, MB under MB2, vcg, half-unit leg, tails | schematic |
 | replica_pair | two sides of eight instances, common-centroid with dummies, R_REP | extracted from layout/replica_pair.tcl |
 | replica_bias | tail mirror, common-mode loop, tap string and its decoupling, enables | schematic |
 | strongarm | StrongARM latch with two input pairs on their own tails, SR latch | schematic |
