@@ -108,7 +108,7 @@ model gain (dB)         21.488  21.745  20.698  21.869
 transistor gain (dB)    21.500  21.719  20.723  21.826
 gain error (dB)         -0.012  +0.026  -0.025  +0.043
 model NF (dB)           1.890   2.443   1.394   1.683
-noise bench NF (dB)     NF_TT   NF_SLOW NF_FAST NF_SC
+noise bench NF (dB)     1.87    2.44    1.37    1.68
 ======================= ======= ======= ======= =========
 
 The chain from the reference to M1 holds its design ratio of 112 within 4% at every corner. Before the trim
