@@ -19,9 +19,8 @@ You run the shortest bench of each block at every crossing, and the whole circui
     make crossings
 
 which runs ``signoff sim signoff/crossings.toml BENCH --corner CROSSING`` for every pair and prints the figures.
-The figures below were printed by those commands (the whole bench at ff_hot_low by the CI run's sign-off of
-this configuration), one bench at one crossing, on the circuits of the commit that
-holds this page (lna_core and replica_pair extracted). signoff/crossings.toml keeps as rows the cases that once
+The figures below were printed by ``make crossings`` on the circuit with the cascoded trim legs, one bench at
+one crossing (lna_core and replica_pair extracted). signoff/crossings.toml keeps as rows the cases that once
 failed: the kickback at ss_low_r and ss_cold_high, and the held code and gm error at ff_hot_low. ``make test``
 signs it off, and only the benches of those rows run there.
 
@@ -31,23 +30,23 @@ Results
 ============================ ========== ============ ========= ========
 figure                       ff_hot_low ss_cold_high ff_high_r ss_low_r
 ============================ ========== ============ ========= ========
-trim code (ac)               10         12           8         16
-core current I1 (mA)         4.85       5.23         4.46      6.00
-gain (dB)                    21.48      20.74        21.59     20.77
+trim code (ac)               12         14           10        17
+core current I1 (mA)         4.84       5.19         4.36      5.90
+gain (dB)                    21.48      20.74        21.56     20.76
 ratio rises over 32 codes    yes        yes          yes       yes
-drains' greatest offset (mV) 42.2       12.4         25.6      11.9
-loop phase margin (deg)      none (1)   72.9         74.4      74.4
-comparator trip error (%)    0.02       -0.08        0.07      -0.29
+drains' greatest offset (mV) 36.5       14.1         22.6      13.0
+loop phase margin (deg)      none (1)   73.7         75.1      75.3
+comparator trip error (%)    0.02       -0.08        0.08      -0.29
 kickback (mV)                0.06       0.13         0.06      0.16
-held code, reference (whole) 10, 10     12, 12
-gm error (%) (whole)         -0.30      -1.39
-tone gain (dB) (whole)       21.45      20.73
+held code, reference (whole) 12, 12     14, 14
+gm error (%) (whole)         -0.43      -1.87
+tone gain (dB) (whole)       21.45      20.77
 ============================ ========== ============ ========= ========
 
-(1) At ff_hot_low the common-mode loop has no unity-gain crossing at code 31, and the drains fall more than
-30 mV under the taps' midpoint from code 27 on. There R_REP drops 0.25 V at code 31, which leaves M_CM 48 mV, so
+(1) At ff_hot_low the common-mode loop has no unity-gain crossing at code 31, where the bench prints no margin,
+and the drains fall up to 36.5 mV under the taps' midpoint at the highest codes. There R_REP drops 0.25 V at code 31, which leaves M_CM 48 mV, so
 holding the drains at taps of 0.82 V would need M_CM to work with about 8 mV across it. The calibration holds
-code 10 at this crossing, where the drains sit within 1 mV of the taps and the ratio still rises over every
+code 12 at this crossing, where the drains sit within 1 mV of the taps and the ratio still rises over every
 code. The case is on the pending list, with the taps' common mode as the remedy to weigh against the replica
 tail's headroom.
 

@@ -60,6 +60,24 @@ run with samples since the fix.
 Breakdown by block
 ------------------
 
-The breakdown with mismatch on one block at a time has not been run: 30 samples of the whole bench take about
-50 minutes on two cores, once a block. The kit's devices take mm_ok = 0 to switch their mismatch off, so the
-writer can give each block's device lines a parameter for it.
+``make mismatch-breakdown`` runs the 30 fixed-seed samples of the whole bench at tt four times, each time in a copy
+of the project where every kit device outside one block carries mm_ok = 0, so that only that block's mismatch is
+drawn. replica_pair is simulated from its schematic there, because its extraction is signoff's own and takes no
+mm_ok. The kit's standard-cell buffers of the logic keep their mismatch in every run. On the circuit with the
+cascoded trim legs it printed:
+
+======================================== ================ ============ ============
+mismatch on                              gm-error sigma   gm error     held code
+======================================== ================ ============ ============
+core (lna_core, lna_passives)            0.47%            -1.5 to 0.5% 13
+bias (bias_trim)                         1.74%            -4.8 to 2.1% 12 to 13
+replica (replica_pair, replica_bias)     2.38%            -5.4 to 4.2% 11 to 15
+comparator (strongarm)                   2.63%            -5.2 to 4.2% 11 to 15
+root sum of squares                      3.98%
+every block (gm_sigma row, 30 samples)   3.97%
+======================================== ================ ============ ============
+
+The four terms add as a root sum of squares to the sigma of the full run, so they are independent. The comparator
+and the replica are the largest terms, and together they are what the search judges. Their sum is within the
+plan's 6% with margin, so no block was resized after this breakdown. The sigma of the full run, 3.97%, comes
+from `signoff sim signoff/mulra.toml whole --corner tt` on the circuit before the trim legs were cascoded.
