@@ -180,7 +180,7 @@ waveforms were read. Each case names the run that showed it.
      - The gm-error sigma over 30 samples was 8.3% (mean -5.7%), and no breakdown by block existed.
      - moderate
      - The comparator's input pairs were found in weak inversion at slow_cold, where they amplify their tails'
-       mismatch six times, and were resized. The 30 samples at tt give 3.97%, and the breakdown by block
+       mismatch six times, and were resized. The 30 samples at tt give 4.32% in the CI run, and the breakdown by block
        (``make mismatch-breakdown``) gives 2.63% for the comparator, 2.38% for the replica, 1.74% for the
        bias and 0.47% for the core.
      - row gm_sigma; the note Mismatch

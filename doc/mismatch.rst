@@ -74,10 +74,11 @@ bias (bias_trim)                         1.74%            -4.8 to 2.1% 12 to 13
 replica (replica_pair, replica_bias)     2.38%            -5.4 to 4.2% 11 to 15
 comparator (strongarm)                   2.63%            -5.2 to 4.2% 11 to 15
 root sum of squares                      3.98%
-every block (gm_sigma row, 30 samples)   3.97%
+every block (gm_sigma row, CI run)       4.32%
 ======================================== ================ ============ ============
 
-The four terms add as a root sum of squares to the sigma of the full run, so they are independent. The comparator
+The four terms give 3.98% as a root sum of squares, against 4.32% in the CI run with every block's mismatch
+(held codes 10 to 17), so they are close to independent. The comparator
 and the replica are the largest terms, and together they are what the search judges. Their sum is within the
-plan's 6% with margin, so no block was resized after this breakdown. The sigma of the full run, 3.97%, comes
-from `signoff sim signoff/mulra.toml whole --corner tt` on the circuit before the trim legs were cascoded.
+plan's 6% with margin, so no block was resized after this breakdown.
+

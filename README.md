@@ -54,33 +54,34 @@ are those of the specification: tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C), fast 
 
 | Figure | Bench | tt | slow | fast | slow_cold | Limit |
 |---|---|---|---|---|---|---|
-| Calibrated code (trim search) | ac | 11 | 15 | 8 | 11 | 2 to 29 |
-| Core current I1 (mA) | ac | 5.04 | 4.92 | 5.26 | 3.81 | |
-| Gain, input pin to mixer gate (dB) | ac | 21.50 | 21.73 | 20.72 | 21.81 | at least 14 |
-| Noise figure at 2.44 GHz (dB) | noise | 1.87 | 2.43 | 1.37 | 1.69 | at most 3.5 |
-| Worst S11, 2.40 to 2.48 GHz (dB) | sparam | -27.9 | -19.6 | -18.1 | -19.1 | at most -8 |
+| Calibrated code (trim search) | ac | 13 | 16 | 11 | 12 | 2 to 29 |
+| Core current I1 (mA) | ac | 5.03 | 4.88 | 5.29 | 3.84 | |
+| Gain, input pin to mixer gate (dB) | ac | 21.50 | 21.72 | 20.72 | 21.83 | at least 14 |
+| Noise figure at 2.44 GHz (dB) | noise | 1.87 | 2.44 | 1.37 | 1.68 | at most 3.5 |
+| Worst S11, 2.40 to 2.48 GHz (dB) | sparam | -28.0 | -19.5 | -18.0 | -19.2 | at most -8 |
 | Least Rollett K, 0.1 to 10 GHz | sparam | 11.9 | 10.7 | 13.2 | 9.5 | at least 1 |
-| Gamma_opt magnitude | sparam | 0.096 | 0.102 | 0.150 | 0.108 | plan 0.1 at tt |
+| Gamma_opt magnitude | sparam | 0.096 | 0.102 | 0.151 | 0.108 | plan 0.1 at tt |
 | NF - NFmin (dB) | sparam | 0.022 | 0.030 | 0.042 | 0.025 | plan 0.1 at tt |
-| Input resonance (GHz) | sparam | 2.456 | 2.355 | 2.565 | 2.345 | plan 2.44 +/- 0.02 at tt |
-| Tone gain after calibration (dB) | whole | 21.51 | 21.65 | 20.70 | 21.78 | at least 14 |
+| Input resonance (GHz) | sparam | 2.455 | 2.355 | 2.566 | 2.346 | plan 2.44 +/- 0.02 at tt |
+| Tone gain after calibration (dB) | whole | 21.50 | 21.64 | 20.75 | 21.80 | at least 14 |
 | Cycles from reset to done | whole | 41.0 | 41.0 | 41.0 | 41.0 | at most 60 |
-| Held code, reference code | whole | 11, 11 | 14, 15 | 8, 8 | 11, 11 | within 1 LSB |
-| Core gm error against 4/(c R_REP) (%) | whole | -0.38 | -3.68 | -0.47 | -3.81 | within +/-10 (project row) |
-| Supply power after done (mW) | whole | 6.92 | 5.85 | 7.98 | 4.71 | at most 10 at tt |
-| Supply power during calibration (mW) | whole | 4.95 | 3.67 | 6.58 | 3.36 | at most 10 at tt (project row) |
-| Comparator trip error (%) | comparator | -0.11 | -1.34 | +0.00 | -0.69 | within +/-3 (project row) |
+| Held code, reference code | whole | 13, 13 | 15, 16 | 11, 11 | 12, 12 | within 1 LSB |
+| Core gm error against 4/(c R_REP) (%) | whole | -0.55 | -4.08 | -0.11 | -3.31 | within +/-10 (project row) |
+| Supply power after done (mW) | whole | 6.92 | 5.81 | 8.05 | 4.75 | at most 10 at tt |
+| Supply power during calibration (mW) | whole | 4.60 | 3.54 | 5.85 | 3.28 | at most 10 at tt (project row) |
+| Gm-error sigma, 30 samples (%) | whole | 4.32 | | | | at most 10 |
+| Model gain less transistor gain (dB) | model | -0.012 | +0.026 | -0.025 | +0.043 | magnitude at most 0.5 |
+| Comparator trip error (%) | comparator | -0.10 | -1.32 | +0.01 | -0.70 | within +/-3 (project row) |
 | Kickback at the decision (mV) | comparator | 0.08 | 0.10 | 0.07 | 0.09 | at most 1 (project row) |
 | Resolution of 0.1 mV (ns) | comparator | 10.9 | 15.0 | 8.3 | 14.8 | |
-| Large-signal factor c | replica | 0.972 | 0.978 | 0.969 | 0.961 | |
-| Drains' greatest offset from the taps (mV) | replica | 17.6 | 21.0 | 25.4 | 24.8 | at most 30 (project row) |
-| Common-mode loop phase margin (deg) | cm_loop | 75.5 | 78.7 | 73.5 | 76.5 | at least 45 (project row) |
-| Model gain less transistor gain (dB) | model | -0.120 | -0.034 | -0.172 | -0.011 | magnitude at most 0.5 |
-| IIP3 (dBm) | iip3 | -2.0 | | | | at least -10 (stretch, tt only) |
+| Large-signal factor c | replica | 0.972 | 0.977 | 0.969 | 0.962 | |
+| Drains' greatest offset from the taps (mV) | replica | 16.7 | 20.6 | 22.2 | 24.6 | at most 30 (project row) |
+| Common-mode loop phase margin (deg) | cm_loop | 75.2 | 78.4 | 73.0 | 76.2 | at least 45 (project row) |
+| IIP3 (dBm) | iip3 | -2.1 | | | | at least -10 (stretch, tt only) |
 
 The whole bench ramps the supply in 2 us: with a faster ramp it stalled at -40 C on the extracted core
 (doc/failures.rst). The gain spread over the four corners is 1.10 dB (stretch limit 2 dB). The 30 fixed-seed
-samples at tt give a gm-error sigma of 3.97% with held codes 7 to 14, against the specification's 10% and the
+samples at tt give a gm-error sigma of 4.32% with held codes 10 to 17, against the specification's 10% and the
 plan's 6% (doc/mismatch.rst). M2's
 switched gate moves K and the noise figure a little against a gate held on vcg (K 18.2 against 21.4, NF 2.01
 against 2.10 dB at tt, from the sparam and noise benches and copies of them with the gate on an ideal copy of
@@ -124,9 +125,9 @@ script on both layouts, signs off signoff/lna_core.toml, signoff/replica_pair.to
 signoff/crossings.toml, and then lists each bench run's simulation time. Only a last line of SIGNOFF PASS is
 signed off; SIGNOFF OPEN means that every failure stands on the pending list.
 
-In the CI run the whole bench took 119 to 142 s of ngspice analysis time on one thread at tt, slow and fast, over
-the 60 s aimed at in the plan, because the clock's edges set most of its time points, and the two-tone bench took
-398 s at its reltol of 1e-6.
+In the CI run the whole bench took 88 to 107 s of ngspice analysis time on one thread at the four corners (98 to
+123 s a mismatch sample), over the 60 s aimed at in the plan, because the clock's edges set most of its time
+points, and the two-tone bench took 389 s at its reltol of 1e-6. `bash .ci/run` took 1573 s on 8 cores.
 
 ## Tools
 
