@@ -12,7 +12,7 @@ PYTHON_EXE ?= python3
 export PDK := ihp-sg13g2
 
 .PHONY: all netlists logic logic-test flow layout extract-own rules current-density pictures plots run test \
-	clean sizing test-sizing schematics-check mismatch-breakdown model-params model-sweeps
+	clean sizing test-sizing schematics-check mismatch-breakdown model-params model-sweeps datasheet-table
 .NOTPARALLEL:
 
 all: netlists logic
@@ -141,6 +141,10 @@ model-sweeps:
 	vvp -n build/model/mulra_model.vvp +params=model/model_tt.params +noise_seed=1 +sweep_codes \
 	  +draws=1000 +seed=2440 +offset_sigma_mv=2.5 +gm_sigma=0.031 >build/model/sweeps.log
 	@grep -v "^draw " build/model/sweeps.log
+
+# Datasheet table from the last `signoff run signoff/mulra.toml` (make test); RUN names that run
+datasheet-table:
+	python3 doc/datasheet_rows.py build/signoff/mulra/spec/values.csv "$(RUN)" doc/datasheet_rows.rst
 
 # Fit sg13_lv_nmos at tt and size the LNA core, free and at the width and current that calibration holds
 sizing:

@@ -117,6 +117,7 @@ tone gain, the gm error, the supply power and the noise figure.
 | `make plots` | runs the RF and model benches at the four corners and the whole bench at tt, and draws the datasheet's curves into doc/plots/ (about 6 minutes) |
 | `make model-sweeps` | runs the real-number model alone over the trim range and 1,000 seeded calibrations (doc/model.rst) |
 | `make model-params` | reruns the model bench at tt and copies its parameters to model/model_tt.params |
+| `make datasheet-table RUN="..."` | writes the datasheet's table of rows from the last sign-off run of signoff/mulra.toml |
 | `make test` | what CI runs (`bash .ci/run`) |
 
 `make test` prints the open items of `signoff/pending`, checks that the committed schematics are the writer's
