@@ -184,10 +184,10 @@ def bias_trim():
     # cascode of the legs, so their drains sit at the reference diode's voltage and not at nleg,
     # which rises with vdd (without it the unit current ran 9% high at tt and 19% at fast)
     sheet.mos("nmos", "M_LC", "nleg", "nleg_cas", "nleg_low", "20u", "0.5u", 10,
-              "2 uA/um at code 11, the density of M_CB2")
+              "2.2 uA/um at the code held at tt, the density of M_CB2")
     sheet.res("R_CB", "vdd", "nleg_cas", "1e-6", R_CB_L,
               "about 54 kohm: 9 uA at 1.2 V for the cascode gate, from vdd so that vref feeds R_REF and the taps "
-              "alone; +/-10% of supply moves nleg_low by a few mV")
+              "alone; at tt nleg_low then sits 36 mV under nref at 1.08 V and 21 mV over it at 1.32 V")
     sheet.mos("nmos", "M_CB2", "nleg_cas", "nleg_cas", "nleg_cb", "4u", "0.5u", 2,
               "M_LC's density, so nleg_low sits one Vgs(M_CB1) up")
     sheet.mos("nmos", "M_CB1", "nleg_cb", "nleg_cb", "vss", "10u", "2u", 5,

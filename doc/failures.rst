@@ -363,8 +363,9 @@ Fix: a cascode M_LC under nleg holds the legs' common drain node one Vgs(M_CB1) 
 R_CB and a stack of two diodes at the reference's and the cascode's current densities. R_CB first hung from vref,
 which put its current into the model bench's reading of the reference current (the model then read I1 50% high
 at fast), and vref should feed only R_REF and the taps. The legs' drains now sit
-within 12 mV of the reference diode at tt and fast (35 to 50 mV under it at 1.08 V, where M_LC leaves saturation),
-and the trim search holds codes 13, 16, 11 and 12 at tt, slow, fast and slow_cold instead of 11, 15, 8 and 11
+7 mV under the reference diode at tt and 23 mV over it at fast, and 36 mV (tt) to 59 mV (slow_cold) under it at
+1.08 V, where M_LC leaves saturation, against 0.21 V over it at tt before (a scratch copy of the ac bench that
+prints the bias nodes, not kept, run at the corners and with --at vdd=1.08,1.32), and the trim search holds codes 13, 16, 11 and 12 at tt, slow, fast and slow_cold instead of 11, 15, 8 and 11
 (`signoff sim signoff/mulra.toml ac --corner CORNER --samples 0`).
 
 Replica wiring over the kit's current density
