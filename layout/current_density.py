@@ -1,13 +1,11 @@
 #!/usr/bin/env python3
 """Metal current density of the drawn cells"""
 
-import os
 import sys
-import xml.etree.ElementTree as ElementTree
 
 import klayout.db as db
 
-from rules import LAYER_PROPERTIES, CheckError, load
+from rules import CheckError, load, read_layer_map as read_kit_layers
 
 # Kit limits, SG13G2 process specification, section 2.15 "Maximum Current Densities" (11 years at 105 C).
 # Metal: least width (um), top of the narrow range (um), current in the narrow range (mA), density above it (mA/um)
@@ -54,22 +52,6 @@ def metal_limit(layer, width):
 
 def cut_limit(layer, count):
     return CUT_LIMITS[layer] * count
-
-
-def read_layer_map():
-    root = os.environ.get("PDK_ROOT", "")
-    path = os.path.join(root, LAYER_PROPERTIES)
-    if not root or not os.path.isfile(path):
-        raise CheckError(f"no layer map at {path} (is PDK_ROOT set?)")
-    layers = {}
-    for entry in ElementTree.parse(path).getroot().iter("properties"):
-        name = entry.findtext("name")
-        source = entry.findtext("source")
-        if not name or not source or "." not in name or "/" not in source:
-            continue
-        layer, datatype = source.split("@")[0].split("/")
-        layers[name] = (int(layer), int(datatype))
-    return layers
 
 
 class Cell:
@@ -496,7 +478,7 @@ def main(paths):
         print("usage: current_density.py FILE.gds [FILE.gds ...]")
         return 2
     try:
-        layers = read_layer_map()
+        layers = read_kit_layers(purposes=None)
     except CheckError as error:
         print(f"error: {error}")
         return 2

@@ -27,7 +27,7 @@ class CheckError(Exception):
     pass
 
 
-def read_layer_map():
+def read_layer_map(purposes=(".drawing", ".block")):
     root = os.environ.get("PDK_ROOT", "")
     path = os.path.join(root, LAYER_PROPERTIES)
     if not root or not os.path.isfile(path):
@@ -36,7 +36,9 @@ def read_layer_map():
     for entry in ElementTree.parse(path).getroot().iter("properties"):
         name = entry.findtext("name")
         source = entry.findtext("source")
-        if not name or not source or not name.endswith(".drawing") and not name.endswith(".block"):
+        if not name or not source or "." not in name or "/" not in source:
+            continue
+        if purposes and not name.endswith(purposes):
             continue
         layer, datatype = source.split("@")[0].split("/")
         layers[name] = (int(layer), int(datatype))
