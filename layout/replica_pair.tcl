@@ -28,6 +28,7 @@ set active_y0 0.59
 
 # Row tracks on Metal3 (relative to the row), trunks on Metal4
 set line_h 0.37
+# Trunks 2 um wide: the tail trunk carries up to 3.3 mA at fast, and Metal4 takes 2 mA/um
 set trunk_w 2.0
 set trunk_gap 1.0
 # Metal3 from each outer R_REP head to its trunk, tall enough for a side's current
