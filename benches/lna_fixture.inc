@@ -1,12 +1,9 @@
-* RF path with its mixer load
+* RF path in the amplifying mode
 
-.include spice/inductor_q10.spice
-.include spice/mixer_input.spice
-.include spice/mulra.spice
+.include benches/rf_path.inc
 
-xrf rf_in rf_out vbias vcg rf_done vdd 0 mulra_rf
-
-* calibration over: the cascode gate sits on vcg
-vrf_done rf_done 0 {vdd}
-vmixer_bias vb 0 0.55
-xmixer rf_out mix_gate vb vdd 0 mixer_input
+* calibration over: the cascode gate on vcg, the bypass path off
+vrf_core_on rf_core_on_src 0 {vdd}
+rrf_core_on rf_core_on_src rf_core_on 1k
+vrf_byp_on rf_byp_on_src 0 0
+rrf_byp_on rf_byp_on_src rf_byp_on 1k

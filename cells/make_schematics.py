@@ -123,31 +123,50 @@ def lna_core():
 
 
 def lna_passives():
-    sheet = Sheet("lna_passives", ["in", "gate", "out", "cas_gate", "vbias", "vcg", "done", "vdd", "vss"])
+    sheet = Sheet("lna_passives", ["in", "gate", "out", "cas_gate", "vbias", "vcg", "core_on", "byp_on",
+                                   "vdd", "vss"])
 
     # input DC block and gate bias
     sheet.column(0)
     for index in (1, 2):
         sheet.cap(f"Cin{index}", "in", "gate", "56.6u", "56.6u",
                   "half of Cin, 4.8 pF: one cap_cmim holds at most 8 pF; 9.6 pF is 6.8 ohm at 2.44 GHz")
-    sheet.res("RG", "vbias", "gate", "0.5e-6", "48e-6", "R_G 25 kohm: its noise share stays near 0.014")
+    sheet.res("RG", "rg_bias", "gate", "0.5e-6", "48e-6", "R_G 25 kohm: its noise share stays near 0.014")
+
+    # bias end of R_G on vbias, or on vss in bypass
+    sheet.mos("nmos", "M_RGON", "rg_bias", "byp_n", "vbias", "2u", "0.13u", 1,
+              "transmission gate with M_RGONP: an nMOS alone passes vbias with 0.4 V of drive at 1.08 V "
+              "and doubled the gate's recharge time on leaving bypass")
+    sheet.mos("pmos", "M_RGONP", "rg_bias", "byp_on", "vbias", "4u", "0.13u", 1,
+              "pMOS half, well driven at vbias; together under 2 kohm against R_G's 25 kohm")
+    sheet.mos("nmos", "M_RGOFF", "rg_bias", "byp_on", "vss", "1u", "0.13u", 1,
+              "takes M1's gate to 0 V in bypass, so its inverted channel leaves the pad's shunt branch")
+    sheet.mos("pmos", "M_BYPP", "byp_n", "byp_on", "vdd", "2u", "0.13u", 1, "inverter")
+    sheet.mos("nmos", "M_BYPN", "byp_n", "byp_on", "vss", "1u", "0.13u", 1, "inverter")
 
     # tank
     sheet.column(800)
     sheet.res("RSH", "vdd", "out", "4e-6", "4.34e-6",
               "R_SH 300 ohm: about 70% of the tank conductance, so gain tracks gm R_REP over the rppd corner; "
               "Rp of 210 ohm gives 20 dB with the noise-matched input")
-    sheet.cap("Cd", "vdd", "out", "20.1u", "20.1u",
-              "Cd 0.61 pF: tunes Ld = 4.55 nH with the M2 drains and the mixer input to 2.44 GHz")
+    sheet.cap("Cd", "vdd", "out", CD_SIDE, CD_SIDE,
+              "Cd: tunes Ld = 4.55 nH with the M2 drains, the off bypass path and the mixer input to 2.44 GHz")
 
-    # cascode gate on vss until done, then on vcg
+    # bypass path from the pad into the tank
+    sheet.mos("nmos", "S_BP", "in", "byp_on", "bp_mid", S_BP_W, "0.13u", S_BP_NG,
+              "bypass switch, its channel at the pad's 0 V: about 15 ohm on, against the 230 ohm "
+              "that Lg and the pad's shunt branch present to the tank")
+    sheet.cap("C_BP", "bp_mid", "out", C_BP_SIDE, C_BP_SIDE,
+              "C_BP: DC block between the pad at 0 V and the tank at vdd, a small reactance at 230 ohm")
+
+    # cascode gate on vss until the core is on, then on vcg
     sheet.column(1600)
-    sheet.mos("pmos", "M_CGON", "cas_gate", "done_n", "vcg", "20u", "0.13u", 4,
+    sheet.mos("pmos", "M_CGON", "cas_gate", "core_n", "vcg", "20u", "0.13u", 4,
               "pMOS pass, because vcg sits within 0.2 V of vdd; 20 um settles the decoupling in tens of ns")
-    sheet.mos("nmos", "M_CGOFF", "cas_gate", "done_n", "vss", "4u", "0.13u", 2,
-              "holds M2 off, so the core draws nothing while the replica runs")
-    sheet.mos("pmos", "M_DONEP", "done_n", "done", "vdd", "2u", "0.13u", 1, "inverter")
-    sheet.mos("nmos", "M_DONEN", "done_n", "done", "vss", "1u", "0.13u", 1, "inverter")
+    sheet.mos("nmos", "M_CGOFF", "cas_gate", "core_n", "vss", "4u", "0.13u", 2,
+              "holds M2 off, so the core draws nothing while the replica runs or the bypass is on")
+    sheet.mos("pmos", "M_COREP", "core_n", "core_on", "vdd", "2u", "0.13u", 1, "inverter")
+    sheet.mos("nmos", "M_COREN", "core_n", "core_on", "vss", "1u", "0.13u", 1, "inverter")
     for index in range(1, 5):
         sheet.cap(f"C_CG{index}", "cas_gate", "vss", "40u", "40u",
                   "2.4 pF, one of four: about 20 times Cgs2, an AC ground for M2 from 0.1 to 10 GHz")
@@ -423,6 +442,10 @@ def strongarm():
     return sheet
 
 
+CD_SIDE = "18u"
+S_BP_W = "40u"
+S_BP_NG = 10
+C_BP_SIDE = "51.6u"
 R_REF_L = "139e-6"
 R_PC_L = "11.5e-6"
 R_CB_L = "208e-6"
