@@ -383,3 +383,30 @@ Fix: 2 um trunks, 1.5 um head tracks with 12 to 16 Via3 cuts, and the tail taken
 strip rises through a short pad to a 0.99 um Metal4 strap that runs straight into the tail trunk, now placed
 first. Every path of both cells is within its limit (`make current-density`), DRC and LVS stay clean, and the
 extraction shows the dn and dp couplings to the tail equal (14.0 fF each, against 20.5 and 21.3 fF before).
+
+Slow return from bypass through an nMOS pass
+--------------------------------------------
+
+Seen: the modes bench at tt, with R_G's bias end fed from vbias through a 1 um nMOS pass, took 2 us after the
+bypass fell to bring the gain within 0.5 dB of its calibrated value (21.07 dB at 2 us against 21.36 dB). Node
+voltages at 0.5 us after the change showed R_G's bias end at 0.598 V while vbias sat at 0.686 V.
+
+Cause: the pass carried vbias (0.69 V) with its gate on vdd, so it had only about 0.5 V of drive, less with
+body effect and at 1.08 V, and its channel of about 20 kohm nearly doubled the time constant of R_G and Cin.
+
+Fix: a transmission gate (M_RGON, 2 um nMOS, with M_RGONP, 4 um pMOS). The same bench then read the gain back
+within 0.5 dB 1 us after the bypass fell.
+
+Third-order products of the bypass path at the numerical floor
+--------------------------------------------------------------
+
+Seen: in the first cut of the bypass bench, two tones of -20 dBm and -15 dBm gave third-order products of
+7.7e-5 V and 8.7e-5 V at the mixer gate, nearly equal, and two tones of -5 dBm gave smaller products than two
+of -10 dBm.
+
+Cause: below about -12 dBm the products sit at a floor of about 8e-5 V set by the record's settling and the
+integration, not by the path, and above -10 dBm higher-order terms cancel part of the third-order one.
+
+Fix: the bench uses two tones of -10 dBm, 30 ns of settling and a 50 ns record, where the products rose 13 dB
+for 5 dB of tone from -15 dBm (a slope close to 3). Products near the floor read high, so the figure can only
+be pessimistic.
