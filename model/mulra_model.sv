@@ -47,7 +47,7 @@ module mulra_model;
 
   mulra_cal calibration (
     .clk(clk), .rst_n(rst_n), .cmp(cmp), .code(code), .cmp_clk(cmp_clk),
-    .rep_en(rep_en), .done(done), .cal_sat(cal_sat)
+    .rep_en(rep_en), .done(done), .cal_sat(cal_sat), .bypass(1'b0), .pd(1'b0)
   );
 
   mulra_sense #(.SEED(1)) sense (.code(code), .rep_en(rep_en), .cmp_clk(cmp_clk), .cmp(cmp));
