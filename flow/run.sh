@@ -44,6 +44,22 @@ set_propagated_clock [all_clocks]
 report_checks -path_delay min_max -group_path_count 3 > $work/time_$corner.rpt
 puts "setup_slack [worst_slack -max]"
 puts "hold_slack [worst_slack -min]"
+
+# Least slack over the paths from bypass and pd to the mode outputs, each pair on its own
+set mode_slack 1e30
+foreach {from to} {bypass core_on bypass byp_on pd core_on pd byp_on pd bias_on} {
+  set paths [find_timing_paths -from [get_ports \$from] -to [get_ports \$to] -path_delay max]
+  if {[llength \$paths] == 0} {
+    puts "no timed path from \$from to \$to"
+    exit 1
+  }
+  set slack [get_property [lindex \$paths 0] slack]
+  puts "mode_path \$from \$to \$slack"
+  if {\$slack < \$mode_slack} { set mode_slack \$slack }
+}
+report_checks -from [get_ports {bypass pd}] -to [get_ports {core_on byp_on bias_on}] -path_delay max \
+  -group_path_count 5 -endpoint_path_count 2 -unique_paths_to_endpoint > $work/mode_$corner.rpt
+puts "mode_slack \$mode_slack"
 TCL
   openroad -no_init -exit "$work/time_$corner.tcl" >"$work/time_$corner.log" 2>&1 \
     || { tail -20 "$work/time_$corner.log"; echo "flow: timing at $corner stopped"; exit 1; }
@@ -69,9 +85,13 @@ setup_slow=$(slack setup_slack slow)
 hold_slow=$(slack hold_slack slow)
 setup_fast=$(slack setup_slack fast)
 hold_fast=$(slack hold_slack fast)
+mode_slow=$(slack mode_slack slow)
+mode_fast=$(slack mode_slack fast)
 
 echo "route_violations = $violations"
 echo "setup_slack_slow_ns = $setup_slow"
 echo "hold_slack_slow_ns = $hold_slow"
 echo "setup_slack_fast_ns = $setup_fast"
 echo "hold_slack_fast_ns = $hold_fast"
+echo "mode_slack_slow_ns = $mode_slow"
+echo "mode_slack_fast_ns = $mode_fast"
