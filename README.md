@@ -87,11 +87,13 @@ switched gate moves K and the noise figure a little against a gate held on vcg (
 against 2.10 dB at tt, from the sparam and noise benches and copies of them with the gate on an ideal copy of
 vcg, on the schematic core), well within the limits.
 
-The calibration logic passes its testbench around the sense path's model with no failure in 48 searches and its
-reset test with no unknown output (`signoff sim signoff/mulra.toml logic --corner tt`). Through the stock
-OpenROAD flow it routes with no violation, with setup slacks of 68.671 ns (slow) and 69.167 ns (fast) and hold
-slacks of 0.292 ns (slow) and 0.123 ns (fast) under a 5% derate (`signoff sim signoff/mulra.toml flow --corner
-tt`). doc/logic.rst describes both.
+The calibration logic passes its testbench around the sense path's model with no failure in 239 searches, pd
+and bypass moved in every cycle of the search included, and its reset test with no unknown output under each
+combination of pd and bypass (`signoff sim signoff/mulra.toml logic --corner tt`). Through the stock OpenROAD
+flow it routes with no violation, with setup slacks of 3.693 ns (slow) and 4.455 ns (fast), set by the 5 ns
+maximum delay from done to core_on, hold slacks of 0.293 ns (slow) and 0.124 ns (fast), and slacks of 4.456 ns
+(slow) and 4.778 ns (fast) on the 5 ns paths from bypass and pd to the mode outputs, under a 5% derate
+(`signoff sim signoff/mulra.toml flow --corner tt`). doc/logic.rst describes both.
 
 ## Commands
 
