@@ -39,7 +39,7 @@ module mulra_cal (
 
   assign run_n = reset_sync[1];
 
-  // Catch a pd of any length; the flag clears on the first edge with pd low
+  // Catch a pd of any length, cleared on the first edge with pd low
   always_ff @(posedge clk or posedge pd) begin
     if (pd) pd_flag <= 1'b1;
     else    pd_flag <= 1'b0;
