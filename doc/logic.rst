@@ -292,7 +292,7 @@ setup slacks cover every maximum-delay check, so the path from done to core_on s
    * - Design area (um2), in a 100 um by 100 um core
      - 2141
 
-The figures were printed by ``signoff sim signoff/mulra.toml flow --corner tt``, which took 84 s on two cores;
+The figures were printed by ``signoff sim signoff/mulra.toml flow --corner tt``, which took 68 s on two cores;
 the cell counts and area come from the same run's final report (6_report.log). Among the paths of the clock
 alone, the least setup slack is 68.37 ns (slow) and 69.03 ns (fast), from cmp into cmp_sample, in the same run's
 build/flow/time_slow.rpt and time_fast.rpt. No latch was inferred: synthesis mapped 22 sg13g2_dfrbpq_1 registers and no latch cell.
