@@ -14,8 +14,8 @@ rrf_byp_on rf_byp_on_src rf_byp_on 1k
 * 2 ports on the input and the mixer gate, 3 two tones through 50 ohm. The passive path
 * works both ways, so a 50 ohm port on the mixer gate detunes the tank and only stage 2 has
 * one. The sp analysis wants two ports, so stage 1 ends its second on a lone 50 ohm.
-* Tight tolerance for the third-order products, as in the two-tone bench.
-.options method=gear reltol=1e-6
+* Tight tolerance for the third-order products: 1e-5 reads them within 1 dB of 1e-6 here.
+.options method=gear reltol=1e-5
 .param stage=1 tone_dbm=-10
 .if (stage == 1)
 vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
@@ -69,9 +69,14 @@ noise v(mix_gate) vtone1 lin 1 2.44G 2.44G
 let bypass_nf_db = nf_db
 print bypass_nf_db
 
-* Two tones 20 MHz apart: after 10 ns of settling the record spans one 50 ns beat, so that
+* Drop the trim search's copies for the transient: in bypass the RF path takes nothing from
+* vbias and vcg, whose switches are open, and the copies would triple the devices solved.
+alterparam reference_copies = 0
+reset
+
+* Two tones 20 MHz apart: after 30 ns of settling the record spans one 50 ns beat, so that
 * every tone and product falls on a whole number of cycles.
-tran 12.5p 60n 10n 12.5p
+tran 12.5p 80n 30n 12.5p
 let level = v(tone_level)[0]
 set tone_dbm = "$&level"
 linearize v(mix_gate)

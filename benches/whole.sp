@@ -29,6 +29,10 @@ rclk clk_src clk 1k
 vrst rst_src 0 pwl(0 0 {t_rst} 0 {t_rst+1n} {vdd})
 rrst rst_src rst_n 1k
 
+* Amplifying mode: bypass and pd held low
+rbypass bypass 0 1k
+rpd pd 0 1k
+
 * RF source: the gm probe, cancelled after four periods, then the -40 dBm tone
 vprobe_on rf_a 0 sin(0 2m 10meg {t_probe0} 0 0)
 vprobe_off rf_b rf_a sin(0 -2m 10meg {t_probe1} 0 0)
@@ -41,10 +45,9 @@ vstep step 0 pulse(0 1 {t_tone} 10p 10p 0 40p)
 rstep step 0 1k
 
 * Device under test and its logic on vdd, the mixer load on a supply of its own so that vdd carries the macro alone
-xdut rf_in rf_out vref code4 code3 code2 code1 code0 cmp_clk rep_en done bias_high done byp_low cmp vdd 0 mulra
-rbias_high vdd bias_high 1k
-rbyp_low byp_low 0 1k
-xlogic clk rst_n cmp code4 code3 code2 code1 code0 cmp_clk rep_en done cal_sat vdd 0 mulra_cal_cosim
+xdut rf_in rf_out vref code4 code3 code2 code1 code0 cmp_clk rep_en done bias_on core_on byp_on cmp vdd 0 mulra
+xlogic clk rst_n cmp bypass pd code4 code3 code2 code1 code0 cmp_clk rep_en done cal_sat
++ core_on byp_on bias_on vdd 0 mulra_cal_cosim
 vmixer_bias vb 0 0.55
 vmixer_vdd mixer_vdd 0 pwl(0 0 {t_ramp} {vdd})
 xmixer rf_out gate vb mixer_vdd 0 mixer_input
