@@ -95,18 +95,21 @@ pictures: layout
 plots: all layout extract-own
 	python3 doc/plots/make_plots.py
 
-test: all layout extract-own schematics-check
+# Each step prints its wall, user and system time
+TIMED := bash tests/timed.sh
+
+test:
+	@$(TIMED) build $(MAKE) --no-print-directory all layout extract-own schematics-check
 	@echo "open items (signoff/pending):"; cat signoff/pending
-	python3 tests/test_measures.py
-	python3 tests/test_model.py
-	python3 tests/test_sizing.py
-	python3 tests/test_merge_fingers.py
-	$(PYTHON_EXE) tests/test_rules.py
-	$(PYTHON_EXE) layout/rules.py $(LAYOUTS:%=$(GDS_DIR)/%.gds)
-	$(PYTHON_EXE) tests/test_current_density.py
-	$(PYTHON_EXE) layout/current_density.py $(LAYOUTS:%=$(GDS_DIR)/%.gds)
-	status=0; \
-	  for config in $(LAYOUTS:%=signoff/%.toml) signoff/mulra.toml signoff/crossings.toml; do signoff run $$config || status=$$?; done; \
+	@$(TIMED) tests sh -c 'set -e; \
+	  python3 tests/test_measures.py; python3 tests/test_model.py; python3 tests/test_sizing.py; \
+	  python3 tests/test_merge_fingers.py; $(PYTHON_EXE) tests/test_rules.py; \
+	  $(PYTHON_EXE) layout/rules.py $(LAYOUTS:%=$(GDS_DIR)/%.gds); \
+	  $(PYTHON_EXE) tests/test_current_density.py; \
+	  $(PYTHON_EXE) layout/current_density.py $(LAYOUTS:%=$(GDS_DIR)/%.gds)'
+	@status=0; \
+	  for config in $(LAYOUTS:%=signoff/%.toml) signoff/mulra.toml signoff/crossings.toml; do \
+	    $(TIMED) "signoff run $$config" signoff run $$config || status=$$?; done; \
 	  python3 tests/bench_times.py; exit $$status
 
 # Shortest bench of each block at the four crossings, and the whole circuit at the first two.
