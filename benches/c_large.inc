@@ -12,9 +12,10 @@ vc_code1 c_code1 0 {vdd*(floor(c_code/2)-2*floor(c_code/4))}
 vc_code0 c_code0 0 {vdd*(c_code-2*floor(c_code/2))}
 vc_rep c_rep_en 0 {vdd}
 vc_done c_done 0 0
+vc_bias_on c_bias_on 0 {vdd}
 vc_sp c_sp 0 {c_cm+c_step/2}
 vc_sn c_sn 0 {c_cm-c_step/2}
-xbias_c c_vref c_code4 c_code3 c_code2 c_code1 c_code0 c_done c_vbias c_vcg c_itail c_itail_cmp c_vdd 0
+xbias_c c_vref c_code4 c_code3 c_code2 c_code1 c_code0 c_done c_bias_on c_vbias c_vcg c_itail c_itail_cmp c_vdd 0
 + bias_trim
 xrep_c c_vref c_itail c_rep_en c_dp c_dn c_sp c_sn c_vdd 0 gm_replica
 xc_cmp c_itail_cmp c_itail_cmp 0 0 sg13_lv_nmos w=4u l=1u ng=2

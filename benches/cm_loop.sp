@@ -12,10 +12,11 @@ vcode1 code1 0 {vdd*(floor(loop_code/2)-2*floor(loop_code/4))}
 vcode0 code0 0 {vdd*(loop_code-2*floor(loop_code/2))}
 vrep_en rep_en 0 {vdd}
 vdone done 0 0
+vbias_on bias_on 0 {vdd}
 vclock cmp_clk 0 0
 
 * Bias, the replica as in gm_replica with its loop broken, and the comparator's input load
-xbias vref code4 code3 code2 code1 code0 done vbias vcg itail itail_cmp vdd 0 bias_trim
+xbias vref code4 code3 code2 code1 code0 done bias_on vbias vcg itail itail_cmp vdd 0 bias_trim
 xpair sp sn dp dn tail top 0 replica_pair
 xrep vref itail rep_en dp dn sp sn tail top cm_out cm_gate vdd 0 replica_bias
 xcmp cmp_clk itail_cmp dp dn sp sn cmp vdd 0 strongarm

@@ -26,9 +26,11 @@ rts_code1 ts_code1_src ts_code1 1k
 rts_code0 ts_code0_src ts_code0 1k
 rts_rep ts_rep_src ts_rep_en 1k
 rts_done ts_done_src ts_done 1k
+vts_bias_on ts_bias_on_src 0 {vdd}
+rts_bias_on ts_bias_on_src ts_bias_on 1k
 
 * bias and replica
-xbias ts_vref ts_code4 ts_code3 ts_code2 ts_code1 ts_code0 ts_done vbias vcg ts_itail ts_itail_cmp ts_vdd 0
+xbias ts_vref ts_code4 ts_code3 ts_code2 ts_code1 ts_code0 ts_done ts_bias_on vbias vcg ts_itail ts_itail_cmp ts_vdd 0
 + bias_trim
 xrep ts_vref ts_itail ts_rep_en ts_dp ts_dn ts_sp ts_sn ts_vdd 0 gm_replica
 

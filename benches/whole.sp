@@ -41,7 +41,9 @@ vstep step 0 pulse(0 1 {t_tone} 10p 10p 0 40p)
 rstep step 0 1k
 
 * Device under test and its logic on vdd, the mixer load on a supply of its own so that vdd carries the macro alone
-xdut rf_in rf_out vref code4 code3 code2 code1 code0 cmp_clk rep_en done cmp vdd 0 mulra
+xdut rf_in rf_out vref code4 code3 code2 code1 code0 cmp_clk rep_en done bias_on cmp vdd 0 mulra
+vbias_on bias_on_src 0 pwl(0 0 {t_ramp} {vdd})
+rbias_on bias_on_src bias_on 1k
 xlogic clk rst_n cmp code4 code3 code2 code1 code0 cmp_clk rep_en done cal_sat vdd 0 mulra_cal_cosim
 vmixer_bias vb 0 0.55
 vmixer_vdd mixer_vdd 0 pwl(0 0 {t_ramp} {vdd})

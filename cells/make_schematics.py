@@ -155,12 +155,12 @@ def lna_passives():
 
 
 def bias_trim():
-    sheet = Sheet("bias_trim", ["vref", "code4", "code3", "code2", "code1", "code0", "done",
+    sheet = Sheet("bias_trim", ["vref", "code4", "code3", "code2", "code1", "code0", "done", "bias_on",
                                 "vbias", "vcg", "itail", "itail_cmp", "vdd", "vss"])
 
     # reference
     sheet.column(0)
-    sheet.res("R_REF", "vref", "nref", "1e-6", R_REF_L,
+    sheet.res("R_REF", "vref", "nres", "1e-6", R_REF_L,
               "R_REF: about 20 uA at tt, so that tt calibrates at code 10")
     sheet.mos("nmos", "M_REF", "nref", "nref", "vss", "20u", "2u", 10,
               "10 units of 2 uA, long L for matching to the legs")
@@ -185,7 +185,7 @@ def bias_trim():
     # which rises with vdd (without it the unit current ran 9% high at tt and 19% at fast)
     sheet.mos("nmos", "M_LC", "nleg", "nleg_cas", "nleg_low", "20u", "0.5u", 10,
               "2.2 uA/um at the code held at tt, the density of M_CB2")
-    sheet.res("R_CB", "vdd", "nleg_cas", "1e-6", R_CB_L,
+    sheet.res("R_CB", "ncb", "nleg_cas", "1e-6", R_CB_L,
               "about 54 kohm: 9 uA at 1.2 V for the cascode gate, from vdd so that vref feeds R_REF and the taps "
               "alone; at tt nleg_low then sits 36 mV under nref at 1.08 V and 21 mV over it at 1.32 V")
     sheet.mos("nmos", "M_CB2", "nleg_cas", "nleg_cas", "nleg_cb", "4u", "0.5u", 2,
@@ -243,6 +243,25 @@ def bias_trim():
               "pMOS unit diode, 20 uA")
     sheet.mos("pmos", "M_CO", "itail_cmp", "ncmp", "vdd", "10u", "0.5u", 2,
               "pMOS unit: sources 20 uA into the comparator tail diode")
+
+    # power-down: every static path opens and the outputs go to the off rail
+    sheet.column(4800)
+    sheet.mos("pmos", "M_ONP", "bias_off", "bias_on", "vdd", "1u", "0.13u", 1, "inverter")
+    sheet.mos("nmos", "M_ONN", "bias_off", "bias_on", "vss", "0.5u", "0.13u", 1, "inverter")
+    sheet.mos("nmos", "M_REFSW", "nres", "bias_on", "nref", "10u", "0.13u", 2,
+              "opens the reference branch; 2 mV at 20 uA, 0.3% of R_REF's drop")
+    sheet.mos("nmos", "M_REFOFF", "nref", "bias_off", "vss", "1u", "0.13u", 1,
+              "holds every nMOS leg, M_CB stack aside, and M_CN off")
+    sheet.mos("pmos", "M_CBSW", "ncb", "bias_off", "vdd", "4u", "0.13u", 1,
+              "opens R_CB's feed from vdd; under 1 mV at 9 uA")
+    sheet.mos("pmos", "M_PGOFF", "npg", "bias_on", "vdd", "2u", "0.13u", 1,
+              "puts the pMOS mirror gates on vdd, nleg follows through R_PC")
+    sheet.mos("pmos", "M_CMPOFF", "ncmp", "bias_on", "vdd", "1u", "0.13u", 1,
+              "turns the comparator's tail feed M_CO off")
+    sheet.mos("nmos", "M_VBOFF", "vbias", "bias_off", "vss", "2u", "0.13u", 1,
+              "vbias to vss, so M1's gate follows through R_G")
+    sheet.mos("nmos", "M_VCGOFF", "vcg", "bias_off", "vss", "4u", "0.13u", 2,
+              "vcg to vss, with the cascode gate's decoupling when done is high")
     return sheet
 
 
@@ -320,8 +339,9 @@ def replica_bias():
     sheet.mos("nmos", "M_TCP", "ti", "sp", "td", "2u", "0.13u", 1,
               "1/16 of the side on sp: with M_TCN it splits like the pair, so M_TD's drain is the tail's")
     sheet.mos("nmos", "M_TCN", "ti", "sn", "td", "2u", "0.13u", 1, "1/16 of the side on sn")
-    sheet.mos("nmos", "M_TD", "td", "ti", "vss", "8u", "0.5u", 2, "tail diode, 1/16 of M_T")
-    sheet.mos("nmos", "M_T", "tail", "ti", "vss", "128u", "0.5u", 32, "tail source, 16 times itail = I1/2")
+    sheet.mos("nmos", "M_TD", "td", "ti", "vss", "32u", "0.5u", 8, "tail diode, 1/16 of M_T")
+    sheet.mos("nmos", "M_T", "tail", "ti", "vss", "512u", "0.5u", 128, "tail source, 16 times itail = I1/2; four times the first width, because the pair's "
+              "tail sits near 50 mV at ss, 85 C, 1.08 V and the first size pushed ti up to the tail feed's limit")
     sheet.mos("nmos", "M_TOFF", "ti", "rep_off", "vss", "2u", "0.13u", 1, "holds the tail off")
     sheet.mos("pmos", "M_INP", "rep_off", "rep_en", "vdd", "1u", "0.13u", 1, "inverter")
     sheet.mos("nmos", "M_INN", "rep_off", "rep_en", "vss", "0.5u", "0.13u", 1, "inverter")

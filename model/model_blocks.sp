@@ -17,7 +17,7 @@ btemperature temperature 0 v=temper
 vcopy_vdd copy_vdd 0 {vdd}
 vcopy_vref copy_vref_src 0 1.0
 rcopy_vref copy_vref_src copy_vref 100
-xbias_copy copy_vref 0 0 0 0 0 copy_vdd copy_vbias copy_vcg copy_itail copy_itail_cmp copy_vdd 0
+xbias_copy copy_vref 0 0 0 0 0 copy_vdd copy_vdd copy_vbias copy_vcg copy_itail copy_itail_cmp copy_vdd 0
 + bias_trim
 xcopy_tail_load copy_itail_cmp copy_itail_cmp 0 0 sg13_lv_nmos w=12u l=4u ng=2
 

@@ -18,9 +18,9 @@ cw_cas_gate cas_gate vss 10f
 .ends mulra_rf
 
 * Whole macro: RF path, bias and trim, replica and comparator
-.subckt mulra rf_in rf_out vref code4 code3 code2 code1 code0 cmp_clk rep_en done cmp vdd vss
+.subckt mulra rf_in rf_out vref code4 code3 code2 code1 code0 cmp_clk rep_en done bias_on cmp vdd vss
 xrf rf_in rf_out vbias vcg done vdd vss mulra_rf
-xbias vref code4 code3 code2 code1 code0 done vbias vcg itail itail_cmp vdd vss bias_trim
+xbias vref code4 code3 code2 code1 code0 done bias_on vbias vcg itail itail_cmp vdd vss bias_trim
 xrep vref itail rep_en dp dn sp sn vdd vss gm_replica
 xcmp cmp_clk itail_cmp dp dn sp sn cmp vdd vss strongarm
 .ends mulra
