@@ -12,7 +12,8 @@ PYTHON_EXE ?= python3
 export PDK := ihp-sg13g2
 
 .PHONY: all netlists logic logic-test flow layout extract-own rules current-density pictures plots run test \
-	clean sizing test-sizing schematics-check mismatch-breakdown model-params model-sweeps datasheet-table
+	clean sizing test-sizing schematics-check mismatch-breakdown model-params model-sweeps datasheet-table \
+	trim-range
 .NOTPARALLEL:
 
 all: netlists logic
@@ -122,6 +123,11 @@ crossings: all layout extract-own
 	      signoff sim signoff/crossings.toml whole --corner $$corner --samples 0; done \
 	    >build/crossings/whole.log 2>&1 ) & wait
 	@grep -h -E "^(ac|replica|comparator|cm_loop|whole) [a-z_]+:|^row " build/crossings/*.log
+
+# Trim search and replica at every combination of process, passives, supply and temperature,
+# two runs at once; logs in build/trim_range/. CI does not run it.
+trim-range: all layout extract-own
+	bash benches/trim_range.sh
 
 # The gm_sigma samples at tt with mismatch on one block at a time, in copies under build/mismatch/
 mismatch-breakdown: all layout extract-own

@@ -161,15 +161,17 @@ def bias_trim():
     # reference
     sheet.column(0)
     sheet.res("R_REF", "vref", "nres", "1e-6", R_REF_L,
-              "R_REF: about 20 uA at tt, so that tt calibrates at code 10")
+              "R_REF: about 12 uA at tt, a unit of 1.2 uA, so that the 40 combinations of process, passives, "
+              "supply and temperature hold codes of about 7 to 23")
     sheet.mos("nmos", "M_REF", "nref", "nref", "vss", "20u", "2u", 10,
-              "10 units of 2 uA, long L for matching to the legs")
+              "10 units of 1.2 uA, long L for matching to the legs")
     sheet.wire_load("C_W1", "nref", "10f")
 
-    # trimmed legs, 10 fixed units and 1 2 4 8 16 switched by code
+    # trimmed legs, 24 fixed units and 1 2 4 8 16 switched by code
     sheet.column(800)
-    sheet.mos("nmos", "M_FIX", "nleg_low", "nref", "vss", "20u", "2u", 10,
-              "10 fixed units: I1 = I_unit*(10 + code)")
+    sheet.mos("nmos", "M_FIX", "nleg_low", "nref", "vss", "48u", "2u", 24,
+              "24 fixed units: I1 = I_unit*(24 + code), so code 31 carries 1.5 times the current held at tt, "
+              "not 1.7, and the replica's drains keep their range at the top codes")
     for bit in range(5):
         units = 1 << bit
         sheet.mos("nmos", f"M_LEG{bit}", f"nsw{bit}", "nref", "vss", f"{2 * units}u", "2u", units,
@@ -190,8 +192,8 @@ def bias_trim():
               "alone; at tt nleg_low then sits 36 mV under nref at 1.08 V and 21 mV over it at 1.32 V")
     sheet.mos("nmos", "M_CB2", "nleg_cas", "nleg_cas", "nleg_cb", "4u", "0.5u", 2,
               "M_LC's density, so nleg_low sits one Vgs(M_CB1) up")
-    sheet.mos("nmos", "M_CB1", "nleg_cb", "nleg_cb", "vss", "10u", "2u", 5,
-              "5 units near the reference's density: its Vgs is nref")
+    sheet.mos("nmos", "M_CB1", "nleg_cb", "nleg_cb", "vss", "16u", "2u", 8,
+              "8 units near the reference's density: its Vgs is nref")
 
     # pMOS mirror of the trimmed current, self-biased cascode
     sheet.column(1600)
@@ -237,8 +239,8 @@ def bias_trim():
 
     # fixed comparator tail current
     sheet.column(4000)
-    sheet.mos("nmos", "M_CN", "ncmp", "nref", "vss", "20u", "2u", 10,
-              "untrimmed copy of the reference, 20 uA")
+    sheet.mos("nmos", "M_CN", "ncmp", "nref", "vss", "34u", "2u", 17,
+              "17 units of the reference, untrimmed, 20 uA")
     sheet.mos("pmos", "M_CD", "ncmp", "ncmp", "vdd", "10u", "0.5u", 2,
               "pMOS unit diode, 20 uA")
     sheet.mos("pmos", "M_CO", "itail_cmp", "ncmp", "vdd", "10u", "0.5u", 2,
@@ -293,7 +295,7 @@ def replica_bias():
     sheet.column(800)
     sheet.res("R_CM", "vdd", "top", "2e-6", "7.2e-6",
               "R_CM about 1 kohm: a small share of the current, keeps top resistive")
-    sheet.mos("pmos", "M_CM", "top", "cm_gate", "vdd", "960u", "0.13u", 192,
+    sheet.mos("pmos", "M_CM", "top", "cm_gate", "vdd", "1920u", "0.13u", 384,
               "common-mode source: carries most of the tail current; twice the first cut's width, "
               "so the drains reach the taps at code 31 at 1.08 V")
     sheet.mos("pmos", "M_CMOFF", "cm_out", "rep_en", "vdd", "2u", "0.13u", 1,
@@ -443,7 +445,7 @@ def strongarm():
     return sheet
 
 
-R_REF_L = "139e-6"
+R_REF_L = "236e-6"
 R_PC_L = "11.5e-6"
 R_CB_L = "208e-6"
 R_SB_L = "1.21e-6"

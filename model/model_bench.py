@@ -8,9 +8,9 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import model_fit  # noqa: E402
 
-# Design ratios of bias_trim and lna_core: M_REF is ten 2 um legs, M_FIX ten more,
+# Design ratios of bias_trim and lna_core: M_REF is ten 2 um legs, M_FIX 24 more,
 # PB is 14 times PD, and M1 is 8 times MB.
-DESIGN = {"reference_legs": 10, "pmos_ratio": 14, "mirror_ratio": 8, "fixed_legs": 10, "half_leg": 0.5}
+DESIGN = {"reference_legs": 10, "pmos_ratio": 14, "mirror_ratio": 8, "fixed_legs": 24, "half_leg": 0.5}
 
 # Comparator at its nominal decision: no offset, and an input noise estimated
 # from the StrongARM's input pairs (not simulated, because transient ngspice is noiseless).
