@@ -293,8 +293,11 @@ def replica_bias():
 
     # common-mode source above the loads
     sheet.column(800)
-    sheet.res("R_CM", "vdd", "top", "2e-6", "7.2e-6",
+    sheet.res("R_CM", "ncm", "top", "2e-6", "7.2e-6",
               "R_CM about 1 kohm: a small share of the current, keeps top resistive")
+    sheet.mos("pmos", "M_RCMSW", "ncm", "rep_off", "vdd", "20u", "0.13u", 4,
+              "opens R_CM while the replica is off: through the pair it fed 5 uA of M_T's leakage at ff, "
+              "1.32 V, 85 C; about 30 ohm on")
     sheet.mos("pmos", "M_CM", "top", "cm_gate", "vdd", "1920u", "0.13u", 384,
               "common-mode source: carries most of the tail current; twice the first cut's width, "
               "so the drains reach the taps at code 31 at 1.08 V")
