@@ -383,3 +383,50 @@ Fix: 2 um trunks, 1.5 um head tracks with 12 to 16 Via3 cuts, and the tail taken
 strip rises through a short pad to a 0.99 um Metal4 strap that runs straight into the tail trunk, now placed
 first. Every path of both cells is within its limit (`make current-density`), DRC and LVS stay clean, and the
 extraction shows the dn and dp couplings to the tail equal (14.0 fF each, against 20.5 and 21.3 fF before).
+
+Trim code at the end of its range at ss, 1.08 V, 85 C
+-----------------------------------------------------
+
+Seen: at ss, 1.08 V, 85 C with low-R passives the trim search held code 31 with I1 at 7.99 mA, while the same
+corner at 1.32 V held 22 (`make trim-range`, first run, stopped after the ac bench and seven replica corners).
+The replica bench there read a tail current of 2.52 mA at code 13 and only 3.11 mA at code 31, against 4.7 mA
+for a linear trim.
+
+Cause: the replica's tail sat near 50 to 90 mV, so M_T (128 um) ran in deep triode, and its diode M_TD, held at
+the same drain voltage, needed a gate of 0.86 V at code 31. That left the tail feed (M_PT, M_PTC and M_TSW in
+series) 0.17 V under vdd and the replica's tail current fell away from the core's, so the search kept raising
+the code.
+
+Fix: M_T and M_TD four times wider (512 um and 32 um at L = 0.5 um), which held ss, 1.08 V, 85 C at code 19 and
+put the 40 combinations at codes 9 to 19. The trim law then moved to I1 = I_unit*(24 + code) with a unit of
+1.2 uA (R_REF 236 squares, M_FIX 24 units, M_CB1 8 units and M_CN 17 units to keep their densities and the
+comparator's 20 uA), which centres the range at codes 7 to 23 and halves the search's step. The bias chain still
+compresses above the held codes at ss, 1.08 V, 85 C (nleg 0.25 V at code 31 on a scratch deck, so the legs'
+cascode M_LC leaves saturation), which the ratio's monotonic row watches.
+
+Replica drains under the taps at the top codes
+----------------------------------------------
+
+Seen: at fs, 1.08 V, -40 C with high-R passives the replica's drains fell 51 mV under the taps' midpoint at the
+top codes, and 36.5 mV at ff, 1.08 V, 85 C (row 30 mV).
+
+Cause: at code 31 R_REP dropped up to 0.30 V on one side, which left M_CM 67 mV, and the common-mode amplifier's
+output could not go under its tail node (0.45 V) to turn M_CM further on.
+
+Fix: M_CM twice as wide (1920 um) and the new trim law, whose code 31 carries 1.5 times the current held at tt
+instead of 1.7. The replica bench at fs, 1.08 V, -40 C, wcs then read 21.7 mV, and the loop's phase margin at tt
+rose from 75.2 to 80.4 degrees.
+
+Replica pair feeding leakage in power-down
+------------------------------------------
+
+Seen: the bias power-down bench at ff, 1.32 V, 85 C with low-R passives read 6.85 uA from vdd with bias_on and
+rep_en low, against 5 uA.
+
+Cause: with the tap string off, sp and sn rise to vref and turn the replica pair on, so R_CM feeds the tail
+node from vdd and the four times wider M_T leaks with 0.73 V across it (a scratch operating point, which also
+showed a far larger total than the transient and so only points at the path).
+
+Fix: M_RCMSW opens R_CM's feed with rep_en low. With it, the new trim law and the wider M_CM the bench read
+5.49 uA (`signoff sim signoff/mulra.toml bias_pd --corner fast --at temp=85 --samples 0`), still over the limit.
+The rest of the leakage has not been located, so the case is open.
