@@ -10,9 +10,9 @@ Equations
 ---------
 
 The bias chain takes the reference current of bias_trim through the design's ratios. M_REF is ten 2 um legs,
-M_FIX ten more, M_PB is 14 times M_PD and M1 is 8 times MB, so the core current at trim code c is
+M_FIX 24 more, M_PB is 14 times M_PD and M1 is 8 times MB, so the core current at trim code c is
 
-    I1 = 8 · 14 · (I_ref / 10) · (10 + c + 0.5)
+    I1 = 8 · 14 · (I_ref / 10) · (24 + c + 0.5)
 
 where the half unit is the leg that is switched on with done. The core's gm follows a power law whose exponent
 falls as the current rises, because velocity saturation sets in:
