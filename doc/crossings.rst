@@ -47,8 +47,70 @@ tone gain (dB) (whole)       21.45      20.77
 and the drains fall up to 36.5 mV under the taps' midpoint at the highest codes. There R_REP drops 0.25 V at code 31, which leaves M_CM 48 mV, so
 holding the drains at taps of 0.82 V would need M_CM to work with about 8 mV across it. The calibration holds
 code 12 at this crossing, where the drains sit within 1 mV of the taps and the ratio still rises over every
-code. The case is on the pending list, with the taps' common mode as the remedy to weigh against the replica
-tail's headroom.
+code. A twice as wide M_CM and the trim law with 24 fixed units later brought the offset there to 12.7 mV
+(Trim range, below).
+
+Trim range
+----------
+
+The trim search must hold a code within 2 to 29 at every combination of process (tt, ss, ff, sf, fs), passives
+(bcs or wcs, with res, cap and hbt together), supply (1.08 or 1.32 V) and temperature (-40 or 85 C), and the
+replica's drains must stay within 30 mV of the taps' midpoint over all 32 codes there. You run both benches at
+the 40 combinations of signoff/trim_range.toml with::
+
+    make trim-range
+
+which prints the table below and fails when a combination is out of range or has no figure. CI does not run it,
+and signoff/crossings.toml keeps the two extreme combinations as rows (code at ss_hot_low_r, drain offset at
+fs_cold_high_r and ff_hot_low). The names read process, passives, supply (low 1.08 V, high 1.32 V) and
+temperature. The figures were printed by ``make trim-range`` on the trim law I1 = I_unit*(24 + code) with the
+replica's wider tail mirror and M_CM (ac bench: code and I1; replica bench: the drains' greatest offset and the
+ratio's rise over the codes). The held codes span 7 to 23 and the greatest offset is 21.8 mV.
+
+================ ==== ======= =========== ===========
+combination      code I1 (mA) offset (mV) ratio rises
+================ ==== ======= =========== ===========
+tt_bcs_low_cold  14   5.16    13.4        yes
+tt_bcs_low_hot   18   6.16    13.1        yes
+tt_bcs_high_cold 12   5.14    12.8        yes
+tt_bcs_high_hot  16   6.19    12.5        yes
+tt_wcs_low_cold  11   4.03    17.0        yes
+tt_wcs_low_hot   14   4.78    11.9        yes
+tt_wcs_high_cold 9    3.99    16.7        yes
+tt_wcs_high_hot  13   4.87    11.5        yes
+ss_bcs_low_cold  16   4.96    12.0        yes
+ss_bcs_low_hot   23   6.25    10.6        yes
+ss_bcs_high_cold 14   5.02    11.1        yes
+ss_bcs_high_hot  20   6.30    10.8        yes
+ss_wcs_low_cold  12   3.81    16.6        yes
+ss_wcs_low_hot   16   4.64    11.9        yes
+ss_wcs_high_cold 11   3.91    16.2        yes
+ss_wcs_high_hot  15   4.77    9.9         yes
+ff_bcs_low_cold  11   5.15    14.5        yes
+ff_bcs_low_hot   15   6.17    14.1        yes
+ff_bcs_high_cold 10   5.22    13.9        yes
+ff_bcs_high_hot  14   6.29    13.2        yes
+ff_wcs_low_cold  8    3.98    17.9        yes
+ff_wcs_low_hot   11   4.73    12.7        yes
+ff_wcs_high_cold 7    4.02    17.6        yes
+ff_wcs_high_hot  10   4.80    12.0        yes
+sf_bcs_low_cold  15   5.10    11.4        yes
+sf_bcs_low_hot   19   6.08    13.4        yes
+sf_bcs_high_cold 13   5.10    11.1        yes
+sf_bcs_high_hot  18   6.27    13.2        yes
+sf_wcs_low_cold  11   3.89    15.6        yes
+sf_wcs_low_hot   15   4.73    12.5        yes
+sf_wcs_high_cold 10   3.96    15.6        yes
+sf_wcs_high_hot  13   4.72    12.3        yes
+fs_bcs_low_cold  13   5.21    19.2        yes
+fs_bcs_low_hot   17   6.22    17.0        yes
+fs_bcs_high_cold 11   5.17    14.6        yes
+fs_bcs_high_hot  15   6.22    11.3        yes
+fs_wcs_low_cold  10   4.06    21.8        yes
+fs_wcs_low_hot   13   4.80    18.7        yes
+fs_wcs_high_cold 8    4.00    18.3        yes
+fs_wcs_high_hot  12   4.89    10.1        yes
+================ ==== ======= =========== ===========
 
 Failures met
 ------------
