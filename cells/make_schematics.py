@@ -174,21 +174,23 @@ def lna_passives():
 
 
 def bias_trim():
-    sheet = Sheet("bias_trim", ["vref", "code4", "code3", "code2", "code1", "code0", "done",
+    sheet = Sheet("bias_trim", ["vref", "code4", "code3", "code2", "code1", "code0", "done", "bias_on",
                                 "vbias", "vcg", "itail", "itail_cmp", "vdd", "vss"])
 
     # reference
     sheet.column(0)
-    sheet.res("R_REF", "vref", "nref", "1e-6", R_REF_L,
-              "R_REF: about 20 uA at tt, so that tt calibrates at code 10")
+    sheet.res("R_REF", "vref", "nres", "1e-6", R_REF_L,
+              "R_REF: about 12 uA at tt, a unit of 1.2 uA, so that the 40 combinations of process, passives, "
+              "supply and temperature hold codes of about 7 to 23")
     sheet.mos("nmos", "M_REF", "nref", "nref", "vss", "20u", "2u", 10,
-              "10 units of 2 uA, long L for matching to the legs")
+              "10 units of 1.2 uA, long L for matching to the legs")
     sheet.wire_load("C_W1", "nref", "10f")
 
-    # trimmed legs, 10 fixed units and 1 2 4 8 16 switched by code
+    # trimmed legs, 24 fixed units and 1 2 4 8 16 switched by code
     sheet.column(800)
-    sheet.mos("nmos", "M_FIX", "nleg_low", "nref", "vss", "20u", "2u", 10,
-              "10 fixed units: I1 = I_unit*(10 + code)")
+    sheet.mos("nmos", "M_FIX", "nleg_low", "nref", "vss", "48u", "2u", 24,
+              "24 fixed units: I1 = I_unit*(24 + code), so code 31 carries 1.5 times the current held at tt, "
+              "not 1.7, and the replica's drains keep their range at the top codes")
     for bit in range(5):
         units = 1 << bit
         sheet.mos("nmos", f"M_LEG{bit}", f"nsw{bit}", "nref", "vss", f"{2 * units}u", "2u", units,
@@ -204,13 +206,13 @@ def bias_trim():
     # which rises with vdd (without it the unit current ran 9% high at tt and 19% at fast)
     sheet.mos("nmos", "M_LC", "nleg", "nleg_cas", "nleg_low", "20u", "0.5u", 10,
               "2.2 uA/um at the code held at tt, the density of M_CB2")
-    sheet.res("R_CB", "vdd", "nleg_cas", "1e-6", R_CB_L,
+    sheet.res("R_CB", "ncb", "nleg_cas", "1e-6", R_CB_L,
               "about 54 kohm: 9 uA at 1.2 V for the cascode gate, from vdd so that vref feeds R_REF and the taps "
               "alone; at tt nleg_low then sits 36 mV under nref at 1.08 V and 21 mV over it at 1.32 V")
     sheet.mos("nmos", "M_CB2", "nleg_cas", "nleg_cas", "nleg_cb", "4u", "0.5u", 2,
               "M_LC's density, so nleg_low sits one Vgs(M_CB1) up")
-    sheet.mos("nmos", "M_CB1", "nleg_cb", "nleg_cb", "vss", "10u", "2u", 5,
-              "5 units near the reference's density: its Vgs is nref")
+    sheet.mos("nmos", "M_CB1", "nleg_cb", "nleg_cb", "vss", "16u", "2u", 8,
+              "8 units near the reference's density: its Vgs is nref")
 
     # pMOS mirror of the trimmed current, self-biased cascode
     sheet.column(1600)
@@ -256,12 +258,31 @@ def bias_trim():
 
     # fixed comparator tail current
     sheet.column(4000)
-    sheet.mos("nmos", "M_CN", "ncmp", "nref", "vss", "20u", "2u", 10,
-              "untrimmed copy of the reference, 20 uA")
+    sheet.mos("nmos", "M_CN", "ncmp", "nref", "vss", "34u", "2u", 17,
+              "17 units of the reference, untrimmed, 20 uA")
     sheet.mos("pmos", "M_CD", "ncmp", "ncmp", "vdd", "10u", "0.5u", 2,
               "pMOS unit diode, 20 uA")
     sheet.mos("pmos", "M_CO", "itail_cmp", "ncmp", "vdd", "10u", "0.5u", 2,
               "pMOS unit: sources 20 uA into the comparator tail diode")
+
+    # power-down: every static path opens and the outputs go to the off rail
+    sheet.column(4800)
+    sheet.mos("pmos", "M_ONP", "bias_off", "bias_on", "vdd", "1u", "0.13u", 1, "inverter")
+    sheet.mos("nmos", "M_ONN", "bias_off", "bias_on", "vss", "0.5u", "0.13u", 1, "inverter")
+    sheet.mos("nmos", "M_REFSW", "nres", "bias_on", "nref", "10u", "0.13u", 2,
+              "opens the reference branch; 2 mV at 20 uA, 0.3% of R_REF's drop")
+    sheet.mos("nmos", "M_REFOFF", "nref", "bias_off", "vss", "1u", "0.13u", 1,
+              "holds every nMOS leg, M_CB stack aside, and M_CN off")
+    sheet.mos("pmos", "M_CBSW", "ncb", "bias_off", "vdd", "4u", "0.13u", 1,
+              "opens R_CB's feed from vdd; under 1 mV at 9 uA")
+    sheet.mos("pmos", "M_PGOFF", "npg", "bias_on", "vdd", "2u", "0.13u", 1,
+              "puts the pMOS mirror gates on vdd, nleg follows through R_PC")
+    sheet.mos("pmos", "M_CMPOFF", "ncmp", "bias_on", "vdd", "1u", "0.13u", 1,
+              "turns the comparator's tail feed M_CO off")
+    sheet.mos("nmos", "M_VBOFF", "vbias", "bias_off", "vss", "2u", "0.13u", 1,
+              "vbias to vss, so M1's gate follows through R_G")
+    sheet.mos("nmos", "M_VCGOFF", "vcg", "bias_off", "vss", "4u", "0.13u", 2,
+              "vcg to vss, with the cascode gate's decoupling when done is high")
     return sheet
 
 
@@ -291,9 +312,12 @@ def replica_bias():
 
     # common-mode source above the loads
     sheet.column(800)
-    sheet.res("R_CM", "vdd", "top", "2e-6", "7.2e-6",
+    sheet.res("R_CM", "ncm", "top", "2e-6", "7.2e-6",
               "R_CM about 1 kohm: a small share of the current, keeps top resistive")
-    sheet.mos("pmos", "M_CM", "top", "cm_gate", "vdd", "960u", "0.13u", 192,
+    sheet.mos("pmos", "M_RCMSW", "ncm", "rep_off", "vdd", "20u", "0.13u", 4,
+              "opens R_CM while the replica is off: through the pair it fed 5 uA of M_T's leakage at ff, "
+              "1.32 V, 85 C; about 30 ohm on")
+    sheet.mos("pmos", "M_CM", "top", "cm_gate", "vdd", "1920u", "0.13u", 384,
               "common-mode source: carries most of the tail current; twice the first cut's width, "
               "so the drains reach the taps at code 31 at 1.08 V")
     sheet.mos("pmos", "M_CMOFF", "cm_out", "rep_en", "vdd", "2u", "0.13u", 1,
@@ -339,8 +363,9 @@ def replica_bias():
     sheet.mos("nmos", "M_TCP", "ti", "sp", "td", "2u", "0.13u", 1,
               "1/16 of the side on sp: with M_TCN it splits like the pair, so M_TD's drain is the tail's")
     sheet.mos("nmos", "M_TCN", "ti", "sn", "td", "2u", "0.13u", 1, "1/16 of the side on sn")
-    sheet.mos("nmos", "M_TD", "td", "ti", "vss", "8u", "0.5u", 2, "tail diode, 1/16 of M_T")
-    sheet.mos("nmos", "M_T", "tail", "ti", "vss", "128u", "0.5u", 32, "tail source, 16 times itail = I1/2")
+    sheet.mos("nmos", "M_TD", "td", "ti", "vss", "32u", "0.5u", 8, "tail diode, 1/16 of M_T")
+    sheet.mos("nmos", "M_T", "tail", "ti", "vss", "512u", "0.5u", 128, "tail source, 16 times itail = I1/2; four times the first width, because the pair's "
+              "tail sits near 50 mV at ss, 85 C, 1.08 V and the first size pushed ti up to the tail feed's limit")
     sheet.mos("nmos", "M_TOFF", "ti", "rep_off", "vss", "2u", "0.13u", 1, "holds the tail off")
     sheet.mos("pmos", "M_INP", "rep_off", "rep_en", "vdd", "1u", "0.13u", 1, "inverter")
     sheet.mos("nmos", "M_INN", "rep_off", "rep_en", "vss", "0.5u", "0.13u", 1, "inverter")
@@ -446,7 +471,7 @@ CD_SIDE = "18u"
 S_BP_W = "40u"
 S_BP_NG = 10
 C_BP_SIDE = "51.6u"
-R_REF_L = "139e-6"
+R_REF_L = "236e-6"
 R_PC_L = "11.5e-6"
 R_CB_L = "208e-6"
 R_SB_L = "1.21e-6"
