@@ -67,7 +67,7 @@ $(GDS_DIR)/%.gds: layout/%.tcl layout/extblock.py
 	@test -s $@ || { tail -20 $(GDS_DIR)/$*.log; echo "magic wrote no $@"; exit 1; }
 	@$(PYTHON_EXE) layout/extblock.py $@
 
-extract-own: $(OWN_DIR)/lna_core.spice
+extract-own: $(OWN_DIR)/lna_core.spice $(OWN_DIR)/replica_pair.spice
 
 # Extract lna_core with Magic and merge the fingers of each drawn instance
 $(OWN_DIR)/lna_core.spice: $(GDS_DIR)/lna_core.gds $(NETLIST_DIR)/lna_core.spice layout/extract_lna_core.tcl layout/merge_fingers.py
@@ -78,6 +78,16 @@ $(OWN_DIR)/lna_core.spice: $(GDS_DIR)/lna_core.gds $(NETLIST_DIR)/lna_core.spice
 	  || { tail -20 $(OWN_DIR)/extract.log; exit 1; }
 	@grep -q '^wrote $(OWN_DIR)/lna_core_flat.ext' $(OWN_DIR)/extract.log || { tail -20 $(OWN_DIR)/extract.log; echo "magic stopped early"; exit 1; }
 	@python3 layout/merge_fingers.py $(OWN_DIR)/lna_core_flat.ext $(OWN_DIR)/lna_core.instances $(NETLIST_DIR)/lna_core.spice $@
+
+# Extract replica_pair the same way, with its idle dummies left out
+$(OWN_DIR)/replica_pair.spice: $(GDS_DIR)/replica_pair.gds $(NETLIST_DIR)/replica_pair.spice layout/extract_replica_pair.tcl layout/merge_fingers.py
+	@mkdir -p $(OWN_DIR)
+	@rm -f $(OWN_DIR)/replica_pair_flat.ext $(OWN_DIR)/replica_pair.instances
+	@echo "extracting replica_pair"
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract_replica_pair.tcl </dev/null >$(OWN_DIR)/extract_replica_pair.log 2>&1 \
+	  || { tail -20 $(OWN_DIR)/extract_replica_pair.log; exit 1; }
+	@grep -q '^wrote $(OWN_DIR)/replica_pair_flat.ext' $(OWN_DIR)/extract_replica_pair.log || { tail -20 $(OWN_DIR)/extract_replica_pair.log; echo "magic stopped early"; exit 1; }
+	@python3 layout/merge_fingers.py $(OWN_DIR)/replica_pair_flat.ext $(OWN_DIR)/replica_pair.instances $(NETLIST_DIR)/replica_pair.spice $@ --cell replica_pair
 
 # Latch-up and wide-metal spacing, measured by the own script
 rules: layout

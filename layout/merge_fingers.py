@@ -103,12 +103,17 @@ def read_device(words, path):
             fail(f"{model} at {box} in {path} has {len(terminals)} diffusion terminals")
         geometry = []
         for _, attribute in terminals:
-            area, perimeter = (int(word) for word in attribute.split(","))
+            area, perimeter = (int(word) for word in attribute.split(",")) if "," in attribute else (0, 0)
             geometry.append((area * UNIT_UM ** 2, perimeter * UNIT_UM))
         return {"kind": "mos", "model": model, "box": box, "w": sizes["w"], "l": sizes["l"], "gate": gate, "body": body,
                 "sides": [net for net, _ in terminals], "geometry": geometry}
     if form == "csubckt":
         return {"kind": "cap", "model": model, "box": box, "w": sizes["w"], "l": sizes["l"], "nets": [rest[1], rest[4]]}
+    if form == "rsubckt":
+        if len(rest) != 10:
+            fail(f"{model} at {box} in {path} is not a two-terminal resistor")
+        return {"kind": "res", "model": model, "box": box, "w": sizes["w"], "l": sizes["l"], "bulk": rest[0],
+                "body": rest[1], "nets": [rest[4], rest[7]]}
     fail(f"{model} at {box} in {path} is a '{form}' device, which this script does not merge")
 
 
@@ -140,7 +145,7 @@ def net_names(nodes, devices, ports, schematic, substrate):
         return frozenset(marks)
 
     drawn = [(one["model"], nodes.find(one["gate"]), [nodes.find(side) for side in one["sides"]])
-             for one in devices if one["kind"] == "mos"]
+             for one in devices if one["kind"] == "mos" and not idle(one, nodes)]
     wanted = [(model, nets[1], [nets[0], nets[2]]) for nets, model, _ in schematic]
     primary = {nodes.find(name) for name in list(nodes.parent)}
     inner = {net for _, gate, sides in wanted for net in (gate, *sides)} - set(ports)
@@ -155,6 +160,11 @@ def net_names(nodes, devices, ports, schematic, substrate):
     return names
 
 
+def idle(device, nodes):
+    """A transistor with every terminal on one net, such as a dummy tied to the guard ring"""
+    return len({nodes.find(device[key]) for key in ("gate", "body")} | {nodes.find(side) for side in device["sides"]}) == 1
+
+
 def natural(item):
     return [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", str(item[0]))]
 
@@ -164,7 +174,7 @@ def merged(devices, places, nodes, names, schematic):
     radio = {nets[1] for nets, _, values in schematic if values.get("rfmode") == "1"}
     groups = defaultdict(list)
     for one in devices:
-        if one["kind"] != "mos":
+        if one["kind"] != "mos" or idle(one, nodes):
             continue
         gate, body = (names[nodes.find(one[key])] for key in ("gate", "body"))
         sides, geometry = [names[nodes.find(side)] for side in one["sides"]], one["geometry"]
@@ -210,17 +220,35 @@ def main():
 
     # Merge the fingers of each drawn instance
     lines, fingers = merged(devices, places, nodes, names, schematic)
+    dummies = sum(1 for one in devices if one["kind"] == "mos" and idle(one, nodes))
     for one in devices:
         if one["kind"] == "cap":
             top, bottom = (names[nodes.find(net)] for net in one["nets"])
             lines.append(f"X{instance_of(one['box'], places) or 'cap'} {top} {bottom} {one['model']} w={one['w']:.6g}u l={one['l']:.6g}u")
+        if one["kind"] == "res":
+            first, second = (names[nodes.find(net)] for net in one["nets"])
+            lines.append(f"X{instance_of(one['box'], places) or 'res'} {first} {second} {names[nodes.find(one['bulk'])]} "
+                         f"{one['model']} w={one['w']:.6g}u l={one['l']:.6g}u")
 
-    # Sum the wiring capacitance of every pair of nets
+    # Sum the wiring capacitance of every pair of nets. Magic leaves a resistor's body a node
+    # of its own, so its capacitance is split between the resistor's two ends.
+    bodies = {nodes.find(one["body"]): [names[nodes.find(net)] for net in one["nets"]]
+              for one in devices if one["kind"] == "res"}
+
+    def shares(node):
+        root = nodes.find(node)
+        if root in bodies:
+            return [(end, 0.5) for end in bodies[root]]
+        return [(names.get(root), 1.0)]
+
     pairs = defaultdict(float)
     for node, attofarads in grounded.items():
-        pairs[names.get(nodes.find(node)), names[nodes.find(substrate)]] += attofarads
+        for net, share in shares(node):
+            pairs[net, names[nodes.find(substrate)]] += attofarads * share
     for first, second, attofarads in couplings:
-        pairs[names.get(nodes.find(first)), names.get(nodes.find(second))] += attofarads
+        for one, first_share in shares(first):
+            for other, second_share in shares(second):
+                pairs[one, other] += attofarads * first_share * second_share
     capacitors = defaultdict(float)
     for (first, second), attofarads in pairs.items():
         if first == second or attofarads <= 0:
@@ -235,7 +263,8 @@ def main():
     args.output.write_text("\n".join([f"* {args.cell}, extracted by Magic, fingers merged per drawn instance",
                                       f".subckt {args.cell} {' '.join(ports)}", *lines, f".ends {args.cell}", ""]))
     total = sum(capacitors.values()) * 1e-3
-    print(f"merge_fingers: {fingers} fingers into {len(lines) - len(capacitors)} devices, {total:.4g} fF of wiring, wrote {args.output}")
+    print(f"merge_fingers: {fingers} fingers into {len(lines) - len(capacitors)} devices, {dummies} idle dummies left out, "
+          f"{total:.4g} fF of wiring, wrote {args.output}")
 
 
 if __name__ == "__main__":
