@@ -21,36 +21,56 @@ xc_cmp c_itail_cmp c_itail_cmp 0 0 sg13_lv_nmos w=4u l=1u ng=2
 .endif
 
 .control
-* taps of the trim copy at the found code, replica on
-alterparam ts_code = $trim_code
-alterparam ts_rep = 1
-alterparam c_code = $trim_code
-reset
+* Taps of the trim copy at the found code, replica on. Values that outlive an operating
+* point are kept in variables, since each op starts a new plot.
+let c_high = v(ts_vdd)
+set c_high = $&c_high
+alter vts_rep = $c_high
+alter vts_done = 0
 op
 let tap_cm = (v(ts_sp) + v(ts_sn)) / 2
 let tap_step = v(ts_sp) - v(ts_sn)
 set cm_value = $&tap_cm
 set large_step = $&tap_step
 
-* forced steps, large and small, around the same common mode
-alterparam c_cm = $cm_value
-alterparam c_step = $large_step
-reset
+* Found code on the forced copy
+let c_level = $c_high*floor($trim_code/16)
+alter vc_code4 = $&c_level
+let c_level = $c_high*(floor($trim_code/8) - 2*floor($trim_code/16))
+alter vc_code3 = $&c_level
+let c_level = $c_high*(floor($trim_code/4) - 2*floor($trim_code/8))
+alter vc_code2 = $&c_level
+let c_level = $c_high*(floor($trim_code/2) - 2*floor($trim_code/4))
+alter vc_code1 = $&c_level
+let c_level = $c_high*($trim_code - 2*floor($trim_code/2))
+alter vc_code0 = $&c_level
+
+* Forced steps, large and small, around the same common mode
+let c_level = $cm_value + $large_step/2
+alter vc_sp = $&c_level
+let c_level = $cm_value - $large_step/2
+alter vc_sn = $&c_level
 op
 let out_large_pos = v(c_dp) - v(c_dn)
 set out_lp = $&out_large_pos
-alterparam c_step = -$large_step
-reset
+let c_level = $cm_value - $large_step/2
+alter vc_sp = $&c_level
+let c_level = $cm_value + $large_step/2
+alter vc_sn = $&c_level
 op
 let out_large_neg = v(c_dp) - v(c_dn)
 set out_ln = $&out_large_neg
-alterparam c_step = 1e-3
-reset
+let c_level = $cm_value + 0.5e-3
+alter vc_sp = $&c_level
+let c_level = $cm_value - 0.5e-3
+alter vc_sn = $&c_level
 op
 let out_small_pos = v(c_dp) - v(c_dn)
 set out_sp = $&out_small_pos
-alterparam c_step = -1e-3
-reset
+let c_level = $cm_value - 0.5e-3
+alter vc_sp = $&c_level
+let c_level = $cm_value + 0.5e-3
+alter vc_sn = $&c_level
 op
 let out_small_neg = v(c_dp) - v(c_dn)
 let gain_large = ($out_lp - $out_ln) / (2 * $large_step)
@@ -61,7 +81,14 @@ echo replica_gain_large = $&gain_large
 echo replica_gain_small = $&gain_small
 echo c_large = $c_large
 
-* leave the copy with no step and the trim copy's replica off
+* Leave the copy with no step and the trim copy's replica off, in the sources and in
+* the parameters that a later reset reads
+alter vc_sp = $cm_value
+alter vc_sn = $cm_value
+alter vts_rep = 0
+alter vts_done = $c_high
+alterparam c_code = $trim_code
+alterparam c_cm = $cm_value
 alterparam c_step = 0
 alterparam ts_rep = 0
 .endc

@@ -7,20 +7,18 @@ its_inject_dn ts_dn 0 {ts_inject_dn}
 .endif
 
 .control
-* pull 100 uA from each drain in turn, through R_REP from top
-alterparam ts_rep = 0
-alterparam ts_inject_dp = 100u
-reset
+* Pull 100 uA from each drain in turn, through R_REP from top, with the replica off as the
+* search left it
+alter its_inject_dp = 100u
 op
 let load_dp = (v(xrep.top) - v(ts_dp))/100u
 set load_dp = $&load_dp
-alterparam ts_inject_dp = 0
-alterparam ts_inject_dn = 100u
-reset
+alter its_inject_dp = 0
+alter its_inject_dn = 100u
 op
 let load_dn = (v(xrep.top) - v(ts_dn))/100u
 let rrep_mean = ($load_dp + load_dn)/2
 set reference_rrep = $&rrep_mean
 echo "reference_rrep_ohm = $&rrep_mean"
-alterparam ts_inject_dn = 0
+alter its_inject_dn = 0
 .endc

@@ -46,31 +46,59 @@ xts_tail_load ts_itail_cmp ts_itail_cmp 0 0 sg13_lv_nmos w=12u l=4u ng=2
 .endif
 
 .control
-* search MSB first, clear a bit when the replica gain is above one
+* Search MSB first, clearing a bit when the replica gain is above one. The trials alter
+* the copy's drive sources in place, because a reset reloads the whole deck and costs more
+* than the operating point it precedes. The first trial, code 16 with the replica on, is
+* the deck as loaded.
 echo trim search
 set ts_found = 0
 set ts_weight = 16
 repeat 5
   let ts_trial = $ts_found + $ts_weight
-  alterparam ts_code = $&ts_trial
-  alterparam ts_rep = 1
-  reset
+  set ts_trial = $&ts_trial
+  if ts_trial ne 16
+    let ts_high = v(ts_vdd)
+    let ts_level = ts_high*floor(ts_trial/16)
+    alter vts_code4 = $&ts_level
+    let ts_level = ts_high*(floor(ts_trial/8) - 2*floor(ts_trial/16))
+    alter vts_code3 = $&ts_level
+    let ts_level = ts_high*(floor(ts_trial/4) - 2*floor(ts_trial/8))
+    alter vts_code2 = $&ts_level
+    let ts_level = ts_high*(floor(ts_trial/2) - 2*floor(ts_trial/4))
+    alter vts_code1 = $&ts_level
+    let ts_level = ts_high*(ts_trial - 2*floor(ts_trial/2))
+    alter vts_code0 = $&ts_level
+  end
   op
   let ts_out = v(ts_dp) - v(ts_dn)
   let ts_in = v(ts_sp) - v(ts_sn)
   if ts_out le ts_in
-    set ts_found = $&ts_trial
+    set ts_found = $ts_trial
   end
-  echo trial $&ts_trial out $&ts_out in $&ts_in
+  echo trial $ts_trial out $&ts_out in $&ts_in
   let ts_next = $ts_weight / 2
   set ts_weight = $&ts_next
 end
 
-* hold the code with the replica off
-alterparam ts_code = $ts_found
-alterparam ts_rep = 0
-reset
+* Hold the code with the replica off
+let ts_high = v(ts_vdd)
+let ts_level = ts_high*floor($ts_found/16)
+alter vts_code4 = $&ts_level
+let ts_level = ts_high*(floor($ts_found/8) - 2*floor($ts_found/16))
+alter vts_code3 = $&ts_level
+let ts_level = ts_high*(floor($ts_found/4) - 2*floor($ts_found/8))
+alter vts_code2 = $&ts_level
+let ts_level = ts_high*(floor($ts_found/2) - 2*floor($ts_found/4))
+alter vts_code1 = $&ts_level
+let ts_level = ts_high*($ts_found - 2*floor($ts_found/2))
+alter vts_code0 = $&ts_level
+alter vts_rep = 0
+alter vts_done = $&ts_high
 op
 set trim_code = $ts_found
 echo trim_code = $trim_code
+
+* Keep the parameters in step with the sources for any later reset
+alterparam ts_code = $ts_found
+alterparam ts_rep = 0
 .endc
