@@ -12,8 +12,11 @@ vtone2 tone2 tone1 dc 0 sin(0 {tone_amplitude} 2.445G)
 rsource tone2 rf_in 50
 btone_level tone_level 0 v={tone_dbm}
 
-* Tight tolerance: at 1e-4 the products read 3 to 4 times too high.
-.options method=gear reltol=1e-6
+* Tight Newton tolerance, because at 1e-4 the products read 3 to 4 times too high. The
+* step is held at the record's 12.5 ps grid (trapezoidal, truncation-error control off
+* through trtol), because a step that follows the waveform adds products of its own and
+* took four times as many points.
+.options method=trap reltol=1e-6 trtol=1000
 
 .control
 * The record starts after 10 ns of settling and spans exactly one 5 MHz
