@@ -61,10 +61,27 @@ alterparam reference_copies = 0
 alterparam cal_logic = 1
 reset
 
-* Power up, calibrate, probe and amplify
+* Loosen the step control that ngspice tightens to trtol=1 wherever XSPICE devices sit.
+* At 4 and over, steps rejected just after a clock edge asked the co-simulated logic to go
+* back in time, which Icarus cannot.
+set xtrtol=2
+
+* Power up and calibrate, pausing when done rises
 save v(vdd) i(vdd) v(rst_n) v(done) v(cal_sat) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(rf_in) v(gate) v(xdut.xrf.src) v(xdut.xrf.gate) i(l.xdut.xrf.xls.l1)
-tran 2n 10.36u 0 2n uic
+stop when v(done) > 0.5
+tran 2n 10.36u 0 10n uic
+
+* Stop the clock after done, as the SoC may: its pulse in progress ends and no other
+* follows. A run whose done never rises keeps its clock and fails on t_done.
+let clock_pause = time[length(time) - 1]
+let clock_high = v(vdd)[length(time) - 1]
+let clock_last = 0.3u + floor((clock_pause - 0.3u)/100n)*100n
+alter @vclk[pulse] = [ 0 $&clock_high $&clock_last 1n 1n 49n 1 ]
+delete all
+
+* Hold, probe and amplify
+resume
 
 * Signals and windows for the figures
 let sig_vdd = v(vdd)
