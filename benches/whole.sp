@@ -61,11 +61,6 @@ alterparam reference_copies = 0
 alterparam cal_logic = 1
 reset
 
-* Loosen the step control that ngspice tightens to trtol=1 wherever XSPICE devices sit.
-* At 4 and over, steps rejected just after a clock edge asked the co-simulated logic to go
-* back in time, which Icarus cannot.
-set xtrtol=2
-
 * Power up and calibrate, pausing when done rises
 save v(vdd) i(vdd) v(rst_n) v(done) v(cal_sat) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(rf_in) v(gate) v(xdut.xrf.src) v(xdut.xrf.gate) i(l.xdut.xrf.xls.l1)
