@@ -266,6 +266,13 @@ merged, in two runs made side by side. A second pair gave 162.0 s merged and 125
 simulated finger by finger (48 transistors against 16). The machine was shared during these runs, so the
 times are good to about 20%.
 
+The replica pair is extracted the same way by layout/extract_replica_pair.tcl (``make extract-own`` writes
+build/extracted_own/replica_pair.spice). Each of its 16 instances becomes one device of m = 2, and the 16 dummies,
+whose four terminals all sit on vss, are left out because they carry no current and add no capacitance to any
+other net. Magic gives each R_REP resistor's body a node of its own, and the script splits the body's
+capacitance between the resistor's two ends. The cell then holds 18 devices against 50 finger by finger, and
+signoff's LVS of the netlist against the layout matches.
+
 Mismatch of merged fingers
 --------------------------
 

@@ -33,7 +33,7 @@ sequence, operating conditions, every row over the corners from the last CI run,
 | lna_core | M1 (16 instances of 8 um, L = 0.13 um, rfmode=1), cascode M2, Ce 0.546 pF | extracted from layout/lna_core.tcl, fingers of each instance merged |
 | lna_passives | Cin, R_G, R_SH, Cd, the switch on M2's gate and its 9.6 pF decoupling | schematic |
 | bias_trim | reference, 5-bit trim with its legs cascoded, cascoded pMOS mirrors, MB under MB2, vcg, half-unit leg, tails | schematic |
-| replica_pair | two sides of eight instances, common-centroid with dummies, R_REP | extracted from layout/replica_pair.tcl |
+| replica_pair | two sides of eight instances, common-centroid with dummies, R_REP | extracted from layout/replica_pair.tcl, fingers of each instance merged, idle dummies left out |
 | replica_bias | tail mirror, common-mode loop, tap string and its decoupling, enables | schematic |
 | strongarm | StrongARM latch with two input pairs on their own tails, SR latch | schematic |
 
@@ -107,7 +107,7 @@ tone gain, the gm error, the supply power and the noise figure.
 | target | what it does |
 |---|---|
 | `make layout` | draws lna_core and replica_pair with Magic into build/gds/ |
-| `make extract-own` | extracts lna_core with the fingers of each drawn instance merged, for the benches |
+| `make extract-own` | extracts lna_core and replica_pair with the fingers of each drawn instance merged, for the benches |
 | `make rules` | measures LU.b and the wide-metal spacing rules on both layouts with layout/rules.py |
 | `make sizing` | fits sg13_lv_nmos at tt and sizes the core (doc/sizing.rst) |
 | `make crossings` | runs each block's shortest bench at the four crossings and the whole circuit at two (doc/crossings.rst) |
