@@ -383,3 +383,42 @@ Fix: 2 um trunks, 1.5 um head tracks with 12 to 16 Via3 cuts, and the tail taken
 strip rises through a short pad to a 0.99 um Metal4 strap that runs straight into the tail trunk, now placed
 first. Every path of both cells is within its limit (`make current-density`), DRC and LVS stay clean, and the
 extraction shows the dn and dp couplings to the tail equal (14.0 fF each, against 20.5 and 21.3 fF before).
+
+Values lost between operating points
+------------------------------------
+
+Seen: the first whole run with the large-signal factor measured by alter in place of reset stopped with "no
+assignment found" on every line that set the forced copy's code and steps.
+
+Cause: each op starts a new plot, and a vector made with let before it is no longer found after it.
+
+Fix: benches/c_large.inc keeps the supply level, the taps and the four outputs in variables (set), as the
+search already did for its trial code.
+
+Logic asked to go back in time
+------------------------------
+
+Seen: the whole bench at fast stopped on "time reversal in Icarus Shim VPI" at 15 clock edges of the calibration
+with the transient's step control at trtol 7 (set xtrtol=7), and at 29 edges with 4. With 2 it ran clean at tt
+and fast, and stopped twice at slow_cold. The figures were those of a clean run, but any ngspice error voids a
+run.
+
+Cause: ngspice tightens trtol to 1 wherever XSPICE devices sit. With a looser step control, a step taken just
+after a clock edge is rejected after the co-simulated logic has already advanced to its end, and Icarus cannot
+step back.
+
+Fix: benches/whole.sp keeps ngspice's trtol of 1.
+
+Two-tone figure and the step control
+------------------------------------
+
+Seen: with a step that follows the waveform, the iip3 bench gave -3.16 dBm at gear and reltol 1e-5 and -2.43 dBm
+at trapezoidal and reltol 1e-5, against -2.06 dBm at gear and reltol 1e-6 (copies of the tt deck run with
+ngspice). The last took 262 s of analysis time.
+
+Cause: the products sit 46 dB under the tones, and both the Newton tolerance and a step that changes size
+through the tone period add errors at that level.
+
+Fix: the bench keeps reltol 1e-6 and holds the step at the record's 12.5 ps grid (trtol 1000). That gave
+-2.08 dBm in 42 s at tt. Note that the same settings at 6.25 ps gave -1.67 dBm, and reltol 1e-5 at 12.5 ps gave
+-1.71 dBm, so the figure carries about 0.4 dB of numerical uncertainty, as it did before.

@@ -130,6 +130,16 @@ In the CI run the whole bench took 88 to 107 s of ngspice analysis time on one t
 123 s a mismatch sample), over the 60 s aimed at in the plan, because the clock's edges set most of its time
 points, and the two-tone bench took 389 s at its reltol of 1e-6. `bash .ci/run` took 1573 s on 8 cores.
 
+Since that run the whole bench stops its clock after done, lets its step grow to 10 ns outside the clock's
+edges, and loads the circuit twice instead of 15 times, because the trim search, R_REP and c alter the copies'
+sources in place. The two-tone bench holds its step at the record's 12.5 ps. In runs of `signoff sim
+signoff/mulra.toml BENCH --corner CORNER --samples 0` made two at a time on this machine, the whole bench took
+40.4 s (tt), 47.7 s (slow), 50.0 s (fast) and 46.5 s (slow_cold) of ngspice analysis time, with the codes,
+done cycles, gains, gm errors and powers of the table above, and the two-tone bench took 41.8 s at tt
+(IIP3 -2.08 dBm) against 262.6 s before (-2.06 dBm). Started together at tt, the whole bench took 37.6 s of
+analysis time (48.3 s in all) against 61.3 s (82.7 s) for the bench before these changes, with the same code and
+done cycles. That is 61% of the time, short of the plan's half. CI has not yet been run on these benches.
+
 ## Tools
 
 | tool | use |
