@@ -33,7 +33,7 @@ sequence, operating conditions, every row over the corners from the last CI run,
 | lna_core | M1 (16 instances of 8 um, L = 0.13 um, rfmode=1), cascode M2, Ce 0.546 pF | extracted from layout/lna_core.tcl, fingers of each instance merged |
 | lna_passives | Cin, R_G, R_SH, Cd, the switch on M2's gate and its 9.6 pF decoupling | schematic |
 | bias_trim | reference, 5-bit trim with its legs cascoded, cascoded pMOS mirrors, MB under MB2, vcg, half-unit leg, tails, power-down on bias_on | schematic |
-| replica_pair | two sides of eight instances, common-centroid with dummies, R_REP | extracted from layout/replica_pair.tcl |
+| replica_pair | two sides of eight instances, common-centroid with dummies, R_REP | extracted from layout/replica_pair.tcl, fingers of each instance merged, idle dummies left out |
 | replica_bias | tail mirror, common-mode loop, tap string and its decoupling, enables | schematic |
 | strongarm | StrongARM latch with two input pairs on their own tails, SR latch | schematic |
 
@@ -109,7 +109,7 @@ tone gain, the gm error, the supply power and the noise figure.
 | target | what it does |
 |---|---|
 | `make layout` | draws lna_core and replica_pair with Magic into build/gds/ |
-| `make extract-own` | extracts lna_core with the fingers of each drawn instance merged, for the benches |
+| `make extract-own` | extracts lna_core and replica_pair with the fingers of each drawn instance merged, for the benches |
 | `make rules` | measures LU.b and the wide-metal spacing rules on both layouts with layout/rules.py |
 | `make sizing` | fits sg13_lv_nmos at tt and sizes the core (doc/sizing.rst) |
 | `make trim-range` | runs the trim search (ac bench) and the replica bench at the 40 combinations of process, passives, supply and temperature of signoff/trim_range.toml, two at once, logs in build/trim_range/ (doc/crossings.rst) |
@@ -132,6 +132,16 @@ signed off; SIGNOFF OPEN means that every failure stands on the pending list.
 In the CI run the whole bench took 88 to 107 s of ngspice analysis time on one thread at the four corners (98 to
 123 s a mismatch sample), over the 60 s aimed at in the plan, because the clock's edges set most of its time
 points, and the two-tone bench took 389 s at its reltol of 1e-6. `bash .ci/run` took 1573 s on 8 cores.
+
+Since that run the whole bench stops its clock after done, lets its step grow to 10 ns outside the clock's
+edges, and loads the circuit twice instead of 15 times, because the trim search, R_REP and c alter the copies'
+sources in place. The two-tone bench holds its step at the record's 12.5 ps. In runs of `signoff sim
+signoff/mulra.toml BENCH --corner CORNER --samples 0` made two at a time on this machine, the whole bench took
+40.4 s (tt), 47.7 s (slow), 50.0 s (fast) and 46.5 s (slow_cold) of ngspice analysis time, with the codes,
+done cycles, gains, gm errors and powers of the table above, and the two-tone bench took 41.8 s at tt
+(IIP3 -2.08 dBm) against 262.6 s before (-2.06 dBm). Started together at tt, the whole bench took 37.6 s of
+analysis time (48.3 s in all) against 61.3 s (82.7 s) for the bench before these changes, with the same code and
+done cycles. That is 61% of the time, short of the plan's half. CI has not yet been run on these benches.
 
 ## Tools
 
