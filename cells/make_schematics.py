@@ -339,13 +339,19 @@ def replica_bias():
 
     # gate taps from vref
     sheet.column(2400)
-    sheet.res("R_TA", "vref", "spt", "1e-6", R_TA_L,
+    sheet.mos("pmos", "M_TTOP", "tvref", "rep_off", "vref", "40u", "0.13u", 8,
+              "opens the string from vref while the replica is off; about 60 ohm on, 2 mV on the taps",
+              b="vdd")
+    sheet.res("R_TA", "tvref", "spt", "1e-6", R_TA_L,
               "3.25 kohm, puts sp 130 mV under vref: taps near 0.82 V, so that the drains can reach them at 1.08 V")
     sheet.res("R_TD1", "spt", "tcm", "1e-6", "4.55e-6", "half of the 100 mV step, 40 uA")
     sheet.res("R_TD2", "tcm", "sn", "1e-6", "4.55e-6", "half of the 100 mV step, 40 uA")
     sheet.res("R_TB1", "sn", "tlow", "1e-6", "4.55e-6", "part of the string under sn")
     sheet.res("R_TB2", "tlow", "ntb", "1e-6", R_TB_L, "sets 40 uA in the string and the taps near 0.82 V")
     sheet.mos("nmos", "M_TEN", "ntb", "rep_en", "vss", "10u", "0.13u", 5, "replica enable, low drop")
+    sheet.mos("nmos", "M_TPD", "ntb", "rep_off", "vss", "1u", "0.13u", 1,
+              "pulls the open string and the pair's gates to vss while the replica is off: left at vref, "
+              "the pair conducted M_CM's leakage into M_T's, 4.8 uA at ff, 1.32 V, 85 C")
     sheet.res("R_TX", "spt", "sp", "1e-6", R_TX_L, "makes the Thevenin resistance of sp that of sn, about 4.4 kohm")
     for index in (1, 2):
         sheet.cap(f"C_SP{index}", "sp", "vss", "52e-6", "52e-6",

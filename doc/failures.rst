@@ -496,3 +496,18 @@ through the tone period add errors at that level.
 Fix: the bench keeps reltol 1e-6 and holds the step at the record's 12.5 ps grid (trtol 1000). That gave
 -2.08 dBm in 42 s at tt. Note that the same settings at 6.25 ps gave -1.67 dBm, and reltol 1e-5 at 12.5 ps gave
 -1.71 dBm, so the figure carries about 0.4 dB of numerical uncertainty, as it did before.
+
+Power-down leakage through the replica at ff, 1.32 V, 85 C
+---------------------------------------------------------
+
+Seen: the modes bench at fast with the temperature at 85 C read pd_current_ua = 5.47 against 5 uA, after R_CM's
+feed from vdd had been opened with the replica. An operating point of the macro with each block on a supply of
+its own gave 4.8 uA into the replica.
+
+Cause: with rep_en low the tap string was open only at its bottom, so sp and sn rose to vref and held the pair
+on. M_CM's leakage (1920 um with its gate on vdd) then flowed through R_REP and the pair into M_T's leakage
+(512 um), two wide devices in series with nothing between them.
+
+Fix: the string is opened at its top by M_TTOP (pMOS, on with the replica) and its bottom is pulled to vss by
+M_TPD while the replica is off, so the pair's gates sit at 0 V. The same run then read 0.83 uA. The comparator's
+trip error (0.12%) and kickback (0.074 mV) at tt were unchanged.
