@@ -17,7 +17,8 @@ DESIGN = {"reference_legs": 10, "pmos_ratio": 14, "mirror_ratio": 8, "fixed_legs
 SENSE = {"offset_mv": 0.0, "noise_mv": 0.3}
 
 MODEL_FIGURES = ("model_code", "model_cycles", "model_cal_sat", "model_i1_ma", "model_gm_ms", "model_gain_db",
-                 "model_nf_db")
+                 "model_nf_db", "model_bypass_gain_db", "model_bypass_nf_db", "model_wake_code", "model_wake_done",
+                 "model_code_in_bypass")
 
 
 def fail(message):
@@ -42,7 +43,7 @@ def main():
         file.write("\n".join([template[0], f".include {header}", f".include {netlist}"] + template[1:]) + "\n")
 
     # Simulate the blocks
-    print("model bench: simulating the replica and the core", flush=True)
+    print("model bench: simulating the replica, the core and the bypass network", flush=True)
     # Keep ngspice's notes on stderr apart, because they can land in the middle of a printed line
     log = os.path.join(run_dir, "model_blocks.log")
     notes = os.path.join(run_dir, "model_blocks.err")
@@ -109,6 +110,17 @@ def main():
     print(f"transistor_gain_db = {blocks['transistor_gain_db']:.4f}")
     print(f"gain_error_signed_db = {gain_error:.4f}")
     print(f"gain_error_db = {abs(gain_error):.4f}")
+
+    # Bypass gain against the transistors, and the modes
+    bypass_error = model["model_bypass_gain_db"] - blocks["transistor_bypass_gain_db"]
+    print(f"model_bypass_gain_db = {model['model_bypass_gain_db']:.4f}")
+    print(f"transistor_bypass_gain_db = {blocks['transistor_bypass_gain_db']:.4f}")
+    print(f"bypass_gain_error_signed_db = {bypass_error:.4f}")
+    print(f"bypass_gain_error_db = {abs(bypass_error):.4f}")
+    print(f"model_bypass_nf_db = {model['model_bypass_nf_db']:.4f}")
+    print(f"model_code_in_bypass = {int(model['model_code_in_bypass'])}")
+    print(f"model_wake_code = {int(model['model_wake_code'])}")
+    print(f"model_wake_done = {int(model['model_wake_done'])}")
 
 
 if __name__ == "__main__":

@@ -7,6 +7,11 @@ import numpy as np
 CODES = 32
 CORE_FIELDS = ("i1_ma", "gm_ms", "gain_db", "nf_db")
 
+# Bypass network at 2.44 GHz: complex blocks as real and imaginary parts, and two figures
+BYPASS_BLOCKS = {"bypass_lg_ohm": "lg_ohm", "bypass_shunt_ms": "shunt_ms", "bypass_series_ohm": "series_ohm",
+                 "bypass_tank_ohm": "tank_ohm", "bypass_mixer_ratio": "mixer"}
+BYPASS_FIGURES = ("bypass_gain_db", "bypass_nf_db")
+
 
 class BlockError(Exception):
     pass
@@ -29,6 +34,7 @@ def parse_blocks(lines):
     transistor_gain_db = None
     replica = {}
     core = []
+    bypass = {}
     for line in lines:
         words = line.split()
         if not words or words[0] != "block":
@@ -42,6 +48,15 @@ def parse_blocks(lines):
             transistor_gain_db = number(words[2], "transistor_gain_db")
         elif kind == ["kelvin"]:
             continue
+        elif kind and kind[0] in BYPASS_BLOCKS and len(words) == 4:
+            if words[1] in bypass:
+                raise BlockError(f"{words[1]} given twice")
+            bypass[words[1]] = complex(number(words[2], f"{words[1]} real part"),
+                                       number(words[3], f"{words[1]} imaginary part"))
+        elif kind and kind[0] in BYPASS_FIGURES and len(words) == 3:
+            if words[1] in bypass:
+                raise BlockError(f"{words[1]} given twice")
+            bypass[words[1]] = number(words[2], words[1])
         elif kind == ["replica"] and len(words) == 8 and words[2] == "code" and words[4] == "drain_mv" \
                 and words[6] == "step_mv":
             replica[int(number(words[3], "replica code"))] = (number(words[5], "drain_mv"),
@@ -59,13 +74,18 @@ def parse_blocks(lines):
         raise BlockError(f"replica lines for {len(replica)} of {CODES} codes")
     if len(core) < 4:
         raise BlockError(f"core lines at {len(core)} codes, at least 4 needed")
+    missing = [name for name in list(BYPASS_BLOCKS) + list(BYPASS_FIGURES) if name not in bypass]
+    if missing:
+        raise BlockError(f"no bypass block line {', '.join(missing)}")
     if reference_ua <= 0:
         raise BlockError(f"reference current {reference_ua} uA is not positive")
     for point in core:
         if point["i1_ma"] <= 0 or point["gm_ms"] <= 0:
             raise BlockError(f"core at code {point['code']}: I1 and gm must be positive")
     return {"held_code": held[0], "held_i1_ma": held[1], "reference_ua": reference_ua,
-            "transistor_gain_db": transistor_gain_db, "replica": replica, "core": core}
+            "transistor_gain_db": transistor_gain_db, "replica": replica, "core": core,
+            "bypass": {BYPASS_BLOCKS[name]: bypass[name] for name in BYPASS_BLOCKS},
+            "transistor_bypass_gain_db": bypass["bypass_gain_db"], "bypass_nf_db": bypass["bypass_nf_db"]}
 
 
 def fit_core(core, i1_ref_ma):
@@ -111,6 +131,9 @@ def write_params(path, title, blocks, design, core_params, sense):
     step = sum(blocks["replica"][code][1] for code in range(CODES)) / CODES
     lines.append(f"step_mv {step:.6g}")
     lines += [f"{name} {value:.6g}" for name, value in sense.items()]
+    for name, value in blocks["bypass"].items():
+        lines += [f"bypass_{name}_re {value.real:.8g}", f"bypass_{name}_im {value.imag:.8g}"]
+    lines.append(f"bypass_nf_db {blocks['bypass_nf_db']:.6g}")
     lines += [f"drain_mv_{code} {blocks['replica'][code][0]:.6g}" for code in range(CODES)]
     with open(path, "w") as file:
         file.write("\n".join(lines) + "\n")

@@ -3,7 +3,7 @@
 `timescale 1ns/1ps
 module mulra_model;
 
-  // Bias chain: I1 = mirror_ratio * pmos_ratio * (i_reference / reference_legs) * (10 + code + half_leg)
+  // Bias chain: I1 = mirror_ratio * pmos_ratio * (i_reference / reference_legs) * (fixed_legs + code + half_leg)
   real reference_ua;
   real reference_legs;
   real pmos_ratio;
@@ -25,6 +25,16 @@ module mulra_model;
   real f_fixed;
   real g_channel_ms;
 
+  // Bypass network at 2.44 GHz, complex: Lg, the pad's shunt admittance, the on switch with C_BP,
+  // the tank with the mixer, and the tank-to-mixer-gate ratio
+  real lg_re, lg_im;
+  real shunt_re, shunt_im;
+  real series_re, series_im;
+  real tank_re, tank_im;
+  real mixer_re, mixer_im;
+  real bypass_nf;
+  real bypass_gain_db;
+
   // Calibration draws
   real offset_sigma_mv;
   real gm_sigma;
@@ -44,10 +54,16 @@ module mulra_model;
   logic       rep_en;
   logic       done;
   logic       cal_sat;
+  logic       bypass = 1'b0;
+  logic       pd = 1'b0;
+  logic       core_on;
+  logic       byp_on;
+  logic       bias_on;
 
   mulra_cal calibration (
     .clk(clk), .rst_n(rst_n), .cmp(cmp), .code(code), .cmp_clk(cmp_clk),
-    .rep_en(rep_en), .done(done), .cal_sat(cal_sat), .bypass(1'b0), .pd(1'b0)
+    .rep_en(rep_en), .done(done), .cal_sat(cal_sat), .bypass(bypass), .pd(pd),
+    .core_on(core_on), .byp_on(byp_on), .bias_on(bias_on)
   );
 
   mulra_sense #(.SEED(1)) sense (.code(code), .rep_en(rep_en), .cmp_clk(cmp_clk), .cmp(cmp));
@@ -75,8 +91,40 @@ module mulra_model;
     return 10.0 * $log10(1.0 + f_fixed + g_channel_ms / gm_ms);
   endfunction
 
+  // Complex product and quotient on real and imaginary parts
+  task automatic multiply(input real a_re, a_im, b_re, b_im, output real re, im);
+    re = a_re * b_re - a_im * b_im;
+    im = a_re * b_im + a_im * b_re;
+  endtask
+
+  task automatic divide(input real a_re, a_im, b_re, b_im, output real re, im);
+    real magnitude;
+    magnitude = b_re * b_re + b_im * b_im;
+    if (magnitude == 0.0) $fatal(1, "model: division by a zero impedance in the bypass network");
+    re = (a_re * b_re + a_im * b_im) / magnitude;
+    im = (a_im * b_re - a_re * b_im) / magnitude;
+  endtask
+
+  // Bypass gain, input pin to mixer gate: the pad divides the pin's voltage with Lg, the series path
+  // divides the pad's voltage with the tank, and the mixer coupling takes its ratio of the tank.
+  //   Z_b = Z_ser + Z_t,  Z_p = 1 / (Y_sh + 1 / Z_b)
+  //   A = Z_p / (Z_lg + Z_p) * Z_t / Z_b * k_mix
+  task automatic bypass_gain(output real gain_db);
+    real branch_re, branch_im, pad_re, pad_im, inverse_re, inverse_im;
+    real first_re, first_im, second_re, second_im, total_re, total_im;
+    branch_re = series_re + tank_re;
+    branch_im = series_im + tank_im;
+    divide(1.0, 0.0, branch_re, branch_im, inverse_re, inverse_im);
+    divide(1.0, 0.0, shunt_re * 1.0e-3 + inverse_re, shunt_im * 1.0e-3 + inverse_im, pad_re, pad_im);
+    divide(pad_re, pad_im, lg_re + pad_re, lg_im + pad_im, first_re, first_im);
+    divide(tank_re, tank_im, branch_re, branch_im, second_re, second_im);
+    multiply(first_re, first_im, second_re, second_im, total_re, total_im);
+    multiply(total_re, total_im, mixer_re, mixer_im, total_re, total_im);
+    gain_db = 10.0 * $log10(total_re * total_re + total_im * total_im);
+  endtask
+
   // Read the parameter file, one "name value" line each, # for comments
-  localparam int SCALARS = 17;
+  localparam int SCALARS = 28;
 
   function automatic string scalar_name(input int item);
     case (item)
@@ -97,6 +145,17 @@ module mulra_model;
       14: return "step_mv";
       15: return "offset_mv";
       16: return "noise_mv";
+      17: return "bypass_lg_ohm_re";
+      18: return "bypass_lg_ohm_im";
+      19: return "bypass_shunt_ms_re";
+      20: return "bypass_shunt_ms_im";
+      21: return "bypass_series_ohm_re";
+      22: return "bypass_series_ohm_im";
+      23: return "bypass_tank_ohm_re";
+      24: return "bypass_tank_ohm_im";
+      25: return "bypass_mixer_re";
+      26: return "bypass_mixer_im";
+      27: return "bypass_nf_db";
       default: return "";
     endcase
   endfunction
@@ -150,10 +209,42 @@ module mulra_model;
     sense.step_mv = scalar[14];
     sense.offset_mv = scalar[15];
     sense.noise_mv = scalar[16];
+    lg_re = scalar[17];
+    lg_im = scalar[18];
+    shunt_re = scalar[19];
+    shunt_im = scalar[20];
+    series_re = scalar[21];
+    series_im = scalar[22];
+    tank_re = scalar[23];
+    tank_im = scalar[24];
+    mixer_re = scalar[25];
+    mixer_im = scalar[26];
+    bypass_nf = scalar[27];
+  endtask
+
+  // Print the path that the logic's mode outputs select, with its gain
+  task automatic mode_row();
+    string path;
+    real   gain;
+    if (!bias_on && (core_on || byp_on)) $fatal(1, "model: core_on or byp_on high with bias_on low");
+    if (core_on && byp_on) $fatal(1, "model: core_on and byp_on high together");
+    if (!bias_on) path = "powered down";
+    else if (core_on) path = "amplifying";
+    else if (byp_on) path = "bypass";
+    else path = "no RF path";
+    if (core_on) gain = gain_db(core_gm_ms(core_current_ma(code, half_leg)));
+    else if (byp_on) gain = bypass_gain_db;
+    if (bias_on && (core_on || byp_on))
+      $display("mode pd %b bypass %b done %b core_on %b byp_on %b bias_on %b code %2d %-13s gain %.3f dB",
+               pd, bypass, done, core_on, byp_on, bias_on, code, path, gain);
+    else
+      $display("mode pd %b bypass %b done %b core_on %b byp_on %b bias_on %b code %2d %s",
+               pd, bypass, done, core_on, byp_on, bias_on, code, path);
   endtask
 
   // Run the logic from reset to done against the sense model
-  task automatic calibrate(output integer held, output integer cycles, output logic saturated);
+  task automatic calibrate(output integer held, output integer cycles, output logic saturated,
+                           input bit show_rows = 1'b0);
     rst_n = 1'b0;
     repeat (3) @(negedge clk);
     rst_n = 1'b1;
@@ -162,6 +253,13 @@ module mulra_model;
     while (!done && cycles < 100) begin
       @(posedge clk);
       #1 cycles = cycles + 1;
+      // Both rows of the search, with the bypass pin as given and flipped
+      if (show_rows && cycles == 10) begin
+        mode_row();
+        bypass = !bypass;
+        #1 mode_row();
+        bypass = !bypass;
+      end
     end
     if (!done) $fatal(1, "model: no done within 100 cycles");
     held = code;
@@ -179,6 +277,7 @@ module mulra_model;
 
     if (!$value$plusargs("params=%s", params_file)) $fatal(1, "model: no +params=FILE");
     read_params(params_file);
+    bypass_gain(bypass_gain_db);
     for (int index = 0; index < 32; index++) drain_nominal_mv[index] = sense.drain_mv[index];
     if ($value$plusargs("noise_seed=%d", noise_seed)) sense.seed = noise_seed;
 
@@ -193,6 +292,35 @@ module mulra_model;
     $display("model_gm_ms = %.3f", gm);
     $display("model_gain_db = %.4f", gain_db(gm));
     $display("model_nf_db = %.4f", nf_db(gm));
+    $display("model_bypass_gain_db = %.4f", bypass_gain_db);
+    $display("model_bypass_nf_db = %.4f", bypass_nf);
+
+    // Every row of the mode table after done
+    mode_row();
+    bypass = 1'b1;
+    #1 mode_row();
+    pd = 1'b1;
+    #1 mode_row();
+    bypass = 1'b0;
+    #1 mode_row();
+
+    // Power down for 2 us with the clock running, then wake on the held code
+    repeat (20) begin
+      @(posedge clk);
+      #1 if (code != held || !done) $fatal(1, "model: code or done lost in power-down");
+    end
+    pd = 1'b0;
+    repeat (4) @(posedge clk);
+    #1 mode_row();
+    $display("model_wake_code = %0d", code);
+    $display("model_wake_done = %0d", done);
+
+    // Calibrate again with the bypass path on from the reset
+    bypass = 1'b1;
+    calibrate(held, cycles, saturated, 1'b1);
+    mode_row();
+    $display("model_code_in_bypass = %0d", held);
+    bypass = 1'b0;
 
     // Sweep the trim code with the search done
     if ($test$plusargs("sweep_codes")) begin
