@@ -57,6 +57,24 @@ def parse_cases():
                            [line.replace(" nf_db 2.0864", "") for line in lines]))
     results.append(refused("blocks: no transistor gain fails",
                            [line for line in lines if "transistor_gain_db" not in line]))
+
+    # Bypass blocks: complex parts in place, and every line needed once
+    bypass = blocks["bypass"]
+    results.append(report("blocks: bypass network read with its signs",
+                          bypass["lg_ohm"] == 10 + 100j and bypass["shunt_ms"] == 1 + 12j
+                          and bypass["series_ohm"] == 15 - 16j and bypass["tank_ohm"] == 170 + 70j
+                          and bypass["mixer"] == 0.95 + 0.01j and blocks["transistor_bypass_gain_db"] == 3.5
+                          and blocks["bypass_nf_db"] == 4.5, str(bypass)))
+    results.append(refused("blocks: a missing series block fails",
+                           [line for line in lines if "bypass_series_ohm" not in line]))
+    results.append(refused("blocks: no transistor bypass gain fails",
+                           [line for line in lines if "bypass_gain_db" not in line]))
+    results.append(refused("blocks: a garbled tank value fails",
+                           [line.replace("bypass_tank_ohm 170 70", "bypass_tank_ohm 1.7e2x 70") for line in lines]))
+    results.append(refused("blocks: a bypass block with one part fails",
+                           [line.replace("bypass_shunt_ms 1 12", "bypass_shunt_ms 1") for line in lines]))
+    results.append(refused("blocks: a doubled bypass block fails",
+                           lines + ["block bypass_lg_ohm 10 100"]))
     return results
 
 
@@ -127,6 +145,47 @@ def model_cases():
         results.append(report("model: known calibration and figures", status == 0 and not problems,
                               "; ".join(problems)))
 
+    # Mode table: the wake and a search with the bypass pin high keep code 9
+    status, output = run_model(text)
+    names = ("model_code_in_bypass", "model_wake_code", "model_wake_done")
+    figures = model_fit.parse_model(output.splitlines(), names) if status == 0 else {}
+    results.append(report("model: wake and bypass search hold code 9",
+                          [figures.get(name) for name in names] == [9, 9, 1], output[-300:]))
+    rows = [line for line in output.splitlines() if line.startswith("mode ")]
+    paths = {" ".join(line.split()[1:7]): " ".join(line.split()[15:]).split(" gain")[0] for line in rows}
+    expected_rows = {"pd 0 bypass 0 done 0": "no RF path", "pd 0 bypass 1 done 0": "bypass",
+                     "pd 0 bypass 0 done 1": "amplifying", "pd 0 bypass 1 done 1": "bypass",
+                     "pd 1 bypass 0 done 1": "powered down", "pd 1 bypass 1 done 1": "powered down"}
+    missing = [key for key, path in expected_rows.items() if paths.get(key) != path]
+    results.append(report("model: every row of the mode table takes its path", not missing, str(missing)))
+
+    # Bypass network on known answers: Lg in series resonance with the series path into 100 ohm
+    # passes the pin's voltage whole; a swapped sign, a halved mixer ratio, and a shunt of 100 ohm
+    # behind 100 ohm of Lg (a third of the pin's voltage, then a quarter with twice the shunt or
+    # 0.4 with twice the tank) move it.
+    resistive = {"bypass_lg_ohm_re 0": "bypass_lg_ohm_re 100", "bypass_lg_ohm_im 100": "bypass_lg_ohm_im 0",
+                 "bypass_shunt_ms_re 0": "bypass_shunt_ms_re 10", "bypass_series_ohm_im -100":
+                 "bypass_series_ohm_im 0"}
+    cases = (("series resonance passes 0 dB", {}, 0.0),
+             ("a swapped series sign gives 1/sqrt(5)", {"bypass_series_ohm_im -100": "bypass_series_ohm_im 100"},
+              20 * math.log10(1 / math.sqrt(5))),
+             ("half the mixer ratio gives -6.02 dB", {"bypass_mixer_re 1": "bypass_mixer_re 0.5"},
+              20 * math.log10(0.5)),
+             ("a 10 mS shunt behind 100 ohm gives 1/3", resistive, 20 * math.log10(1 / 3)),
+             ("a 20 mS shunt gives 1/4", dict(resistive, **{"bypass_shunt_ms_re 0": "bypass_shunt_ms_re 20"}),
+              20 * math.log10(1 / 4)),
+             ("a 200 ohm tank gives 0.4", dict(resistive, **{"bypass_tank_ohm_re 100": "bypass_tank_ohm_re 200"}),
+              20 * math.log10(0.4)))
+    for name, changes, expected in cases:
+        changed = text
+        for old, new in changes.items():
+            changed = changed.replace(old + "\n", new + "\n")
+        status, output = run_model(changed)
+        figures = model_fit.parse_model(output.splitlines(), ("model_bypass_gain_db",)) if status == 0 else {}
+        gain = figures.get("model_bypass_gain_db", float("nan"))
+        results.append(report(f"model: bypass, {name}", abs(gain - expected) < 1e-3,
+                              f"{gain} dB against {expected:.4f} dB"))
+
     # Comparator offset of +5 mV moves the crossing one code down
     status, output = run_model(text.replace("offset_mv 0", "offset_mv 5"))
     figures = model_fit.parse_model(output.splitlines(), ("model_code",)) if status == 0 else {}
@@ -134,6 +193,7 @@ def model_cases():
 
     # Missing, doubled and garbled parameters stop the model
     for name, broken in (("a missing parameter", text.replace("g_channel_ms 12\n", "")),
+                         ("a missing bypass part", text.replace("bypass_mixer_im 0\n", "")),
                          ("a doubled parameter", text + "z_t_ohm 1000\n"),
                          ("an unknown parameter", text + "z_load_ohm 1000\n"),
                          ("a garbled value", text.replace("z_t_ohm 1000", "z_t_ohm one"))):
