@@ -280,6 +280,7 @@ module mulra_model;
     bypass_gain(bypass_gain_db);
     for (int index = 0; index < 32; index++) drain_nominal_mv[index] = sense.drain_mv[index];
     if ($value$plusargs("noise_seed=%d", noise_seed)) sense.seed = noise_seed;
+    noise_seed = sense.seed;
 
     calibrate(held, cycles, saturated);
     i1 = core_current_ma(held, half_leg);
@@ -315,7 +316,9 @@ module mulra_model;
     $display("model_wake_code = %0d", code);
     $display("model_wake_done = %0d", done);
 
-    // Calibrate again with the bypass path on from the reset
+    // Calibrate again with the bypass path on from the reset. Restart the comparator's noise
+    // draws first, so that the two searches differ only in the bypass pin.
+    sense.seed = noise_seed;
     bypass = 1'b1;
     calibrate(held, cycles, saturated, 1'b1);
     mode_row();
