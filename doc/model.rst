@@ -148,8 +148,8 @@ unchanged logic in Icarus and runs it. gain_error_db is the magnitude of the mod
 gain, and the row model_gain holds it to 0.5 dB at every corner. bypass_gain_error_db is the magnitude of the
 model's bypass gain less the transistor bypass gain, and the row model_bypass_gain holds it to 0.5 dB at every
 corner. The signed values are printed as gain_error_signed_db and bypass_gain_error_signed_db. The bench fails
-when ngspice reports an error, when any block line is missing, doubled or is not a finite number, or when the
-model stops or leaves out a figure. tests/test_model.py (run by ``make test``) checks the fits, the log reader,
+when ngspice reports an error, when any block line is missing or is not a finite number, when a bypass block
+is given twice, or when the model stops or leaves out a figure. tests/test_model.py (run by ``make test``) checks the fits, the log reader,
 the bypass equations and the model's mode rows on known answers.
 
 A bench run takes 44 to 59 s of wall time, two runs at once on a shared machine, against 49 s at tt before the
