@@ -154,7 +154,7 @@ def lna_passives():
 
     # bypass path from the pad into the tank
     sheet.mos("nmos", "S_BP", "in", "byp_on", "bp_mid", S_BP_W, "0.13u", S_BP_NG,
-              "bypass switch, its channel at the pad's 0 V: about 15 ohm on, against the 230 ohm "
+              "bypass switch, its channel at the pad's 0 V: 16 ohm on at tt, against the 230 ohm "
               "that Lg and the pad's shunt branch present to the tank")
     sheet.cap("C_BP", "bp_mid", "out", C_BP_SIDE, C_BP_SIDE,
               "C_BP: DC block between the pad at 0 V and the tank at vdd, a small reactance at 230 ohm")
