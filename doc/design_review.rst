@@ -258,3 +258,91 @@ Review of the revised plan
        core resonated at 2.414 GHz, and Lg was retuned to 5.52 nH for 2.4405 GHz at tt. With the bias
        repaired, calibration holds 5.04 mA and the CI run reads 2.456 GHz, inside the 20 MHz budget.
      - sparam bench on the extracted netlist (figure input_resonance_ghz)
+
+Review of the built circuit and of the modes plan
+-------------------------------------------------
+
+The signed-off circuit was run again at more crossings of process, passives, supply and temperature, and CI's
+processor time was read from its log (B1 to B5). The plan's bypass and power-down modes and its run-time budget
+were then reviewed by reading and hand arithmetic (M1 to M6). Figures below come from `signoff sim` runs of one
+bench at one corner on the circuit that carries this table, unless they name another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - At ss, 1.08 V, 85 C with low-R passives the search held code 31, the end of its range, with I1 at 8.0 mA.
+     - serious
+     - The cause was the replica's tail M_T in deep triode, whose current stopped rising with the code, so the
+       tail and its diode are four times wider. The trim law is now I1 = I_unit·(24 + code) with a 1.2 uA
+       unit. `make trim-range` holds codes 7 to 23 over the 40 combinations (Crossings).
+     - `make trim-range`; row code_range_ss_hot_low_r in the crossings configuration; row code_range
+   * - B2
+     - At fs, 1.08 V, -40 C with high-R passives the replica's drains fell 51 mV under the taps' midpoint at
+       the top codes, and 36.5 mV at ff, 1.08 V, 85 C.
+     - moderate
+     - M_CM twice as wide (1920 um). The worst offset over the 40 combinations is 21.8 mV.
+     - rows drain_offset, drain_offset_fs_cold_high_r and drain_offset_ff_hot_low
+   * - B3
+     - CI took 226 minutes of processor time, 106 minutes of wall time pinned to two cores.
+     - serious
+     - The trim search alters its copies in place (two loads instead of 15), replica_pair is simulated from an
+       extraction with the fingers of each instance merged and its idle dummies left out, the whole bench stops
+       its clock after done, and the two-tone bench runs at a fixed 12.5 ps step. CI prints each step's time
+       and the processor time of the whole run.
+     - the times printed by `.ci/run`; the README's run-time paragraph
+   * - B4
+     - The leaf schematics are label-only sheets typed out by a script.
+     - moderate
+     - Not yet fixed: the wired schematics are the next step of the plan.
+     - not yet covered
+   * - B5
+     - Switching M2's gate onto vcg shares the cascode gate's 9.6 pF decoupling with vcg's 0.6 pF, and every
+       exit from bypass and every wake repeats it.
+     - moderate
+     - Not changed. vcg dips to 0.58 V and is back within 40 mV 0.3 us after the bypass falls (modes bench
+       at tt, node voltages read from a copy of its deck), well inside the exit's 2 us.
+     - rows bypass_exit and wake
+   * - M1
+     - With vbias on in bypass M1 sits in triode with an inverted channel, and the input cannot be matched.
+     - serious
+     - R_G's bias end is switched to vss in bypass, no series rppd. Bypass S11 is -18.7 dB at tt and -12.4 dB
+       at slow, gain 2.76 to 4.79 dB over the corners. A 1 um nMOS pass on R_G's bias end first doubled the
+       return time (Design failures, "Slow return from bypass through an nMOS pass").
+     - rows bypass_gain, bypass_s11, bypass_nf, bypass_exit
+   * - M2
+     - A 50 ohm port on the mixer gate detunes the tank, so a two-port S11 reads about -5 dB for a network
+       that gives -14.5 dB on the real mixer gate.
+     - serious
+     - Bypass S11 from an sp analysis whose second port ends on a lone 50 ohm, the mixer model being the only
+       load; the two-port run gives K.
+     - row bypass_s11; row bypass_k
+   * - M3
+     - A reset test with pd and bypass unknown cannot pass on a correct design.
+     - serious
+     - The reset test drives pd and bypass in each of their four combinations, pd high across the release
+       included, with clk and cmp unknown.
+     - row logic_reset
+   * - M4
+     - With the cuts named, CI would still take about 183 minutes.
+     - serious
+     - Each part has a share of the 110 minutes, and CI prints each part's time.
+     - the times printed by `.ci/run`
+   * - M5
+     - The mixer model's device on vdd would read 100 to 300 uA in power-down.
+     - moderate
+     - The modes bench puts the mixer model on a supply of its own.
+     - rows pd_current, pd_current_tt, pd_current_ff_hot_high
+   * - M6
+     - pd compared against the edge that raises done can leave a runt clear that returns the code to 10000
+       with done high.
+     - moderate
+     - pd sets a flag asynchronously, the search reads it through two stages, and done rises only if it stayed
+       clear until two cycles after the last reading; done now rises 44 periods after the release.
+     - the logic bench (pd at and around the done edge, pulses shorter than a period); row done
