@@ -20,12 +20,13 @@ Mulra whole circuit: start-up, calibration, power, gm probe and 2.44 GHz tone
 * then takes femtosecond steps.
 .param t_ramp=2u t_rst=2.8u t_probe0=9.9u t_probe1=10.3u t_tone=10.32u
 
-* Supply, reference, clock and reset. The clock starts 0.3 us after the supply ramp, five
-* periods before the reset release, as the SoC may start it at any time before.
+* Supply, reference, clock and reset. The clock runs from 0.3 us: its first edges make the
+* co-simulated logic drive its mode outputs, which sit low until then, and a macro left in
+* power-down through the ramp took femtosecond steps at -40 C.
 vdd vdd 0 pwl(0 0 {t_ramp} {vdd})
 vref_src vref_src 0 pwl(0 0 {t_ramp} 1.0)
 rref_src vref_src vref 100
-vclk clk_src 0 pulse(0 {vdd} 2.3u 1n 1n 49n 100n)
+vclk clk_src 0 pulse(0 {vdd} 0.3u 1n 1n 49n 100n)
 rclk clk_src clk 1k
 vrst rst_src 0 pwl(0 0 {t_rst} 0 {t_rst+1n} {vdd})
 rrst rst_src rst_n 1k
@@ -77,7 +78,7 @@ tran 2n 10.36u 0 10n uic
 * follows. A run whose done never rises keeps its clock and fails on t_done.
 let clock_pause = time[length(time) - 1]
 let clock_high = v(vdd)[length(time) - 1]
-let clock_last = 2.3u + floor((clock_pause - 2.3u)/100n)*100n
+let clock_last = 0.3u + floor((clock_pause - 0.3u)/100n)*100n
 alter @vclk[pulse] = [ 0 $&clock_high $&clock_last 1n 1n 49n 1 ]
 delete all
 

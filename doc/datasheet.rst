@@ -13,21 +13,26 @@ difference against that step, and a 5-bit successive-approximation search over t
 R_REP to one. The core draws no current during the search. When the search ends, the code is held, the core is
 switched on and done is asserted.
 
+For strong signals the macro has a bypass mode, in which the core is off and a switched passive path carries
+the input to the mixer with about 4 dB of gain, and a power-down, in which every current stops and the held
+code survives.
+
 Block diagram
 -------------
 
 ::
 
-     rf_in ─Lg─ Cin ─┬─ M1 gate (lna_core)        vdd ─ Ld ∥ R_SH ∥ Cd ─┐
-     (50 ohm)        Ce    M2 drain ── rf_out ──────────────────────────┴─ mixer input
-                     └─ M1 source ─ Ls ─ vss     M2 gate ◄─ vcg, or vss until done
+     rf_in ─Lg─ pad ─ Cin ─┬─ M1 gate (lna_core)   vdd ─ Ld ∥ R_SH ∥ Cd ─┐
+     (50 ohm)    │          Ce    M2 drain ── rf_out ─────────────────────┴─ mixer input
+                 │          └─ M1 source ─ Ls ─ vss   M2 gate ◄─ vcg with core_on, else vss
+                 └── S_BP ─ C_BP ──────────────► rf_out   (bypass path, on with byp_on)
      vref ─► replica ─ dp, dn, sp, sn ─► StrongARM ─ cmp ─► mulra_cal ─ code[4:0], done ─┐
-                ▲ itail, rep_en              ▲ cmp_clk                                     │
-                └────────────────── bias_trim ◄──────────────────────────────────────────┘
-                                     └─► vbias (through R_G to M1's gate), vcg
+                ▲ itail, rep_en              ▲ cmp_clk       ▲ bypass, pd              │
+                └────────────── bias_trim (bias_on) ◄──────────────────────────────────┘
+                                 └─► vbias (through R_G to M1's gate), vcg
 
 Lg, Ls and Ld are not part of the macro. They are modelled as lumped inductors with a Q of 10 at 2.44 GHz
-(Lg 5.52 nH, Ls 0.978 nH, Ld 4.55 nH), and your inductors must match these values for the figures below to
+(Lg 5.36 nH, Ls 0.978 nH, Ld 4.55 nH), and your inductors must match these values for the figures below to
 hold. The drawn part of the core is shown in `Layout`_.
 
 Pins
@@ -61,9 +66,15 @@ Pins
    * - rst_n
      - input
      - active low, asynchronous assertion, synchronised release. A rising edge starts a calibration.
+   * - bypass
+     - input
+     - active high, asynchronous, 0 to vdd. Selects the bypass path (see `Modes`_).
+   * - pd
+     - input
+     - active high, asynchronous, 0 to vdd. Powers the macro down (see `Modes`_).
    * - done
      - output
-     - high when the code is held and the core is on
+     - high when the code is held. The core is on when done is high and bypass and pd are low.
    * - cal_sat
      - output
      - raised with done when the search ended at code 0 or 31
@@ -90,8 +101,10 @@ the bit is cleared.
      - 2
    * - bits 4 to 0 judged
      - 8 each, 40 in all
+   * - guard cycles after the last reading
+     - 2
    * - done asserted, code held
-     - 41, or 42 when rst_n rises on a clock edge
+     - 44 after the first clock edge that sees rst_n high
    * - specification limit
      - 60
 
@@ -99,6 +112,147 @@ With done the replica is switched off, the comparator clock stops, a half-unit b
 the search's last step, and M2's gate joins the cascode bias vcg. The supply current then rises to about 10 mA
 for a few hundred ns while the core and its decoupling settle, and falls to its final value within about 1 us.
 You may stop clk after done. A new calibration needs rst_n to be pulsed low.
+
+Modes
+-----
+
+bypass and pd are decoded by mulra_cal without the clock, so a mode changes within a few nanoseconds of the pin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 10 8 12 12 12 38
+
+   * - pd
+     - bypass
+     - done
+     - core_on
+     - byp_on
+     - bias_on
+     - the macro
+   * - 1
+     - any
+     - any
+     - 0
+     - 0
+     - 0
+     - powered down. After done the code and done are held. A search under way restarts when pd falls.
+   * - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 1
+     - calibrating, core off, no RF path
+   * - 0
+     - 1
+     - 0
+     - 0
+     - 1
+     - 1
+     - calibrating, bypass path on
+   * - 0
+     - 0
+     - 1
+     - 1
+     - 0
+     - 1
+     - amplifying
+   * - 0
+     - 1
+     - 1
+     - 0
+     - 1
+     - 1
+     - bypass
+
+In bypass, M2's gate is held at vss and M1's gate is taken to 0 V through R_G, so the core is off and its input
+capacitance leaves the pad. Lg and the pad's remaining shunt branch then match the 50 ohm source to the tank,
+which S_BP (a 40 um nMOS switch, 16 ohm on) and C_BP (4 pF) join to the pad. The bias stays on, so the macro
+returns to the calibrated gain on leaving bypass without a new search. In power-down the reference, the
+mirrors, vbias, vcg, the replica's tap string and the comparator's tail are switched off.
+
+The mode changes are timed by the modes bench, which feeds a -40 dBm tone in 12 ns windows at fixed delays
+after each change and reads the gain of each window. A time in the table is the first window from which every
+later window stays within the tolerance: 1 dB of the bypass gain on entering bypass, 0.5 dB of the calibrated
+gain on leaving it and on waking. The figures below were printed by `signoff sim signoff/mulra.toml modes
+--corner C --samples 0` and `signoff sim signoff/mulra.toml bypass --corner C --samples 0` on the circuit of
+this datasheet's commit, and the sign-off run's table in `Performance`_ holds every row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - slow_cold
+     - Limit
+   * - Bypass gain, input pin to mixer gate (dB)
+     - 3.95
+     - 4.76
+     - 2.76
+     - 4.79
+     - 0 to 6
+   * - Worst bypass S11, 2.40 to 2.48 GHz (dB)
+     - -18.7
+     - -12.4
+     - -15.8
+     - -12.9
+     - at most -10
+   * - Bypass noise figure (dB)
+     - 4.65
+     - 5.38
+     - 3.94
+     - 4.02
+     - at most 6
+   * - Bypass IIP3 (dBm)
+     - 15.8
+     - 15.7
+     - 14.8
+     - 13.5
+     - at least 5, 10 at tt
+   * - Least Rollett K in bypass, 0.1 to 10 GHz
+     - 1.36
+     - 1.43
+     - 1.34
+     - 1.38
+     - at least 1
+   * - Into bypass, within 1 dB (us)
+     - 0.1
+     - 0.25
+     - 0.1
+     - 0.1
+     - at most 0.5
+   * - Out of bypass, within 0.5 dB (us)
+     - 1
+     - 1
+     - 0.5
+     - 1.5
+     - at most 2
+   * - Wake from power-down, within 0.5 dB (us)
+     - 1
+     - 1
+     - 0.5
+     - 1
+     - at most 5
+   * - Supply power in bypass (mW)
+     - 0.88
+     - 0.72
+     - 1.05
+     - 0.59
+     - at most 1.5 at tt
+   * - Supply current in power-down (uA)
+     - 0.09
+     - 0.17
+     - 0.03
+     - 0.002
+     - at most 5, 1 at tt
+
+Note that the bypass gain read by the modes bench 2.5 us after entering bypass (4.6 dB at tt) is about 0.6 dB
+above the bypass bench's figure from the operating point in bypass. The operating points of the two differ only
+in the cascode node between M1 and M2, which floats while both are off (15 mV against 69 mV at tt), and the
+cause of the difference has not been established.
 
 .. image:: plots/calibration.png
 

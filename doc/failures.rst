@@ -511,3 +511,16 @@ on. M_CM's leakage (1920 um with its gate on vdd) then flowed through R_REP and 
 Fix: the string is opened at its top by M_TTOP (pMOS, on with the replica) and its bottom is pulled to vss by
 M_TPD while the replica is off, so the pair's gates sit at 0 V. The same run then read 0.83 uA. The comparator's
 trip error (0.12%) and kickback (0.074 mV) at tt were unchanged.
+
+Whole bench stalled at -40 C with the clock started late
+--------------------------------------------------------
+
+Seen: with the bench's clock starting at 2.3 us instead of 0.3 us, the whole bench at slow_cold had not reached
+1.6 us of its transient after 250 s, with 14,000 time points in each 10 ns from 1.55 us on and no node
+oscillating (a copy of its deck run with every node saved).
+
+Cause: the co-simulated logic drives its outputs only once an input changes, so bias_on stayed low through the
+supply ramp until the clock's first edge, and at -40 C the powered-down macro, whose nodes rise with vdd through
+leakage alone, took femtosecond steps.
+
+Fix: the clock starts at 0.3 us again, so bias_on rises early in the ramp, as in every earlier run.
