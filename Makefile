@@ -92,7 +92,8 @@ current-density: layout
 pictures: layout
 	klayout -zz -r layout/render.py
 
-# Datasheet curves from signoff runs of the RF and model benches at four corners and the whole bench at tt
+# Datasheet curves from signoff runs of the RF, bypass and model benches at four corners and the whole and
+# modes benches at tt. The script takes rf, calibration, model or modes to make some of them.
 plots: all layout extract-own
 	python3 doc/plots/make_plots.py
 

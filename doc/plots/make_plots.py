@@ -2,9 +2,10 @@
 """Datasheet plots.
 
 Makes the datasheet's PNG plots in doc/plots/ from runs of `signoff sim signoff/mulra.toml BENCH --corner CORNER
---samples 0`: the ac, noise, sparam and model benches at tt, slow, fast and slow_cold, and the whole bench at tt.
-The decks of the ac, noise, sparam and whole runs are copied to build/plots/ and run again by ngspice with a
-frequency sweep or a waveform dump added. Arguments (rf, calibration, model) choose the plots; none makes all.
+--samples 0`: the ac, noise, sparam, bypass and model benches at tt, slow, fast and slow_cold, and the whole and
+modes benches at tt. The decks of every run but the model bench's are copied to build/plots/ and run again by
+ngspice with a frequency sweep or a waveform dump added. Arguments (rf, calibration, model, modes) choose the
+plots; none makes all.
 """
 
 import csv
@@ -13,6 +14,7 @@ import os
 import shutil
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -71,10 +73,47 @@ set wr_singlescale
 set wr_vecnames
 wrdata curve.txt sig_vdd sig_idd sig_rst sig_done sig_code4 sig_code3 sig_code2 sig_code1 sig_code0
 """,
+    # The bench's IIP3 transient drops the trim search's copies, which its sp, ac and noise
+    # analyses had, so put them back before sweeping either stage.
+    "bypass": f"""
+alterparam reference_copies = 1
+alterparam stage = 1
+reset
+op
+sp {SWEEP}
+let curve_s11_db = db(s_1_1)
+set wr_singlescale
+set wr_vecnames
+wrdata curve_s11.txt curve_s11_db
+alterparam stage = 3
+reset
+op
+ac {SWEEP}
+let curve_gain_db = db(v(mix_gate) / v(rf_in))
+wrdata curve.txt curve_gain_db
+""",
+    # The window vectors have no scale of their own in the transient's plot, so echo them
+    "modes": """
+let curve_index = 0
+while curve_index < length(gain_db)
+  let curve_start_us = window_start[curve_index] * 1e6
+  let curve_window_db = gain_db[curve_index]
+  echo curve_window $&curve_start_us $&curve_window_db
+  let curve_index = curve_index + 1
+end
+set wr_singlescale
+set wr_vecnames
+wrdata curve.txt sig_idd sig_vdd
+""",
 }
 
 # Row of signoff/mulra.toml that each curve is checked against at 2.44 GHz
 RF_ROWS = {"ac": "gain", "noise": "noise_figure", "sparam": "s11"}
+
+# Timeline of the modes bench (us) and its tone windows' changes: first window after the
+# change, window of the reference gain, tolerance (dB) and the row that reads the settling
+BYPASS_RISE, BYPASS_FALL, PD_RISE, PD_FALL = 1.0, 4.0, 8.0, 10.0
+MODE_CHANGES = [(1, 5, 1.0, "bypass_enter"), (6, 0, 0.5, "bypass_exit"), (11, 0, 0.5, "wake")]
 
 
 class PlotError(Exception):
@@ -130,9 +169,9 @@ def rerun(runs, bench, corner):
     return target
 
 
-def read_curve(folder, rows=None):
+def read_curve(folder, rows=None, name="curve.txt"):
     """Read the columns that wrdata wrote; rows, when given, is the number of points expected."""
-    path = folder / "curve.txt"
+    path = folder / name
     if not path.is_file():
         raise PlotError(f"ngspice wrote no {path}, see {folder / 'run.log'}")
     with open(path) as stream:
@@ -195,6 +234,31 @@ def save(figure, name):
     print(f"wrote {path.relative_to(ROOT)} ({size // 1000} kB)", flush=True)
 
 
+def read_marked(hertz, decibels, in_band):
+    """Frequency and value of the curve at 2.44 GHz, or at its greatest of the sparam bench's 17 points in band."""
+    if in_band:
+        inside = numpy.nonzero((hertz > BAND[0] - 1e3) & (hertz < BAND[1] + 1e3))[0]
+        if len(inside) != 17:
+            raise PlotError("the sweep does not hold the sparam bench's 17 in-band points")
+        index = inside[numpy.argmax(decibels[inside])]
+    else:
+        centre = numpy.nonzero(numpy.abs(hertz - CENTRE) < 1e3)[0]
+        if len(centre) != 1:
+            raise PlotError("the sweep holds no point at 2.44 GHz")
+        index = centre[0]
+    return hertz[index], decibels[index]
+
+
+def check_row(values, row, corner, read, what, tolerance=AGREEMENT_DB):
+    """Stop unless a value read from a curve is within tolerance of signoff's row."""
+    if (row, corner) not in values:
+        raise PlotError(f"signoff printed no row {row} at {corner}")
+    printed = values[(row, corner)]
+    print(f"{what} {corner}: curve {read:.4f}, signoff's {row} {printed:.4f}", flush=True)
+    if abs(read - printed) > tolerance:
+        raise PlotError(f"{what} at {corner}: the curve reads {read:.4f}, signoff printed {printed:.4f} for {row}")
+
+
 def rf_plots(runs, curves):
     """Gain, noise figure and S11 against frequency at the four corners."""
     values = row_values(runs)
@@ -214,24 +278,8 @@ def rf_plots(runs, curves):
             decibels = curve[column]
 
             # compare the curve with the row that signoff printed
-            if bench == "sparam":
-                inside = (hertz > BAND[0] - 1e3) & (hertz < BAND[1] + 1e3)
-                if numpy.count_nonzero(inside) != 17:
-                    raise PlotError("the sweep does not hold the sparam bench's 17 in-band points")
-                read = decibels[inside].max()
-            else:
-                centre = numpy.abs(hertz - CENTRE) < 1e3
-                if numpy.count_nonzero(centre) != 1:
-                    raise PlotError("the sweep holds no point at 2.44 GHz")
-                read = decibels[centre][0]
-            key = (RF_ROWS[bench], corner)
-            if key not in values:
-                raise PlotError(f"signoff printed no row {key[0]} at {corner}")
-            printed = values[key]
-            print(f"{bench} {corner}: curve {read:.4f} dB, signoff {printed:.4f} dB", flush=True)
-            if abs(read - printed) > AGREEMENT_DB:
-                raise PlotError(f"{bench} at {corner}: the curve reads {read:.4f} dB, "
-                                f"signoff printed {printed:.4f} dB")
+            read = read_marked(hertz, decibels, bench == "sparam")[1]
+            check_row(values, RF_ROWS[bench], corner, read, bench)
 
             label = corner_label(runs / bench / corner / "run.sp", corner)
             axes.plot(hertz / 1e9, decibels, color=COLOURS[corner], label=label)
@@ -344,6 +392,183 @@ def calibration_plot(runs, curve):
     save(figure, "calibration.png")
 
 
+def mode_rf_plots(rf_runs, rf_curves, bypass_runs, bypass_curves):
+    """Gain and S11 against frequency in both modes at the four corners."""
+    rf_values = row_values(rf_runs)
+    bypass_values = row_values(bypass_runs)
+    settings = [
+        ("gain_modes.png", "Gain (dB)", False, [
+            ("Amplifying, input pin to mixer gate", "ac", "curve_gain_db", "gain", rf_values,
+             [(14, "at least 14 dB at 2.44 GHz")]),
+            ("Bypass, input pin to mixer gate", "bypass", "curve_gain_db", "bypass_gain", bypass_values,
+             [(0, "0 to 6 dB at 2.44 GHz"), (6, None)]),
+        ]),
+        ("s11_modes.png", "S11 (dB)", True, [
+            ("Amplifying, 50 ohm two-port", "sparam", "curve_s11_db", "s11", rf_values,
+             [(-8, "at most -8 dB, 2.40 to 2.48 GHz")]),
+            ("Bypass, one port, mixer model as the only load", "bypass_s11", "curve_s11_db", "bypass_s11",
+             bypass_values, [(-10, "at most -10 dB, 2.40 to 2.48 GHz")]),
+        ]),
+    ]
+    for name, axis_label, in_band, panels in settings:
+        figure, all_axes = new_figure(2)
+        figure.set_size_inches(6.4, 5.6)
+        mark = "worst point in band" if in_band else "2.44 GHz point"
+        for axes, (title, source, column, row, values, limits) in zip(all_axes, panels):
+            axes.axvspan(BAND[0] / 1e9, BAND[1] / 1e9, color="0.85")
+            axes.axvline(CENTRE / 1e9, color="0.4", linestyle=":", linewidth=1)
+            for corner in CORNERS:
+                if source in ("bypass", "bypass_s11"):
+                    curve = bypass_curves[(source, corner)]
+                    deck = bypass_runs / "bypass" / corner / "run.sp"
+                else:
+                    curve = rf_curves[(source, corner)]
+                    deck = rf_runs / source / corner / "run.sp"
+                hertz = curve["frequency"]
+                decibels = curve[column]
+
+                # compare the marked point with the row that signoff printed
+                marked_hertz, read = read_marked(hertz, decibels, in_band)
+                check_row(values, row, corner, read, title.split(",")[0].lower())
+
+                axes.plot(hertz / 1e9, decibels, color=COLOURS[corner], label=corner_label(deck, corner))
+                axes.plot(marked_hertz / 1e9, read, marker="o", markersize=4, color=COLOURS[corner])
+            for level, text in limits:
+                axes.axhline(level, color="black", linestyle="--", linewidth=1,
+                             label=f"limit, {text}" if text else None)
+            axes.set_ylabel(axis_label)
+            axes.set_title(f"{title}, dots at the {mark}", fontsize=9)
+            axes.grid(True, linewidth=0.4)
+        all_axes[0].legend(fontsize=7, loc="lower left" if in_band else "lower center")
+        all_axes[1].legend(handles=all_axes[1].get_legend_handles_labels()[0][-1:], fontsize=7,
+                           loc="lower right" if in_band else "lower center")
+        all_axes[1].set_xlabel("Frequency (GHz)")
+        all_axes[1].set_xlim(1.5, 3.5)
+        benches = "sparam, bypass" if in_band else "ac, bypass"
+        finish(figure, f"signoff sim {CONFIG} {benches} --corner {','.join(CORNERS)} --samples 0, "
+               f"decks swept {SWEEP}", h_pad=0.5)
+        save(figure, name)
+
+
+def printed_figures(log, bench, corner):
+    """Figures from signoff's line "BENCH CORNER: name=value, ..."."""
+    if not log.is_file():
+        raise PlotError(f"signoff left no {log}")
+    for line in log.read_text().split("\n"):
+        if line.startswith(f"{bench} {corner}: "):
+            # a figure measured more than once is printed as a range, and is not wanted here
+            pairs = [item.split("=") for item in line.split(": ", 1)[1].split(", ")]
+            return {pair[0]: float(pair[1]) for pair in pairs if len(pair) == 2 and ".." not in pair[1]}
+    raise PlotError(f"{log} holds no figures of {bench} at {corner}")
+
+
+def mode_change_plot(runs, folder):
+    """Gain of each tone window and supply current against time at tt, with the mode changes marked."""
+    values = row_values(runs)
+    figures = printed_figures(SCRATCH / f"{runs.parent.name}.log", "modes", "tt")
+
+    # window starts (us) and gains that the rerun echoed
+    windows = []
+    for line in (folder / "run.log").read_text().split("\n"):
+        words = line.split()
+        if len(words) == 3 and words[0] == "curve_window":
+            windows.append((float(words[1]), float(words[2])))
+    if len(windows) != 16:
+        raise PlotError(f"{folder / 'run.log'} holds {len(windows)} tone windows, not 16")
+    start_us = numpy.array([window[0] for window in windows])
+    gain_db = numpy.array([window[1] for window in windows])
+
+    # each window's mode and its delay after the last change
+    changes = [(0.0, "amplifying"), (BYPASS_RISE, "after bypass rises"), (BYPASS_FALL, "after bypass falls"),
+               (PD_FALL, "after pd falls")]
+    print("modes tt: gain of each tone window from the plotted run", flush=True)
+    delay_us = []
+    for start, gain in zip(start_us, gain_db):
+        change, phase = [item for item in changes if item[0] < start][-1]
+        delay_us.append(start - change)
+        when = phase if change == 0 else f"{start - change:.2f} us {phase}"
+        print(f"  window at {start:5.2f} us ({when}): {gain:.3f} dB", flush=True)
+
+    # the gains that signoff printed, and the settling that its rows read
+    for index, figure in ((0, "amplifying_gain_db"), (5, "bypass_mode_gain_db")):
+        print(f"modes tt: window {index} {gain_db[index]:.4f} dB, signoff's {figure} {figures[figure]:.4f} dB",
+              flush=True)
+        if abs(gain_db[index] - figures[figure]) > AGREEMENT_DB:
+            raise PlotError(f"modes at tt: window {index} reads {gain_db[index]:.4f} dB, "
+                            f"signoff printed {figures[figure]:.4f} dB")
+    settled = {}
+    for first, reference, tolerance, row in MODE_CHANGES:
+        steady = numpy.abs(gain_db[first:first + 5] - gain_db[reference]) <= tolerance
+        if not steady[-1]:
+            raise PlotError(f"modes at tt: the last window of {row} is not within {tolerance} dB")
+        since = len(steady) - numpy.argmin(steady[::-1]) if not steady.all() else 0
+        settled[row] = delay_us[first + since]
+        check_row(values, row, "tt", settled[row], "modes settling (us)", tolerance=1e-6)
+
+    # supply current, and its means in bypass and power-down against the rows
+    curve = read_curve(folder)
+    time_us = curve["time"] * 1e6
+    current_ma = -curve["sig_idd"] * 1e3
+
+    def mean(first, last, signal):
+        inside = (time_us >= first) & (time_us <= last)
+        return numpy.trapezoid(signal[inside], time_us[inside]) / (time_us[inside][-1] - time_us[inside][0])
+
+    bypass_ma = mean(2.1, 3.4, current_ma)
+    bypass_mw = mean(2.1, 3.4, current_ma * curve["sig_vdd"])
+    pd_ua = mean(9.0, 10.0, current_ma) * 1e3
+    amplifying_ma = mean(0.1, 0.55, current_ma)
+    check_row(values, "bypass_power", "tt", bypass_mw, "modes bypass power (mW)", tolerance=0.01 * bypass_mw)
+    check_row(values, "pd_current", "tt", pd_ua, "modes power-down current (uA)", tolerance=0.01 * pd_ua)
+
+    figure, (gain_axes, current_axes) = new_figure(2, [1.2, 1])
+    figure.set_size_inches(6.4, 5.2)
+    for axes in (gain_axes, current_axes):
+        axes.axvspan(BYPASS_RISE, BYPASS_FALL, color="tab:orange", alpha=0.12, linewidth=0)
+        axes.axvspan(PD_RISE, PD_FALL, color="0.6", alpha=0.25, linewidth=0)
+        for moment in (BYPASS_RISE, BYPASS_FALL, PD_RISE, PD_FALL):
+            axes.axvline(moment, color="0.4", linestyle=":", linewidth=1)
+        axes.grid(True, linewidth=0.4)
+    for moment, text in ((BYPASS_RISE, "bypass rises"), (BYPASS_FALL, "bypass falls"), (PD_RISE, "pd rises"),
+                         (PD_FALL, "pd falls")):
+        gain_axes.text(moment + 0.08, 12.5, text, rotation=90, fontsize=7, va="center", color="0.3")
+
+    # tolerance bands of the settling rows, over the times that each applies to
+    for first, last, label in ((0, BYPASS_RISE, "amplifying gain +/-0.5 dB"), (BYPASS_FALL, PD_RISE, None),
+                               (PD_FALL, 15.1, None)):
+        gain_axes.fill_between([first, last], gain_db[0] - 0.5, gain_db[0] + 0.5, color="tab:blue", alpha=0.2,
+                               linewidth=0, label=label)
+    gain_axes.fill_between([BYPASS_RISE, BYPASS_FALL], gain_db[5] - 1, gain_db[5] + 1, color="tab:orange",
+                           alpha=0.35, linewidth=0, label="bypass gain +/-1 dB")
+
+    # join the windows of one mode only
+    for first, last, label in ((0, 1, "tone window gain"), (1, 6, None), (6, 11, None), (11, 16, None)):
+        gain_axes.plot(start_us[first:last], gain_db[first:last], color="tab:blue", marker="o", markersize=4,
+                       linewidth=0.8, label=label)
+    gain_axes.set_ylim(0, 25)
+    gain_axes.set_ylabel("Gain (dB)")
+    gain_axes.legend(fontsize=7, loc="center right")
+    gain_axes.set_title(f"Mode changes at {corner_label(runs / 'modes' / 'tt' / 'run.sp', 'tt')}: settled "
+                        f"{settled['bypass_enter']:g}, {settled['bypass_exit']:g} and {settled['wake']:g} us "
+                        f"after each change", fontsize=9)
+
+    positive = numpy.where(current_ma > 0, current_ma, numpy.nan)
+    current_axes.plot(time_us, positive, color="tab:red", linewidth=0.7, label="supply current of the macro")
+    current_axes.set_yscale("log")
+    current_axes.set_ylim(1e-5, 30)
+    current_axes.set_ylabel("Current (mA)")
+    current_axes.set_xlabel("Time (us)")
+    current_axes.set_xlim(0, 15.1)
+    for place, level, text in ((0.15, amplifying_ma, f"{amplifying_ma:.2f} mA"),
+                               (1.9, bypass_ma, f"{bypass_ma:.3f} mA"),
+                               (8.6, pd_ua / 1e3, f"{pd_ua * 1e3:.0f} nA")):
+        current_axes.annotate(text, (place, level), textcoords="offset points", xytext=(0, 5), fontsize=7.5)
+    current_axes.legend(fontsize=7, loc="lower left")
+    finish(figure, f"signoff sim {CONFIG} modes --corner tt --samples 0, deck rerun with its waveforms written",
+           h_pad=0.3)
+    save(figure, "mode_changes.png")
+
+
 def read_figures(log):
     """Read the "name = value" lines that the model bench prints."""
     if not log.is_file():
@@ -415,21 +640,30 @@ def model_plot(runs, rf_runs=None):
     save(figure, "model_gain.png")
 
 
+def timed(name, lane):
+    """Run one lane and print its wall time."""
+    start = time.monotonic()
+    result = lane()
+    print(f"lane {name} took {time.monotonic() - start:.0f} s", flush=True)
+    return result
+
+
 def main():
     if "PDK_ROOT" not in os.environ:
         raise PlotError("PDK_ROOT is not set")
     PLOTS.mkdir(parents=True, exist_ok=True)
     SCRATCH.mkdir(parents=True, exist_ok=True)
 
-    # Two ngspice processes at most: two lanes at a time, each running one simulation at a time
+    # Three ngspice processes at most: three lanes at a time, each running one simulation at a time
     def whole_lane():
         runs = signoff(["whole"], ["tt"], "signoff_whole")
         return runs, read_curve(rerun(runs, "whole", "tt"))
 
     def rf_lane():
-        runs = signoff(["ac", "noise", "sparam"], CORNERS, "signoff_rf")
+        benches = [bench for bench in RF_ROWS if bench != "noise" or "rf" in chosen]
+        runs = signoff(benches, CORNERS, "signoff_rf")
         curves = {}
-        for bench in RF_ROWS:
+        for bench in benches:
             for corner in CORNERS:
                 curves[(bench, corner)] = read_curve(rerun(runs, bench, corner), rows=401)
         return runs, curves
@@ -437,22 +671,40 @@ def main():
     def model_lane():
         return signoff(["model"], CORNERS, "signoff_model")
 
-    lanes = {"rf": rf_lane, "calibration": whole_lane, "model": model_lane}
-    chosen = sys.argv[1:] or list(lanes)
-    unknown = [name for name in chosen if name not in lanes]
+    def bypass_lane():
+        runs = signoff(["bypass"], CORNERS, "signoff_bypass")
+        curves = {}
+        for corner in CORNERS:
+            folder = rerun(runs, "bypass", corner)
+            curves[("bypass", corner)] = read_curve(folder, rows=401)
+            curves[("bypass_s11", corner)] = read_curve(folder, rows=401, name="curve_s11.txt")
+        return runs, curves
+
+    def modes_lane():
+        runs = signoff(["modes"], ["tt"], "signoff_modes")
+        return runs, rerun(runs, "modes", "tt")
+
+    # lanes of each plot, the longest first
+    lanes = {"bypass": bypass_lane, "rf": rf_lane, "whole": whole_lane, "model": model_lane, "modes": modes_lane}
+    plots = {"rf": ["rf"], "calibration": ["whole"], "model": ["model"], "modes": ["bypass", "rf", "modes"]}
+    chosen = sys.argv[1:] or list(plots)
+    unknown = [name for name in chosen if name not in plots]
     if unknown:
-        raise PlotError(f"unknown plot {' '.join(unknown)}, choose from {' '.join(lanes)}")
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        futures = {name: pool.submit(lanes[name]) for name in chosen}
-        results = {name: future.result() for name, future in futures.items()}
+        raise PlotError(f"unknown plot {' '.join(unknown)}, choose from {' '.join(plots)}")
+    needed = [lane for lane in lanes if any(lane in plots[name] for name in chosen)]
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        futures = {lane: pool.submit(timed, lane, lanes[lane]) for lane in needed}
+        results = {lane: future.result() for lane, future in futures.items()}
 
-    if "rf" in results:
+    if "rf" in chosen:
         rf_plots(*results["rf"])
-    if "calibration" in results:
-        calibration_plot(*results["calibration"])
-    if "model" in results:
+    if "calibration" in chosen:
+        calibration_plot(*results["whole"])
+    if "model" in chosen:
         model_plot(results["model"], results["rf"][0] if "rf" in results else None)
-
+    if "modes" in chosen:
+        mode_rf_plots(*results["rf"], *results["bypass"])
+        mode_change_plot(*results["modes"])
 
 if __name__ == "__main__":
     try:
