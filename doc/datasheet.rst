@@ -243,9 +243,9 @@ this datasheet's commit, and the sign-off run's table in `Performance`_ holds ev
      - 0.59
      - at most 1.5 at tt
    * - Supply current in power-down (uA)
-     - 0.09
-     - 0.17
-     - 0.03
+     - 0.029
+     - 0.073
+     - 0.016
      - 0.002
      - at most 5, 1 at tt
 

@@ -512,15 +512,24 @@ Fix: the string is opened at its top by M_TTOP (pMOS, on with the replica) and i
 M_TPD while the replica is off, so the pair's gates sit at 0 V. The same run then read 0.83 uA. The comparator's
 trip error (0.12%) and kickback (0.074 mV) at tt were unchanged.
 
-Whole bench stalled at -40 C with the clock started late
---------------------------------------------------------
+Whole bench stalls at -40 C during the supply ramp (open)
+---------------------------------------------------------
 
-Seen: with the bench's clock starting at 2.3 us instead of 0.3 us, the whole bench at slow_cold had not reached
-1.6 us of its transient after 250 s, with 14,000 time points in each 10 ns from 1.55 us on and no node
-oscillating (a copy of its deck run with every node saved).
+Seen: after the bias gained its power-down and the RF path its bypass switch, the whole bench at slow_cold does
+not finish within signoff's 10 minutes. A copy of its deck with every node saved crowded 4,000 time points into
+10 ns from about 1.45 us, near 0.78 V of a 2 us supply ramp, and 14,000 into each 10 ns by 1.6 us. The nodes
+that moved were smooth. Only picovolt-level noise showed on the RF-model copies MB2 and on the logic's input
+buffers. The same deck with the clock starting at 2.3 us, with the bias started at 1.44 us or held powered down
+through the ramp (pd following the supply), with a 1 us ramp (stalled near 0.85 V), and with MB and MB2 on the
+plain model (rfmode=0) stalled in the same way. A first reading blamed the late clock, but it was made on a copy
+whose co-simulated logic had not loaded, and it was wrong.
 
-Cause: the co-simulated logic drives its outputs only once an input changes, so bias_on stayed low through the
-supply ramp until the clock's first edge, and at -40 C the powered-down macro, whose nodes rise with vdd through
-leakage alone, took femtosecond steps.
+A start from an operating point at full supply with pd high until 2.1 us (or 0.5 us) finished in about 70 s at
+tt and slow_cold, but the first comparator decision (code 16, 5 mV of overdrive) then came out low at every
+corner, so the search held code 16 (code error 3 LSB at tt, 4 at slow_cold, 6 at fast). The earlier op start
+showed the same first decision. An initial state of the comparator's output latch (nodeset) did not change it.
 
-Fix: the clock starts at 0.3 us again, so bias_on rises early in the ramp, as in every earlier run.
+Cause: not found. Which device forces the small steps near 0.8 V at -40 C is not isolated.
+
+Status: the bench keeps its ramp, which passes at tt, slow and fast, and the rows that read the whole bench
+stand on the pending list for slow_cold (whole_slow_cold).
