@@ -126,3 +126,30 @@ The first runs at the crossings found three cases:
   the extracted core's 90 fF to out (Design failures, "Whole bench stalled at -40 C"). The supply now ramps
   in 2 us, and the whole bench at ss_cold_high holds code 12 in 41 cycles with a gm error of -1.39%
   (`signoff sim signoff/crossings.toml whole --corner ss_cold_high --samples 0`).
+
+Bypass and mode changes
+-----------------------
+
+The bypass and modes benches ran at the four crossings with ``make crossings`` (the bypass and modes lines of
+its output), on the circuit with the bypass path and the bias power-down but before the replica's tap string
+gained its power-down switches, which changes only the power-down current. The modes bench also ran at fast
+with the temperature at 85 C (``signoff sim signoff/mulra.toml modes --corner fast --at temp=85 --samples 0``).
+
+================ ======== ========= ======== ====== ====== ====== ========= ===========
+Crossing         Gain dB  S11 dB    IIP3 dBm Enter  Exit   Wake   Bypass mW Pd current
+================ ======== ========= ======== ====== ====== ====== ========= ===========
+ff_hot_low       4.58     -11.9     13.5     0.25   1      1      0.76      4.91 uA
+ss_cold_high     no run   no run    no run   0.1    1      0.5    0.98      0.002 uA
+ff_high_r        4.57     -12.1     12.5     0.25   1      1      0.79      0.55 uA
+ss_low_r         2.86     -15.8     17.0     0.1    1      1      0.96      0.014 uA
+ff, 1.32 V, 85 C                                     0.1    0.5    0.5    1.25      5.47 uA
+================ ======== ========= ======== ====== ====== ====== ========= ===========
+
+Two cases failed:
+
+- The power-down current at ff, 1.32 V, 85 C read 5.47 uA against 5 uA, through the replica pair (Design
+  failures, "Power-down leakage through the replica at ff, 1.32 V, 85 C"). After the fix the same run read
+  0.83 uA, and the case is kept as the row pd_current_ff_hot_high at the crossing ff_hot_high of
+  signoff/crossings.toml.
+- The bypass bench at ss_cold_high did not finish within 30 minutes. It is not mended and stands on the
+  pending list (bypass_ss_cold_high).

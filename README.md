@@ -13,28 +13,42 @@ While the search runs, M2's gate is held at vss and the core draws nothing. The 
 centres the search's last step, the replica is switched off, M2's gate joins vcg, done is asserted and the
 comparator clock stops.
 
+Two asynchronous pins select the mode. With bypass high the core is off and a switched passive path (S_BP and
+C_BP from the pad into the tank) carries strong signals to the mixer with about 4 dB of gain. With pd high every
+current stops, and the held code and done survive, so the macro wakes on its calibration without a new search.
+
 ```
- rf_in ─Lg─ Cin ─┬─ M1 gate (lna_core)       vdd ─ Ld ∥ R_SH ∥ Cd ─┐
- (50 Ω port)     Ce    M2 drain ── rf_out ───────────────────────────┴─ 1 pF ─ mixer gate
-                 └─ M1 source ─ Ls ─ vss       M2 gate ◄─ vcg, or vss until done
- vref ─► replica ─ dp,dn,sp,sn ─► strongarm ─ cmp ─► mulra_cal ─ code[4:0], done ─┐
-            ▲ itail, rep_en          ▲ cmp_clk, itail_cmp                            │
-            └──────────────── bias_trim ◄────────────────────────────────────────────┘
+ rf_in ─Lg─ pad ─ Cin ─┬─ M1 gate (lna_core)     vdd ─ Ld ∥ R_SH ∥ Cd ─┐
+ (50 Ω port)  │         Ce    M2 drain ── rf_out ───────────────────────┴─ 1 pF ─ mixer gate
+              │         └─ M1 source ─ Ls ─ vss  M2 gate ◄─ vcg when core_on, else vss
+              └── S_BP ─ C_BP ─────────► rf_out   (bypass path, on with byp_on)
+ vref ─► replica ─ dp,dn,sp,sn ─► strongarm ─ cmp ─► mulra_cal ─ code[4:0], done, core_on, byp_on, bias_on
+            ▲ itail, rep_en          ▲ cmp_clk, itail_cmp       ▲ clk, rst_n, bypass, pd
+            └──────────────── bias_trim ◄── code, done, bias_on
                                └─► vbias (through R_G to the M1 gate), vcg
 ```
 
 The datasheet, doc/datasheet.rst, is the guide for the receiver designer: pins and levels, the calibration
-sequence, operating conditions, every row over the corners from the last CI run, and the main curves.
+sequence, the modes and their timing, operating conditions, every row over the corners from the last CI run, and
+the main curves.
+
+| pd | bypass | done | core_on | byp_on | bias_on | the macro |
+|---|---|---|---|---|---|---|
+| 1 | any | any | 0 | 0 | 0 | powered down; after done the code and done are held, a search under way restarts when pd falls |
+| 0 | 0 | 0 | 0 | 0 | 1 | calibrating, core off, no RF path |
+| 0 | 1 | 0 | 0 | 1 | 1 | calibrating, bypass path on |
+| 0 | 0 | 1 | 1 | 0 | 1 | amplifying |
+| 0 | 1 | 1 | 0 | 1 | 1 | bypass |
 
 ## Cells
 
 | cell | contents | view simulated |
 |---|---|---|
 | lna_core | M1 (16 instances of 8 um, L = 0.13 um, rfmode=1), cascode M2, Ce 0.546 pF | extracted from layout/lna_core.tcl, fingers of each instance merged |
-| lna_passives | Cin, R_G, R_SH, Cd, the switch on M2's gate and its 9.6 pF decoupling | schematic |
+| lna_passives | Cin, R_G with its bias end switched to vss in bypass, R_SH, Cd, the switch on M2's gate and its 9.6 pF decoupling, the bypass path S_BP and C_BP | schematic |
 | bias_trim | reference, 5-bit trim with its legs cascoded, cascoded pMOS mirrors, MB under MB2, vcg, half-unit leg, tails, power-down on bias_on | schematic |
 | replica_pair | two sides of eight instances, common-centroid with dummies, R_REP | extracted from layout/replica_pair.tcl, fingers of each instance merged, idle dummies left out |
-| replica_bias | tail mirror, common-mode loop, tap string and its decoupling, enables | schematic |
+| replica_bias | tail mirror, common-mode loop, tap string and its decoupling, enables that open the string and R_CM's feed with the replica off | schematic |
 | strongarm | StrongARM latch with two input pairs on their own tails, SR latch | schematic |
 
 Every leaf cell is typed out by cells/make_schematics.py, and spice/ joins them. The lumped inductors (Q of 10),
@@ -113,11 +127,11 @@ tone gain, the gm error, the supply power and the noise figure.
 | `make rules` | measures LU.b and the wide-metal spacing rules on both layouts with layout/rules.py |
 | `make sizing` | fits sg13_lv_nmos at tt and sizes the core (doc/sizing.rst) |
 | `make trim-range` | runs the trim search (ac bench) and the replica bench at the 40 combinations of process, passives, supply and temperature of signoff/trim_range.toml, two at once, logs in build/trim_range/ (doc/crossings.rst) |
-| `make crossings` | runs each block's shortest bench at the four crossings and the whole circuit at two (doc/crossings.rst) |
+| `make crossings` | runs each block's shortest bench, the bypass bench and the modes bench at the four crossings and the whole circuit at two (doc/crossings.rst) |
 | `make pictures` | redraws the layout pictures in doc/ |
 | `make logic-test` | runs the calibration logic's testbench around the sense path's model and the reset test in Icarus (doc/logic.rst) |
 | `make flow` | takes the calibration logic through the stock OpenROAD flow into build/flow and prints its slacks (doc/logic.rst) |
-| `make plots` | runs the RF and model benches at the four corners and the whole bench at tt, and draws the datasheet's curves into doc/plots/ (about 6 minutes) |
+| `make plots` | runs the RF and model benches at the four corners and the whole bench at tt, the bypass bench at the four corners and the modes bench at tt, and draws the datasheet's curves into doc/plots/ (about 10 minutes; `python3 doc/plots/make_plots.py modes` draws the modes' curves alone) |
 | `make model-sweeps` | runs the real-number model alone over the trim range and 1,000 seeded calibrations (doc/model.rst) |
 | `make model-params` | reruns the model bench at tt and copies its parameters to model/model_tt.params |
 | `make datasheet-table RUN="..."` | writes the datasheet's table of rows from the last sign-off run of signoff/mulra.toml |
