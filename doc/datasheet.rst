@@ -249,6 +249,17 @@ this datasheet's commit, and the sign-off run's table in `Performance`_ holds ev
      - 0.002
      - at most 5, 1 at tt
 
+The curves below were drawn by ``python3 doc/plots/make_plots.py modes`` from copies of the ac, sparam, bypass
+and modes benches with a frequency sweep or a waveform dump added: the gain and S11 against frequency in both
+modes at the four corners, and the gain of each tone window with the macro's supply current across the mode
+changes at tt.
+
+.. image:: plots/gain_modes.png
+
+.. image:: plots/s11_modes.png
+
+.. image:: plots/mode_changes.png
+
 Note that the bypass gain read by the modes bench 2.5 us after entering bypass (4.6 dB at tt) is about 0.6 dB
 above the bypass bench's figure from the operating point in bypass. The operating points of the two differ only
 in the cascode node between M1 and M2, which floats while both are off (15 mV against 69 mV at tt), and the
