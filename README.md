@@ -57,57 +57,54 @@ are described in doc/layout.rst and the sizing of the core in doc/sizing.rst.
 
 ## Results
 
-Every figure below was printed by `signoff sim CONFIG BENCH --corner CORNER`, one bench at one corner, or (the
-whole bench, the loop margins and the mismatch samples) by the CI run's `signoff run signoff/mulra.toml`, on the
-circuits of the commit that holds this table, with lna_core and replica_pair extracted from their layouts (the
-other cells are schematics with estimated wire loads). signoff prints these rows as met "on the schematic"
-because every bench also holds schematic cells; the run folders' cells.spice show lna_core "extracted by the
-project" and replica_pair "extracted by Magic". Each bench finds its own calibration code. The corners
-are those of the specification: tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C), fast (ff, 1.32 V, -40 C) and slow_cold
-(ss, 1.08 V, -40 C), with the passives at their own corners. The crossings are in doc/crossings.rst.
+Every figure below comes from the CI run of ff98f09 (`bash .ci/run` on a clean clone with an empty HOME,
+1073 s of wall time on 8 cores): the table of rows that `signoff run signoff/mulra.toml` left in
+build/signoff/mulra/spec/values.csv, and, for the whole bench, the run logs of that run. lna_core and
+replica_pair are simulated from their own extractions with the fingers of each drawn instance merged, the other
+cells as schematics with estimated wire loads. Each bench finds its own calibration code. The corners are those
+of the specification: tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C), fast (ff, 1.32 V, -40 C) and slow_cold (ss,
+1.08 V, -40 C), with the passives at their own corners. doc/datasheet_rows.rst holds every row of that run, and
+the crossings are in doc/crossings.rst.
 
-| Figure | Bench | tt | slow | fast | slow_cold | Limit |
-|---|---|---|---|---|---|---|
-| Calibrated code (trim search) | ac | 13 | 16 | 11 | 12 | 2 to 29 |
-| Core current I1 (mA) | ac | 5.03 | 4.88 | 5.29 | 3.84 | |
-| Gain, input pin to mixer gate (dB) | ac | 21.50 | 21.72 | 20.72 | 21.83 | at least 14 |
-| Noise figure at 2.44 GHz (dB) | noise | 1.87 | 2.44 | 1.37 | 1.68 | at most 3.5 |
-| Worst S11, 2.40 to 2.48 GHz (dB) | sparam | -28.0 | -19.5 | -18.0 | -19.2 | at most -8 |
-| Least Rollett K, 0.1 to 10 GHz | sparam | 11.9 | 10.7 | 13.2 | 9.5 | at least 1 |
-| Gamma_opt magnitude | sparam | 0.096 | 0.102 | 0.151 | 0.108 | plan 0.1 at tt |
-| NF - NFmin (dB) | sparam | 0.022 | 0.030 | 0.042 | 0.025 | plan 0.1 at tt |
-| Input resonance (GHz) | sparam | 2.455 | 2.355 | 2.566 | 2.346 | plan 2.44 +/- 0.02 at tt |
-| Tone gain after calibration (dB) | whole | 21.50 | 21.64 | 20.75 | 21.80 | at least 14 |
-| Cycles from reset to done | whole | 41.0 | 41.0 | 41.0 | 41.0 | at most 60 |
-| Held code, reference code | whole | 13, 13 | 15, 16 | 11, 11 | 12, 12 | within 1 LSB |
-| Core gm error against 4/(c R_REP) (%) | whole | -0.55 | -4.08 | -0.11 | -3.31 | within +/-10 (project row) |
-| Supply power after done (mW) | whole | 6.92 | 5.81 | 8.05 | 4.75 | at most 10 at tt |
-| Supply power during calibration (mW) | whole | 4.60 | 3.54 | 5.85 | 3.28 | at most 10 at tt (project row) |
-| Gm-error sigma, 30 samples (%) | whole | 4.32 | | | | at most 10 |
-| Model gain less transistor gain (dB) | model | -0.012 | +0.026 | -0.025 | +0.043 | magnitude at most 0.5 |
-| Comparator trip error (%) | comparator | -0.10 | -1.32 | +0.01 | -0.70 | within +/-3 (project row) |
-| Kickback at the decision (mV) | comparator | 0.08 | 0.10 | 0.07 | 0.09 | at most 1 (project row) |
-| Resolution of 0.1 mV (ns) | comparator | 10.9 | 15.0 | 8.3 | 14.8 | |
-| Large-signal factor c | replica | 0.972 | 0.977 | 0.969 | 0.962 | |
-| Drains' greatest offset from the taps (mV) | replica | 16.7 | 20.6 | 22.2 | 24.6 | at most 30 (project row) |
-| Common-mode loop phase margin (deg) | cm_loop | 75.2 | 78.4 | 73.0 | 76.2 | at least 45 (project row) |
-| IIP3 (dBm) | iip3 | -2.1 | | | | at least -10 (stretch, tt only) |
+The whole bench did not finish at slow_cold: it stalls near 0.8 V of its supply ramp and is cut at 5 minutes,
+so its rows have no slow_cold figure there and stand on the pending list (doc/failures.rst, "Whole bench stalls
+at -40 C during the supply ramp").
 
-The whole bench ramps the supply in 2 us: with a faster ramp it stalled at -40 C on the extracted core
-(doc/failures.rst). The gain spread over the four corners is 1.10 dB (stretch limit 2 dB). The 30 fixed-seed
-samples at tt give a gm-error sigma of 4.32% with held codes 10 to 17, against the specification's 10% and the
-plan's 6% (doc/mismatch.rst). M2's
-switched gate moves K and the noise figure a little against a gate held on vcg (K 18.2 against 21.4, NF 2.01
-against 2.10 dB at tt, from the sparam and noise benches and copies of them with the gate on an ideal copy of
-vcg, on the schematic core), well within the limits.
+| Figure | tt | slow | fast | slow_cold | Limit |
+|---|---|---|---|---|---|
+| Gain, input pin to mixer gate (dB) | 21.26 | 21.62 | 20.45 | 21.66 | at least 14 |
+| Noise figure at 2.44 GHz (dB) | 1.91 | 2.50 | 1.40 | 1.72 | at most 3.5 |
+| Worst S11, 2.40 to 2.48 GHz (dB) | -27.34 | -17.46 | -20.08 | -17.79 | at most -8 |
+| Least Rollett K, 0.1 to 10 GHz | 8.30 | 7.74 | 8.89 | 6.86 | at least 1 |
+| Cycles from reset to done (whole) | 44.0 | 44.0 | 44.0 | no run | at most 60 |
+| Tone gain after calibration (dB, whole) | 21.13 | 21.56 | 20.26 | no run | at least 14 |
+| Held code, code error (LSB, whole) | 13, 0 | 16, 0 | 10, 0 | no run | 2 to 29, at most 1 |
+| Core gm error against 4/(c R_REP) (%, whole) | -1.34 | -4.81 | -0.83 | no run | within +/-10 |
+| Supply power after done (mW) | 6.83 | | | | at most 10 at tt |
+| Supply power during calibration (mW) | 4.43 | | | | at most 10 at tt |
+| Gm-error sigma, 30 samples (%) | 3.73 | | | | at most 10 |
+| Model gain less transistor gain (dB) | 0.017 | 0.027 | 0.034 | 0.053 | at most 0.5 |
+| Model bypass gain less transistor (dB) | 0.103 | 0.126 | 0.059 | 0.144 | at most 0.5 |
+| Comparator trip error (%) | 0.124 | -0.229 | 0.078 | -0.330 | within +/-3 |
+| Kickback at the decision (mV) | 0.074 | 0.082 | 0.077 | 0.079 | at most 1 |
+| Drains' greatest offset from the taps (mV) | 10.6 | 11.6 | 13.9 | 16.5 | at most 30 |
+| Common-mode loop phase margin (deg) | 80.3 | 82.2 | 79.3 | 81.0 | at least 45 |
+| Bypass gain (dB) | 3.95 | 4.76 | 2.76 | 4.79 | 0 to 6 |
+| Worst bypass S11, 2.40 to 2.48 GHz (dB) | -18.70 | -12.41 | -15.78 | -12.87 | at most -10 |
+| Least Rollett K in bypass | 1.36 | 1.43 | 1.34 | 1.38 | at least 1 |
+| Bypass noise figure (dB) | 4.65 | 5.38 | 3.94 | 4.02 | at most 6 |
+| Bypass IIP3 (dBm) | 15.8 | 15.7 | 14.8 | 13.5 | at least 5, 10 at tt |
+| Into bypass, within 1 dB (us) | 0.1 | 0.25 | 0.1 | 0.1 | at most 0.5 |
+| Out of bypass, within 0.5 dB (us) | 1 | 1 | 0.5 | 1.5 | at most 2 |
+| Wake from power-down, within 0.5 dB (us) | 1 | 1 | 0.5 | 1 | at most 5 |
+| Supply power in bypass (mW) | 0.875 | | | | at most 1.5 at tt |
+| Supply current in power-down (uA) | 0.029 | 0.073 | 0.016 | 0.002 | at most 5, 1 at tt |
+| IIP3 (dBm) | -2.80 | | | | stretch, at least -10 at tt |
 
-The calibration logic passes its testbench around the sense path's model with no failure in 239 searches, pd
-and bypass moved in every cycle of the search included, and its reset test with no unknown output under each
-combination of pd and bypass (`signoff sim signoff/mulra.toml logic --corner tt`). Through the stock OpenROAD
-flow it routes with no violation, with setup slacks of 3.693 ns (slow) and 4.455 ns (fast), set by the 5 ns
-maximum delay from done to core_on, hold slacks of 0.293 ns (slow) and 0.124 ns (fast), and slacks of 4.456 ns
-(slow) and 4.778 ns (fast) on the 5 ns paths from bypass and pd to the mode outputs, under a 5% derate
-(`signoff sim signoff/mulra.toml flow --corner tt`). doc/logic.rst describes both.
+The gain spread over the four corners is 1.21 dB (stretch limit 2 dB). The calibration logic passes its
+testbench with no failure and its reset test with no unknown output, and through the stock OpenROAD flow it
+routes with no violation and no negative slack, the 5 ns limit from bypass and pd to the mode outputs included
+(doc/logic.rst).
 
 ## Commands
 
@@ -143,19 +140,23 @@ script on both layouts, signs off signoff/lna_core.toml, signoff/replica_pair.to
 signoff/crossings.toml, and then lists each bench run's simulation time. Only a last line of SIGNOFF PASS is
 signed off; SIGNOFF OPEN means that every failure stands on the pending list.
 
-In the CI run the whole bench took 88 to 107 s of ngspice analysis time on one thread at the four corners (98 to
-123 s a mismatch sample), over the 60 s aimed at in the plan, because the clock's edges set most of its time
-points, and the two-tone bench took 389 s at its reltol of 1e-6. `bash .ci/run` took 1573 s on 8 cores.
+CI prints the wall, user and system time of each step and each configuration, the analysis time of every
+bench's runs, and at the end the processor time of the whole run. In the CI run of ff98f09 on 8 cores the run
+used 87.6 minutes of user and 1.3 minutes of system time (89 minutes against the budget of 110), in 1073 s of
+wall time. signoff/mulra.toml took 81.7 minutes of processor time (spec 590 s and faults 357 s of wall time),
+signoff/crossings.toml 6.1, and the builds, tests and the two drawn cells under 1. The 34 whole runs took
+1723 s of ngspice analysis time, at most 59 s a run, and the slow_cold run was cut at 5 minutes. The bypass
+bench took 35 to 40 s a run, but 132 s at slow_cold, over the 90 s set for a new bench, and the modes bench
+50 to 52 s. The two-tone bench took 61 s, against 656 s before. The planted faults took 357 s of wall time,
+287 s of it the bypass fault's four bypass runs.
 
-Since that run the whole bench stops its clock after done, lets its step grow to 10 ns outside the clock's
-edges, and loads the circuit twice instead of 15 times, because the trim search, R_REP and c alter the copies'
-sources in place. The two-tone bench holds its step at the record's 12.5 ps. In runs of `signoff sim
-signoff/mulra.toml BENCH --corner CORNER --samples 0` made two at a time on this machine, the whole bench took
-40.4 s (tt), 47.7 s (slow), 50.0 s (fast) and 46.5 s (slow_cold) of ngspice analysis time, with the codes,
-done cycles, gains, gm errors and powers of the table above, and the two-tone bench took 41.8 s at tt
-(IIP3 -2.08 dBm) against 262.6 s before (-2.06 dBm). Started together at tt, the whole bench took 37.6 s of
-analysis time (48.3 s in all) against 61.3 s (82.7 s) for the bench before these changes, with the same code and
-done cycles. That is 61% of the time, short of the plan's half. CI has not yet been run on these benches.
+Started together at tt in runs of `signoff sim`, the whole bench took 37.6 s of analysis time against 61.3 s for
+the bench before the run-time changes, with the same code and done cycles: 61% of the time, short of the plan's
+half. Those changes are that the trim search, R_REP and c alter the copies' sources in place, so the circuit
+loads twice instead of 15 times, that the whole bench stops its clock after done and lets its step grow to
+10 ns outside the clock's edges, that the two-tone bench holds its step at the record's 12.5 ps, and that
+replica_pair is simulated from an extraction with the fingers of each instance merged and its idle dummies
+left out.
 
 ## Tools
 
