@@ -4,8 +4,8 @@ Mulra datasheet
 Mulra is a 2.44 GHz low-noise amplifier macro for the receive path of an SoC on IHP SG13G2. It is an
 inductively degenerated cascode of sg13_lv nMOS devices at 1.2 V, with a cap_cmim capacitor Ce across the gate
 and source of the input device, so that the noise match and the 50 ohm input match hold together at one bias
-current. It drives a mixer input directly and gives about 21 dB of voltage gain with a noise figure under
-2.5 dB at every corner.
+current. It drives a mixer input directly and gives about 21 dB of voltage gain with a noise figure of at most
+2.5 dB at every corner (2.50 dB at slow).
 
 The macro sets its own bias at start-up. A replica of the input device, scaled by four, senses gm against rppd
 loads while a 100 mV step is applied between its gates. A StrongARM comparator judges the replica's drain
