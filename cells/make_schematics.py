@@ -270,7 +270,7 @@ def bias_trim():
     sheet.mos("pmos", "M_ONP", "bias_off", "bias_on", "vdd", "1u", "0.13u", 1, "inverter")
     sheet.mos("nmos", "M_ONN", "bias_off", "bias_on", "vss", "0.5u", "0.13u", 1, "inverter")
     sheet.mos("nmos", "M_REFSW", "nres", "bias_on", "nref", "10u", "0.13u", 2,
-              "opens the reference branch; 2 mV at 20 uA, 0.3% of R_REF's drop")
+              "opens the reference branch; a few mV at the reference's 12 uA, under 1% of R_REF's drop")
     sheet.mos("nmos", "M_REFOFF", "nref", "bias_off", "vss", "1u", "0.13u", 1,
               "holds every nMOS leg, M_CB stack aside, and M_CN off")
     sheet.mos("pmos", "M_CBSW", "ncb", "bias_off", "vdd", "4u", "0.13u", 1,
