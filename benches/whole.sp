@@ -20,9 +20,7 @@ Mulra whole circuit: start-up, calibration, power, gm probe and 2.44 GHz tone
 * then takes femtosecond steps.
 .param t_ramp=2u t_rst=2.8u t_probe0=9.9u t_probe1=10.3u t_tone=10.32u
 
-* Supply, reference, clock and reset. The clock runs from 0.3 us: its first edges make the
-* co-simulated logic drive its mode outputs, which sit low until then, and a macro left in
-* power-down through the ramp took femtosecond steps at -40 C.
+* Supply, reference, clock and reset
 vdd vdd 0 pwl(0 0 {t_ramp} {vdd})
 vref_src vref_src 0 pwl(0 0 {t_ramp} 1.0)
 rref_src vref_src vref 100
