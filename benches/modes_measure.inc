@@ -37,7 +37,7 @@ print amplifying_gain_db bypass_mode_gain_db
 compose change_first values 1 6 11
 compose change_reference values 5 0 0
 compose change_tolerance values 1 0.5 0.5
-let settle_us = vector(3) - 1
+let settle_us = -1 * unitvec(3)
 let change = 0
 while change < 3
   let first = change_first[change]

@@ -533,3 +533,18 @@ Cause: not found. Which device forces the small steps near 0.8 V at -40 C is not
 
 Status: the bench keeps its ramp, which passes at tt, slow and fast, and the rows that read the whole bench
 stand on the pending list for slow_cold (whole_slow_cold).
+
+Mode-change settling read 0 us for a change that never settled
+--------------------------------------------------------------
+
+Seen: the modes bench's measure block, run on a known-answer deck (tests/cases/modes_measure_known.sp) in which
+the gain after the bypass falls never comes back within 0.5 dB of the amplifying gain, printed bypass_exit_us = 0
+where it must print no figure. A wake that never settled printed 1 us.
+
+Cause: the settling times started from ``vector(3) - 1``, which is -1, 0 and 1 in ngspice, because ``vector(n)``
+holds 0 to n - 1 and not zeros. Only the entry into bypass started at the -1 that means "never settled", so an
+exit or a wake that never came back would have passed its row.
+
+Fix: the times start from ``-1 * unitvec(3)``. The known-answer test now covers an exit and a wake that never
+settle, and both fail on the old line. The landed figures were not affected, because every change settled in
+its windows at every corner.

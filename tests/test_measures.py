@@ -196,6 +196,58 @@ def loop_cases():
     return results
 
 
+def modes_gain_line(gains):
+    """Piecewise-linear gain of the sixteen 25 ns windows, in dB."""
+    points = [f"0 {10 ** (gains[0] / 20):.6g}"]
+    for index, gain in enumerate(gains):
+        level = 10 ** (gain / 20)
+        points.append(f"{index * 25 + 1}n {level:.6g} {index * 25 + 23}n {level:.6g}")
+    return "vgain gain 0 pwl(" + " ".join(points) + ")"
+
+
+def modes_cases():
+    base = load_case("modes_measure_known.sp")
+    gains = [20, 10, 5.5, 4.6, 4.2, 4.0, 10, 15, 19.8, 20.3, 20.1, 19.0, 19.7, 20.2, 19.4, 20.0]
+    results = []
+
+    # Known answers: window gains, settling from each change, bypass power and pd current
+    print("mode-change measures")
+    results.append(check("window gains, settling, power and pd current", run_deck(base)[0], {
+        "amplifying_gain_db": 20, "bypass_mode_gain_db": 4, "bypass_enter_us": 0.5, "bypass_exit_us": 1.5,
+        "wake_us": 5, "bypass_power_mw": 0.96, "pd_current_ua": 0.5}, 0.002))
+
+    # Wake windows in the other order: the window out of band comes first
+    reordered = gains[:11] + [20.2, 19.4, 19.7, 19.9, 20.0]
+    text = re.sub(r"^vgain .*$", modes_gain_line(reordered), base, flags=re.M)
+    results.append(check("wake out of band early, settles from the third window", run_deck(text)[0],
+                         {"wake_us": 2, "bypass_enter_us": 0.5}, 0.002))
+
+    # Twice the bypass current, a tenth of the pd current
+    text = base.replace("100.1n 0.8m 200n 0.8m", "100.1n 1.6m 200n 1.6m").replace(
+        "250.1n 0.5u 350n 0.5u", "250.1n 0.05u 350n 0.05u")
+    results.append(check("twice the bypass current, a tenth of the pd current", run_deck(text)[0],
+                         {"bypass_power_mw": 1.92, "pd_current_ua": 0.05}, 0.002))
+
+    # An exit that never returns within 0.5 dB prints no figure
+    stuck = gains[:6] + [10, 15, 19.2, 19.3, 19.4] + gains[11:]
+    figures, log = run_deck(re.sub(r"^vgain .*$", modes_gain_line(stuck), base, flags=re.M))
+    ok = "bypass_exit_us" not in figures and "wake_us" in figures and "never back" in log
+    print(f"{'pass' if ok else 'FAIL'}  an exit that never settles prints no figure")
+    results.append(ok)
+
+    # A wake that never returns within 0.5 dB prints no figure either
+    stuck = gains[:11] + [19.0, 19.2, 19.3, 19.4, 19.4]
+    figures, log = run_deck(re.sub(r"^vgain .*$", modes_gain_line(stuck), base, flags=re.M))
+    ok = "wake_us" not in figures and "bypass_exit_us" in figures and "never back" in log
+    print(f"{'pass' if ok else 'FAIL'}  a wake that never settles prints no figure")
+    results.append(ok)
+
+    # No supply current: no power figures
+    results.append(fails_cleanly("a missing supply current fails the run",
+                                 base.replace("let sig_idd = i(vdd)", ""), "pd_current_ua"))
+    return results
+
+
 def main():
     base = load_case("whole_measure_known.sp")
     results = []
@@ -241,6 +293,7 @@ def main():
     results += comparator_cases()
     results += replica_cases()
     results += loop_cases()
+    results += modes_cases()
 
     passed = sum(1 for result in results if result)
     print(f"measures: {passed} passed, {len(results) - passed} failed")
