@@ -16,7 +16,7 @@ export PDK := ihp-sg13g2
 	trim-range
 .NOTPARALLEL:
 
-all: netlists logic
+all: netlists logic layout extract-own
 
 netlists: $(CELLS:%=$(NETLIST_DIR)/%.spice)
 
@@ -46,7 +46,7 @@ flow:
 	bash flow/run.sh
 
 # The whole circuit and the noise bench at tt: code, done cycles, gain, gm error, power, noise figure
-run: all layout extract-own
+run: all
 	signoff sim signoff/mulra.toml whole noise --corner tt --samples 0
 
 # Check that the committed schematics are the writer's output
@@ -104,14 +104,15 @@ pictures: layout
 
 # Datasheet curves from signoff runs of the RF, bypass and model benches at four corners and the whole and
 # modes benches at tt. The script takes rf, calibration, model or modes to make some of them.
-plots: all layout extract-own
+plots: all
 	python3 doc/plots/make_plots.py
 
 # Each step prints its wall, user and system time
 TIMED := bash tests/timed.sh
 
 test:
-	@$(TIMED) build $(MAKE) --no-print-directory all layout extract-own schematics-check
+	@$(TIMED) reference bash tests/reference_time.sh
+	@$(TIMED) build $(MAKE) --no-print-directory all schematics-check
 	@echo "open items (signoff/pending):"; cat signoff/pending
 	@$(TIMED) tests sh -c 'set -e; \
 	  python3 tests/test_measures.py; python3 tests/test_model.py; python3 tests/test_sizing.py; \
@@ -127,7 +128,7 @@ test:
 # Shortest bench of each block at the four crossings, and the whole circuit at the first two.
 # Each bench runs its corners in turn, beside the other benches; logs in build/crossings/.
 CROSSINGS := ff_hot_low ss_cold_high ff_high_r ss_low_r
-crossings: all layout extract-own
+crossings: all
 	@mkdir -p build/crossings
 	@for bench in ac replica comparator cm_loop bypass modes; do \
 	  ( for corner in $(CROSSINGS); do \
@@ -140,15 +141,15 @@ crossings: all layout extract-own
 
 # Trim search and replica at every combination of process, passives, supply and temperature,
 # two runs at once; logs in build/trim_range/. CI does not run it.
-trim-range: all layout extract-own
+trim-range: all
 	bash benches/trim_range.sh
 
 # The gm_sigma samples at tt with mismatch on one block at a time, in copies under build/mismatch/
-mismatch-breakdown: all layout extract-own
+mismatch-breakdown: all
 	bash benches/mismatch_breakdown.sh
 
 # Model parameters from the model bench at tt, committed as model/model_tt.params
-model-params: all layout extract-own
+model-params: all
 	signoff sim signoff/mulra.toml model --corner tt --samples 0
 	cp build/signoff/mulra.sim.model/spec/model/tt/model.params model/model_tt.params
 
