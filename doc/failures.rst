@@ -546,5 +546,6 @@ holds 0 to n - 1 and not zeros. Only the entry into bypass started at the -1 tha
 exit or a wake that never came back would have passed its row.
 
 Fix: the times start from ``-1 * unitvec(3)``. The known-answer test now covers an exit and a wake that never
-settle, and both fail on the old line. The landed figures were not affected, because every change settled in
-its windows at every corner.
+settle, and both fail on the old line. On the landed circuit every change had settled in its windows: the modes
+runs at tt and slow_cold made for this note (`signoff sim signoff/mulra.toml modes`) read the exit 1 and 1.5 us
+after the bypass fell and the wake 1 us after pd fell, each from a window inside its tolerance.
