@@ -179,7 +179,7 @@ def bias_trim():
 
     # reference
     sheet.column(0)
-    sheet.res("R_REF", "vref", "nres", "1e-6", R_REF_L,
+    sheet.res("R_REF", "nres", "nref", "1e-6", R_REF_L,
               "R_REF: about 12 uA at tt, a unit of 1.2 uA, so that the 40 combinations of process, passives, "
               "supply and temperature hold codes of about 7 to 23")
     sheet.mos("nmos", "M_REF", "nref", "nref", "vss", "20u", "2u", 10,
@@ -269,8 +269,10 @@ def bias_trim():
     sheet.column(4800)
     sheet.mos("pmos", "M_ONP", "bias_off", "bias_on", "vdd", "1u", "0.13u", 1, "inverter")
     sheet.mos("nmos", "M_ONN", "bias_off", "bias_on", "vss", "0.5u", "0.13u", 1, "inverter")
-    sheet.mos("nmos", "M_REFSW", "nres", "bias_on", "nref", "10u", "0.13u", 2,
-              "opens the reference branch; a few mV at the reference's 12 uA, under 1% of R_REF's drop")
+    sheet.mos("pmos", "M_REFSW", "nres", "bias_off", "vref", "12u", "0.13u", 2,
+              "opens the reference branch at vref, so vref carries nothing in power-down; with its gate at "
+              "vss it keeps all of vref as drive at 1.08 V and -40 C, about 0.5% of R_REF",
+              b="vdd")
     sheet.mos("nmos", "M_REFOFF", "nref", "bias_off", "vss", "1u", "0.13u", 1,
               "holds every nMOS leg, M_CB stack aside, and M_CN off")
     sheet.mos("pmos", "M_CBSW", "ncb", "bias_off", "vdd", "4u", "0.13u", 1,
@@ -396,6 +398,9 @@ def strongarm():
     sheet.mos("nmos", "MTAIL_B", "tail_b", "itail_cmp", "sw_b", "24u", "4u", 4,
               "equal to MTAIL_A so the two pair gains track")
     sheet.mos("nmos", "MSW_B", "sw_b", "clk", "vss", "4u", "0.13u", 1, "equal to MSW_A")
+    sheet.mos("pmos", "MEQ", "tail_a", "clk", "tail_b", "2u", "0.13u", 1,
+              "equalises the tails while clk is low, so each decision starts alike after power-down or "
+              "reset; tails held at vss instead would draw 0.1 mA an input device from the precharged x and y")
 
     # pair A on the replica drains, pair B on the taps, crossed so the latch sees (dp - dn) - (sp - sn)
     sheet.column(800)
