@@ -2,7 +2,7 @@
 
 * The bench sets the vectors sig_* and the variables below before this block runs:
 * power_from, power_to, code_at, probe_from, probe_to, tone_from, tone_to, clock_period,
-* reference_code, reference_rrep, c_large.
+* reference_code, reference_rrep, c_large, ramp_end, bias_final_at.
 .control
 
 * Supply and logic threshold
@@ -61,4 +61,15 @@ meas tran pin_pp pp sig_pin from=$tone_from to=$tone_to
 meas tran gate_pp pp sig_gate from=$tone_from to=$tone_to
 let rf_gain_db = 20*log10(gate_pp/pin_pp)
 echo "rf_gain_db = $&rf_gain_db"
+
+* Bias start-up: from the ramp's end until vbias and vcg stay within 1% of their
+* values at bias_final_at, just before the reset's release on code 10000
+meas tran vbias_final find sig_vbias at=$bias_final_at
+meas tran vcg_final find sig_vcg at=$bias_final_at
+let vbias_error = abs(sig_vbias - vbias_final)/vbias_final
+let vcg_error = abs(sig_vcg - vcg_final)/vcg_final
+meas tran vbias_settled when vbias_error=0.01 cross=last from=0 to=$bias_final_at
+meas tran vcg_settled when vcg_error=0.01 cross=last from=0 to=$bias_final_at
+let bias_startup_us = max(0, 1e6*(max(vbias_settled, vcg_settled) - $ramp_end))
+echo "bias_startup_us = $&bias_startup_us"
 .endc

@@ -53,6 +53,27 @@ def fails_cleanly(name, text, figure):
     return ok
 
 
+def bias_startup_cases(base):
+    results = []
+
+    # Known answers: the later of the two signals to stay within 1%, from the ramp's end
+    print("bias start-up measure")
+    slow_vcg = base.replace("vcg vcg 0 pwl(0 0 2u 1.0 2.2u 1.1)", "vcg vcg 0 pwl(0 0 2u 1.0 2.7u 1.1)")
+    results.append(check("vcg the later, 0.623 us", run_deck(slow_vcg)[0], {"bias_startup_us": 0.623}, 0.001))
+    overshoot = base.replace("vbias vbias 0 pwl(0 0 2u 0.6 2.5u 0.7)",
+                             "vbias vbias 0 pwl(0 0 2u 0.6 2.3u 0.75 2.6u 0.7)")
+    results.append(check("vbias overshoots and returns, 0.558 us", run_deck(overshoot)[0],
+                         {"bias_startup_us": 0.558}, 0.001))
+    early = base.replace("vbias vbias 0 pwl(0 0 2u 0.6 2.5u 0.7)", "vbias vbias 0 pwl(0 0 1.5u 0.7)").replace(
+        "vcg vcg 0 pwl(0 0 2u 1.0 2.2u 1.1)", "vcg vcg 0 pwl(0 0 1.5u 1.1)")
+    results.append(check("both settled before the ramp's end, 0", run_deck(early)[0], {"bias_startup_us": 0}, 0.001))
+
+    # No vcg: no figure
+    missing = base.replace("let sig_vcg = v(vcg)", "")
+    results.append(fails_cleanly("missing vcg fails the run", missing, "bias_startup_us"))
+    return results
+
+
 def noise_cases():
     base = load_case("noise_measure_known.sp")
     results = []
@@ -205,7 +226,7 @@ def main():
     figures, _ = run_deck(base)
     results.append(check("whole figures, known signals", figures, {
         "done_cycles": 43, "code": 22, "code_error_lsb": 1, "power_mw": 6,
-        "gm1_ms": 40, "gm_error_pct": -5, "rf_gain_db": 20}))
+        "gm1_ms": 40, "gm_error_pct": -5, "rf_gain_db": 20, "bias_startup_us": 0.465}))
 
     # Reverse the code bits and the reference
     reversed_bits = base
@@ -235,6 +256,7 @@ def main():
     print(f"{'pass' if ok else 'FAIL'}  probe with no current gives no gm")
     results.append(ok)
 
+    results += bias_startup_cases(base)
     results += noise_cases()
     results += iip3_cases()
     results += sparam_cases()

@@ -4,6 +4,8 @@ Whole-circuit figures against signals with known answers
 * Code bits 1,0,1,1,0 (MSB first): code 22. Supply 1.2 V and 5 mA drawn: 6 mW.
 * Probe: 2 mV at 10 MHz across a 25 ohm conductance: gm 40 mS.
 * Tone: pin 3 mV peak, gate 30 mV peak: 20 dB.
+* Bias: vbias within 1% of 0.7 V from 2.465 us, vcg within 1% of 1.1 V from 2.178 us,
+* and the ramp ends at 2 us: 0.465 us.
 vdd vdd 0 1.2
 iload vdd 0 5m
 vrst rst 0 pwl(0 0 1u 0 1.001u 1.2)
@@ -17,6 +19,8 @@ vprobe vgs 0 sin(0.6 2m 10meg 7u)
 rprobe vgs 0 25
 vpin pin 0 sin(0 3m 2.44g 8u)
 vgate gate 0 sin(0.55 30m 2.44g 8u 0 180)
+vbias vbias 0 pwl(0 0 2u 0.6 2.5u 0.7)
+vcg vcg 0 pwl(0 0 2u 1.0 2.2u 1.1)
 
 .control
 tran 2n 8.2u 0 20p
@@ -33,6 +37,8 @@ let sig_vgs = v(vgs)
 let sig_ids = -i(vprobe) - 0.6/25
 let sig_pin = v(pin)
 let sig_gate = v(gate)
+let sig_vbias = v(vbias)
+let sig_vcg = v(vcg)
 set power_from = 6u
 set power_to = 7u
 set code_at = 6.5u
@@ -41,6 +47,8 @@ set probe_to = 7.45u
 set tone_from = 8.1u
 set tone_to = 8.2u
 set clock_period = 100n
+set ramp_end = 2u
+set bias_final_at = 2.79u
 set reference_code = 21
 set reference_rrep = 100
 set c_large = 0.95
