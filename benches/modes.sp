@@ -80,7 +80,7 @@ alterparam mode_code = $trim_code
 alterparam reference_copies = 0
 reset
 
-save v(rf_in) v(mix_gate) i(vdd) v(vdd)
+save v(rf_in) v(mix_gate) i(vdd) v(vdd) i(vref_src)
 tran 1n 15.02u 0 5n
 
 * Signals, windows and supply intervals for the figures
@@ -88,6 +88,7 @@ let sig_in = v(rf_in)
 let sig_out = v(mix_gate)
 let sig_idd = i(vdd)
 let sig_vdd = v(vdd)
+let sig_iref = i(vref_src)
 compose window_start values 0.6u 1.1u 1.25u 1.5u 2u 3.5u 4.5u 5u 5.5u 6u 7.5u 10.5u 11u 12u 13u 15u
 compose window_delay values 0 0.1 0.25 0.5 1 2.5 0.5 1 1.5 2 3.5 0.5 1 2 3 5
 set bypass_from = 2.1u

@@ -1,7 +1,7 @@
 * Mode-change figures from tone windows and supply current
 
 * The bench sets the vectors sig_in (input pin), sig_out (mixer gate), sig_idd (supply
-* current) and sig_vdd, and window_start and window_delay (16 tone windows: 0 amplifying,
+* current), sig_vdd and sig_iref (the reference's current), and window_start and window_delay (16 tone windows: 0 amplifying,
 * 1 to 5 after the bypass rises with 5 its reference, 6 to 10 after it falls, 11 to 15 after
 * the wake, each delay in us from its change), and the variables bypass_from, bypass_to,
 * pd_from and pd_to, before this block.
@@ -77,11 +77,16 @@ else
   echo gain never back within 0.5 dB after the wake
 end
 
-* Supply power in bypass and current in power-down, positive
+* Supply power in bypass, positive
 meas tran vsupply avg sig_vdd from=$bypass_from to=$bypass_to
 meas tran bypass_current avg sig_idd from=$bypass_from to=$bypass_to
-meas tran pd_current avg sig_idd from=$pd_from to=$pd_to
 let bypass_power_mw = -bypass_current * vsupply * 1e3
-let pd_current_ua = -pd_current * 1e6
-print bypass_power_mw pd_current_ua
+print bypass_power_mw
+
+* Current in power-down from the supply and the reference together, positive
+meas tran pd_supply avg sig_idd from=$pd_from to=$pd_to
+meas tran pd_reference avg sig_iref from=$pd_from to=$pd_to
+let pd_reference_ua = -pd_reference * 1e6
+let pd_current_ua = -(pd_supply + pd_reference) * 1e6
+print pd_reference_ua pd_current_ua
 .endc
