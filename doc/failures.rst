@@ -533,3 +533,51 @@ Cause: not found. Which device forces the small steps near 0.8 V at -40 C is not
 
 Status: the bench keeps its ramp, which passes at tt, slow and fast, and the rows that read the whole bench
 stand on the pending list for slow_cold (whole_slow_cold).
+
+Late bias start in the supply ramp at -40 C
+-------------------------------------------
+
+Seen: at ss and -40 C the bias came up late in every supply ramp. The bias power-down bench at slow_cold, whose
+1 us ramp raises bias_on with the supply, read vbias within 1% of its final value 1.18 us and vcg 1.38 us after
+the start of the ramp (`signoff sim signoff/mulra.toml bias_pd --corner slow_cold --samples 0` on the commit
+before the fix).
+
+Cause: M_REFSW, the nMOS that opened the reference branch, sat between R_REF and the diode M_REF with its gate on
+bias_on. Its drive was the supply less the diode's voltage and its own threshold, which at ss and -40 C leaves
+almost nothing until late in the ramp, and at 1.08 V its drop added to R_REF.
+
+Fix: M_REFSW is now a pMOS at vref's end, gated by bias_off as the tap string's M_TTOP is, and R_REF runs from
+it to the diode. Its gate sits at vss, so all of vref drives it at any supply. It adds about 0.5% to R_REF, and
+in power-down vref carries no current. Note that a switch at the diode's ground end cannot open the branch:
+with M_REFOFF holding nref low, vref would drive about 15 uA through R_REF, and without M_REFOFF the floating
+diode would turn M_CN on. The same bias power-down run then read 1.10 us for vbias and 1.29 us for vcg, and
+its power-down current, vdd's and vref's, stayed under 1 nA. The whole bench now prints bias_startup_us, the
+time from the ramp's end until vbias and vcg stay within 1% of their values 10 ns before the reset's release
+(row bias_startup, at most 0.8 us), and the modes bench adds vref's current to pd_current_ua. At tt the whole
+bench read 0 us, both being within 1% before the ramp's end (`signoff sim signoff/mulra.toml whole --corner tt
+--samples 0`). Its slow_cold run still stalls, as "Whole bench stalls at -40 C during the supply ramp" describes.
+
+Wrong first decision after power-down
+-------------------------------------
+
+Seen: the first-decision bench, in which the comparator idles for 2 us at the power-down levels (drains at vdd,
+taps at 0 V) and then decides once with 5 mV of overdrive each way, read first_decision_right = 0 at tt and
+slow_cold: both decisions came out low. At slow_cold the tails sat at 1.09 V (tail_a) and 0.65 V (tail_b) at
+the strobe. The restart bench, with pd high for 0.3 us in the first bit of the search, held code 16 against the
+trim search's 13 at tt (`signoff sim signoff/mulra.toml first_decision --corner slow_cold --samples 0` and
+`signoff sim signoff/mulra.toml restart --corner tt --samples 0` on the circuit before the fix).
+
+Cause: the StrongARM's two tails floated while the clock was low. In power-down the drain pair's gates sit near
+vdd and charge tail_a close to the supply, while the tap pair's gates sit at 0 V and leave tail_b low. When the
+levels return, the tap pair starts with the larger overdrive and conducts first, so the first decision goes its
+way whatever the inputs. The wrong first decision of the operating-point start in "Whole bench stalls at -40 C
+during the supply ramp" fits the same cause.
+
+Fix: MEQ, a pMOS between tail_a and tail_b with its gate on clk, equalises the tails while the clock is low and
+is off during the decision. The tails are not pulled to vss instead, because with x and y precharged each input
+device would then draw about 0.1 mA for as long as the clock stays low, in power-down and after done. With MEQ
+the tails start equal, both decisions are right at all four corners, and the restart bench holds the trim
+search's code at tt, slow and fast (13, 16 and 10), with done 45 cycles after pd falls. The comparator bench read
+a trip error of -0.03% and 0.074 mV of kickback at tt, and +0.02% and 0.079 mV at slow_cold. The planted fault
+tests/faults/comparator_equaliser_nmos.patch types MEQ as an nMOS, and first_decision_right catches it at slow
+and slow_cold.
