@@ -6,8 +6,8 @@ StrongARM first decision after an idle at the power-down levels
 
 * Timeline (us): idle at the power-down levels from an operating point to 2, then the bias
 * and the replica's levels return together, as when pd falls, and one strobe at 2.8 for
-* 100 ns, eight clock cycles later, as the logic's restarted search gives it
-.param t_wake=2u t_strobe=2.8u t_end=3.05u
+* 100 ns, eight clock cycles later, as the logic's restarted search gives it; the end at 3.05
+.param t_wake=2u t_strobe=2.8u
 .param overdrive=5m
 .param drain_mid=0.82 tap_high=0.87 tap_low=0.77
 
