@@ -1,10 +1,10 @@
 * Mode-change figures from tone windows and supply current
 
 * The bench sets the vectors sig_in (input pin), sig_out (mixer gate), sig_idd (supply
-* current), sig_vdd and sig_iref (the reference's current), and window_start and window_delay (16 tone windows: 0 amplifying,
-* 1 to 5 after the bypass rises with 5 its reference, 6 to 10 after it falls, 11 to 15 after
-* the wake, each delay in us from its change), and the variables bypass_from, bypass_to,
-* pd_from and pd_to, before this block.
+* current), sig_vdd and sig_iref (the reference's current), and window_start and
+* window_delay (16 tone windows: 0 amplifying, 1 to 5 after the bypass rises with 5 its
+* reference, 6 to 10 after it falls, 11 to 15 after the wake, each delay in us from its
+* change), and the variables bypass_from, bypass_to, pd_from and pd_to, before this block.
 .control
 let tone_hz = 2.44e9
 let omega = 2 * pi * tone_hz

@@ -235,7 +235,7 @@ def modes_cases():
     print("mode-change measures")
     results.append(check("window gains, settling, power and pd current", run_deck(base)[0], {
         "amplifying_gain_db": 20, "bypass_mode_gain_db": 4, "bypass_enter_us": 0.5, "bypass_exit_us": 1.5,
-        "wake_us": 5, "bypass_power_mw": 0.96, "pd_current_ua": 0.5}, 0.002))
+        "wake_us": 5, "bypass_power_mw": 0.96, "pd_reference_ua": 0.3, "pd_current_ua": 0.8}, 0.002))
 
     # Wake windows in the other order: the window out of band comes first
     reordered = gains[:11] + [20.2, 19.4, 19.7, 19.9, 20.0]
@@ -243,11 +243,13 @@ def modes_cases():
     results.append(check("wake out of band early, settles from the third window", run_deck(text)[0],
                          {"wake_us": 2, "bypass_enter_us": 0.5}, 0.002))
 
-    # Twice the bypass current, a tenth of the pd current
+    # Twice the bypass current, a tenth of the supply's pd current, the reference's alone
     text = base.replace("100.1n 0.8m 200n 0.8m", "100.1n 1.6m 200n 1.6m").replace(
         "250.1n 0.5u 350n 0.5u", "250.1n 0.05u 350n 0.05u")
-    results.append(check("twice the bypass current, a tenth of the pd current", run_deck(text)[0],
-                         {"bypass_power_mw": 1.92, "pd_current_ua": 0.05}, 0.002))
+    results.append(check("twice the bypass current, a tenth of the supply's pd current", run_deck(text)[0],
+                         {"bypass_power_mw": 1.92, "pd_current_ua": 0.35}, 0.002))
+    text = base.replace("250.1n 0.5u 350n 0.5u", "250.1n 0 350n 0")
+    results.append(check("the reference's pd current alone", run_deck(text)[0], {"pd_current_ua": 0.3}, 0.002))
 
     # An exit that never returns within 0.5 dB prints no figure
     stuck = gains[:6] + [10, 15, 19.2, 19.3, 19.4] + gains[11:]
@@ -266,6 +268,10 @@ def modes_cases():
     # No supply current: no power figures
     results.append(fails_cleanly("a missing supply current fails the run",
                                  base.replace("let sig_idd = i(vdd)", ""), "pd_current_ua"))
+
+    # No reference current: no pd current
+    results.append(fails_cleanly("a missing reference current fails the run",
+                                 base.replace("let sig_iref = i(vref)", ""), "pd_current_ua"))
     return results
 
 
