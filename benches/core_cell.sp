@@ -2,7 +2,8 @@ lna_core alone: gm of M1 under its cascode at the core current
 vdd vdd 0 {vdd}
 vout out 0 {vdd}
 vgate gate 0 0.6
-xcore gate 0 vdd out 0 lna_core
+* core_n low, so M_HOLD is off
+xcore gate 0 vdd out 0 0 lna_core
 
 .control
 * sweep the gate with out and cas_gate on the supply

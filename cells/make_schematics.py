@@ -99,7 +99,7 @@ class Sheet:
 
 
 def lna_core():
-    sheet = Sheet("lna_core", ["gate", "src", "cas_gate", "out", "vss"])
+    sheet = Sheet("lna_core", ["gate", "src", "cas_gate", "out", "core_n", "vss"])
 
     # input device M1, 16 instances
     sheet.column(0)
@@ -114,6 +114,12 @@ def lna_core():
         sheet.rfmos(f"M2{suffix}", "out", "cas_gate", "cascode", "64u", "0.13u", 32,
                     "M2 quarter: twice M1, so M1's gds takes about 4% of the current at the cascode node")
 
+    # cascode node held on M1's source while the core is off
+    sheet.mos("nmos", "M_HOLD", "cascode", "core_n", "src", "1u", "0.13u", 1,
+              "on while core_on is low: a floating cascode node under M2's NQS model (rfmode=1) stalls "
+              "the transient at ss, -40 C; 1 um is the narrowest strip that meets the Metal1 and Metal2 "
+              "area rules, a few fF on a node of 0.6 pF")
+
     # Ce across gate and source
     sheet.column(1600)
     sheet.cap("Ce", "gate", "src", "19.03u", "19.03u",
@@ -124,7 +130,7 @@ def lna_core():
 
 def lna_passives():
     sheet = Sheet("lna_passives", ["in", "gate", "out", "cas_gate", "vbias", "vcg", "core_on", "byp_on",
-                                   "vdd", "vss"])
+                                   "core_n", "vdd", "vss"])
 
     # input DC block and gate bias
     sheet.column(0)

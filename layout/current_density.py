@@ -34,6 +34,9 @@ M1_FINGERS = 64
 M2_FINGERS = 128
 SIDE_FINGERS = 16
 
+# Widest finger taken for M_HOLD rather than M1 or M2 (um)
+HOLD_MAX_UM = 1.5
+
 # Reach from a strip's Metal1 to the gates beside it (um)
 GATE_REACH = 0.15
 
@@ -308,7 +311,9 @@ def trunk_and_straps(metal, pin, taps, total):
 def check_lna_core(cell):
     report = Report("lna_core")
     regions = cell.regions
-    fingers = gates(cell)
+
+    # Leave out M_HOLD, whose 1 um finger carries only leakage and the cascode node's charge
+    fingers = gates(cell).with_bbox_height(round(HOLD_MAX_UM / cell.dbu), None, False)
 
     # Find the three nets from the src and out ports
     tab, src_pin = cell.port("src")

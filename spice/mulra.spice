@@ -6,8 +6,8 @@
 * loading the pad, for resonance at 2.44 GHz.
 .subckt mulra_rf rf_in rf_out vbias vcg core_on byp_on vdd vss
 xlg rf_in gate_in inductor_q10 lval=5.36n
-xpassives gate_in gate rf_out cas_gate vbias vcg core_on byp_on vdd vss lna_passives
-xcore gate src cas_gate rf_out vss lna_core
+xpassives gate_in gate rf_out cas_gate vbias vcg core_on byp_on core_n vdd vss lna_passives
+xcore gate src cas_gate rf_out core_n vss lna_core
 xls src vss inductor_q10 lval=0.978n
 xld vdd rf_out inductor_q10 lval=4.55n
 
@@ -16,6 +16,7 @@ cw_gate gate vss 10f
 cw_src src vss 10f
 cw_out rf_out vss 20f
 cw_cas_gate cas_gate vss 10f
+cw_core_n core_n vss 10f
 .ends mulra_rf
 
 * Whole macro: RF path, bias and trim, replica and comparator
