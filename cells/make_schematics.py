@@ -115,10 +115,10 @@ def lna_core():
                     "M2 quarter: twice M1, so M1's gds takes about 4% of the current at the cascode node")
 
     # cascode node held on M1's source while the core is off
-    sheet.mos("nmos", "M_HOLD", "cascode", "core_n", "src", "1u", "0.13u", 1,
+    sheet.mos("nmos", "M_HOLD", "cascode", "core_n", "src", "1u", "2u", 1,
               "on while core_on is low: a floating cascode node under M2's NQS model (rfmode=1) stalls "
-              "the transient at ss, -40 C; 1 um is the narrowest strip that meets the Metal1 and Metal2 "
-              "area rules, a few fF on a node of 0.6 pF")
+              "the transient at ss, -40 C; long, because its resistance loads the tank through M2 in "
+              "bypass (0.04 dB of bypass gain at tt, against 0.36 dB at L = 0.13 um)")
 
     # Ce across gate and source
     sheet.column(1600)

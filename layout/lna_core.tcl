@@ -210,19 +210,22 @@ pin gate metal2 $frame_x [expr {[dict get $m1_frame frame_y1] + 0.5}] $stair_x2 
 # M_HOLD beside M1's first row, its left strip on the row's source strap and its right strip on
 # the drain strap. The generator puts D on the left, which LVS does not mind.
 set hold_w 1.0
+set hold_l 2.0
 set m1_row [lindex $m1_rows 0]
 set source_band [dict get $m1_row source]
 set drain_band [dict get $m1_row drain]
-set hold_x [expr {$m1_end + 2.22}]
-set hold_y [expr {([lindex $source_band 0] + [lindex $source_band 1]) / 2}]
-set hold_half_w [expr {($pitch + $width_margin) / 2}]
+set hold_pitch [expr {$hold_l + 0.38}]
+set hold_half_w [expr {($hold_pitch + $width_margin) / 2}]
 set hold_half_h [expr {($hold_w + $height_margin) / 2}]
+set hold_x [expr {$m1_end + 1.3 + $hold_half_w}]
+set hold_y [expr {([lindex $source_band 0] + [lindex $source_band 1]) / 2}]
 box [expr {$hold_x - $hold_half_w}] [expr {$hold_y - $hold_half_h}] [expr {$hold_x - $hold_half_w}] [expr {$hold_y - $hold_half_h}]
-magic::gencell sg13g2::sg13_lv_nmos M_HOLD w $hold_w l $length nf 1 guard 1 topc 1 botc 1 conn_gates 1 full_metal 1
+magic::gencell sg13g2::sg13_lv_nmos M_HOLD w $hold_w l $hold_l nf 1 guard 1 topc 1 botc 1 conn_gates 1 full_metal 1 \
+    viasrc 80 viadrn 80
 
 # Join its strips to M1's straps
-set hold_src [expr {$hold_x - 0.255}]
-set hold_cas [expr {$hold_x + 0.255}]
+set hold_src [expr {$hold_x - $hold_pitch / 2}]
+set hold_cas [expr {$hold_x + $hold_pitch / 2}]
 set strap_end [expr {$m1_end - $m1_cell_w + $strip_x0 + $m1_fingers * $pitch + $strip_w}]
 foreach strip [list $hold_src $hold_cas] {
     rect via2 [expr {$strip - 0.1}] [expr {$hold_y - 0.3}] [expr {$strip + 0.1}] [expr {$hold_y + 0.3}]
@@ -232,7 +235,7 @@ rect metal3 [expr {$hold_cas - 0.1}] [expr {$hold_y - 0.35}] [expr {$hold_cas + 
 rect metal3 $strap_end [lindex $drain_band 0] [expr {$hold_cas + 0.1}] [lindex $drain_band 1]
 
 # Tie its guard ring to M1's on Metal1
-rect metal1 [expr {$m1_end - 0.08}] [expr {$hold_y - 0.6}] [expr {$hold_x - 0.75}] [expr {$hold_y - 0.4}]
+rect metal1 [expr {$m1_end - 0.08}] [expr {$hold_y - 0.6}] [expr {$hold_x - $hold_half_w}] [expr {$hold_y - 0.4}]
 
 # Widen the lower gate bar downwards to the Metal2 area rule
 rect metal2 [expr {$hold_x - 0.285}] [expr {$hold_y - $hold_w / 2 - 0.5}] [expr {$hold_x + 0.285}] [expr {$hold_y - $hold_w / 2 - 0.3}]
