@@ -73,10 +73,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata curve.txt sig_vdd sig_idd sig_rst sig_done sig_code4 sig_code3 sig_code2 sig_code1 sig_code0
 """,
-    # The bench's IIP3 transient drops the trim search's copies, which its sp, ac and noise
-    # analyses had, so put them back before sweeping either stage.
     "bypass": f"""
-alterparam reference_copies = 1
 alterparam stage = 1
 reset
 op
