@@ -1,7 +1,7 @@
 Drawn cells
 ===========
 
-Two leaf cells are drawn: lna_core (M1, M2 and Ce) and replica_pair (the two replica sides and R_REP). Each is
+Two leaf cells are drawn: lna_core (M1, M2, Ce and M_HOLD) and replica_pair (the two replica sides and R_REP). Each is
 typed out by a short Magic Tcl script in layout/ that places the kit's own device generators
 (sg13g2::sg13_lv_nmos, cap_cmim and rppd) and paints the straps between them. The device sizes sit in a few
 variables at the top of each script, so a resized core is redrawn by changing them. You build both GDS files
@@ -27,6 +27,15 @@ between the cascode node (M1 drains up to M2 sources) and the sources (down to a
 output trunks stand on the source tracks and on every track beyond M1's ends, joined by a 3 um Metal4 bar
 along the top edge. The tab is part of Ce's bottom plate, so Ce's src side has no strap of its own. Ce's top
 plate reaches the gate frame through a 4 um TopMetal1 strap and a via staircase beside the M1 rows.
+
+M_HOLD, the nMOS that holds the cascode node on M1's source while core_on is low, stands to the right of the
+first M1 row in a guard ring of its own, which a Metal1 tie joins to M1's. It is one finger of 1 um at
+L = 2 um. The length keeps its resistance high, because in bypass it loads the tank through M2's off
+capacitance: at L = 0.13 um it took 0.36 dB off the bypass gain at tt, at 2 um it takes 0.04 dB. At this
+length the generator's Metal2 strips come within 0.105 um of the gate bars unless their via cover is cut to
+80% (viasrc and viadrn). Its two strips take Via2 straight onto the row's source and drain straps, which run on
+past the gate frame to reach them, so the device needs no trunk of its own. The lower gate bar is widened on
+Metal2 to meet the area rule, and the upper one carries the core_n port.
 
 replica_pair
 ------------
@@ -67,6 +76,7 @@ lna_core     gate (left side of the M1 gate frame)        Metal2
 lna_core     src (right end of the source tab)            Metal5
 lna_core     cas_gate (left side of the M2 gate frame)    Metal2
 lna_core     out (left end of the output bar)             Metal4
+lna_core     core_n (above M_HOLD's gate)                 Metal2
 lna_core     vss (guard ring)                             Metal1
 replica_pair sp, sn, tail, dp, dn (top of each trunk)     Metal4
 replica_pair top (between the R_REP heads)                Metal3
@@ -124,7 +134,8 @@ The script finds the paths by their layers and their connections in the GDS, sta
 fingers beside each strip. For every path it measures the narrowest metal across the current and counts the
 contacts and vias where the current changes layer, from the kit's device strips (contact, Metal1, Via1, Metal2,
 Via2) up to the straps, tracks, pads, trunks, the src tab and the out bar. Each strip carries its share of the
-net's current by the gate fingers beside it. A strap segment between two trunk vias is taken to carry every
+net's current by the gate fingers beside it. M_HOLD's finger (narrower than 1.5 um) is left out, because it
+carries only leakage and the cascode node's charge when the core switches off. A strap segment between two trunk vias is taken to carry every
 strip current that enters it, and a trunk via all of its own strips and both segments beside it, which bounds
 the real division from above. A strip under a trunk via still crosses the strap to reach it, so a strap is
 never taken to carry less than its largest strip. A Metal4 strap that joins a trunk from the side (the
@@ -216,8 +227,8 @@ by 0.6 dB and the least Rollett K halves, and neither cause has been isolated ye
 Merged-finger extraction of lna_core
 ------------------------------------
 
-Magic extracts every finger as its own rfmode=1 device, so signoff's netlist of lna_core holds 192 transistors
-against 20 in the schematic, and device evaluation takes most of the whole bench's time. The benches of
+Magic extracts every finger as its own rfmode=1 device, so signoff's netlist of lna_core holds 193 transistors
+against 21 in the schematic, and device evaluation takes most of the whole bench's time. The benches of
 signoff/mulra.toml therefore simulate the project's own extraction, which the cell's ``extracted`` key names.
 signoff/lna_core.toml keeps signoff's extraction for DRC, LVS and the cell benches. You build the netlist
 after ``make layout`` with::
@@ -240,7 +251,8 @@ device the areas of one finger, so M1 came out as one device of m = 64 with the 
 
 signoff accepts the netlist: ``signoff extract signoff/mulra.toml lna_core --to build/check_own`` compares it
 with the schematic and with Magic's capacitance, and ``signoff run --only lvs,pex`` on a copy of
-signoff/lna_core.toml with the ``extracted`` key reports 21 devices and 5 ports matching and 306 fF of wiring.
+signoff/lna_core.toml with the ``extracted`` key reports 22 devices and 6 ports matching and 309.7 fF of
+wiring (21 devices, 5 ports and 306 fF before M_HOLD).
 The figures at tt, from ``signoff sim CONFIG BENCH --corner tt`` with CONFIG signoff/mulra.toml as committed
 (merged) and without the ``extracted`` key (one device a finger):
 
