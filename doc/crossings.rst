@@ -125,7 +125,8 @@ The first runs at the crossings found three cases:
   ramp with uic, the kit's RF model stalled at -40 C while M1 and M2 were both off and the cascode node hung on
   the extracted core's 90 fF to out (Design failures, "Whole bench stalled at -40 C"). The supply now ramps
   in 2 us, and the whole bench at ss_cold_high holds code 12 in 41 cycles with a gm error of -1.39%
-  (`signoff sim signoff/crossings.toml whole --corner ss_cold_high --samples 0`).
+  (`signoff sim signoff/crossings.toml whole --corner ss_cold_high --samples 0`). On the present circuit, with M_HOLD
+  holding the cascode node while the core is off, the same run holds code 14 (code error 0) in 44 cycles with a gm error of -3.96% and 20.20 dB of tone gain, in 92.6 s of analysis time.
 
 Bypass and mode changes
 -----------------------
@@ -139,7 +140,7 @@ with the temperature at 85 C (``signoff sim signoff/mulra.toml modes --corner fa
 Crossing         Gain dB  S11 dB    IIP3 dBm Enter  Exit   Wake   Bypass mW Pd current
 ================ ======== ========= ======== ====== ====== ====== ========= ===========
 ff_hot_low       4.58     -11.9     13.5     0.25   1      1      0.76      4.91 uA
-ss_cold_high     no run   no run    no run   0.1    1      0.5    0.98      0.002 uA
+ss_cold_high     2.83     -15.0     16.0     0.1    1      0.5    0.98      0.002 uA
 ff_high_r        4.57     -12.1     12.5     0.25   1      1      0.79      0.55 uA
 ss_low_r         2.86     -15.8     17.0     0.1    1      1      0.96      0.014 uA
 ff, 1.32 V, 85 C                                     0.1    0.5    0.5    1.25      5.47 uA
@@ -151,5 +152,9 @@ Two cases failed:
   failures, "Power-down leakage through the replica at ff, 1.32 V, 85 C"). After the fix the same run read
   0.83 uA, and the case is kept as the row pd_current_ff_hot_high at the crossing ff_hot_high of
   signoff/crossings.toml.
-- The bypass bench at ss_cold_high did not finish within 30 minutes. It is not mended and stands on the
-  pending list (bypass_ss_cold_high).
+- The bypass bench at ss_cold_high did not finish within 30 minutes, because the cascode node floated while the
+  core was off (Design failures, "Whole bench stalls at -40 C during the supply ramp"). With M_HOLD in lna_core
+  and the bench split into its small-signal part and its two-tone part, the small-signal bench finished there in
+  9 s of wall time and the two-tone bench in 89 s of analysis time. Their figures are the ss_cold_high row above
+  (``signoff sim signoff/crossings.toml bypass --corner ss_cold_high --samples 0`` and the same with
+  bypass_iip3), and every one meets its limit: the noise figure read 3.93 dB and the least Rollett K 1.33.

@@ -512,10 +512,10 @@ Fix: the string is opened at its top by M_TTOP (pMOS, on with the replica) and i
 M_TPD while the replica is off, so the pair's gates sit at 0 V. The same run then read 0.83 uA. The comparator's
 trip error (0.12%) and kickback (0.074 mV) at tt were unchanged.
 
-Whole bench stalls at -40 C during the supply ramp (open)
----------------------------------------------------------
+Whole bench stalls at -40 C during the supply ramp
+--------------------------------------------------
 
-Seen: after the bias gained its power-down and the RF path its bypass switch, the whole bench at slow_cold does
+Seen: after the bias gained its power-down and the RF path its bypass switch, the whole bench at slow_cold did
 not finish within signoff's 10 minutes. A copy of its deck with every node saved crowded 4,000 time points into
 10 ns from about 1.45 us, near 0.78 V of a 2 us supply ramp, and 14,000 into each 10 ns by 1.6 us. The nodes
 that moved were smooth. Only picovolt-level noise showed on the RF-model copies MB2 and on the logic's input
@@ -529,7 +529,35 @@ tt and slow_cold, but the first comparator decision (code 16, 5 mV of overdrive)
 corner, so the search held code 16 (code error 3 LSB at tt, 4 at slow_cold, 6 at fast). The earlier op start
 showed the same first decision. An initial state of the comparator's output latch (nodeset) did not change it.
 
-Cause: not found. Which device forces the small steps near 0.8 V at -40 C is not isolated.
+The bypass bench, whose two-tone transient runs with the core off, took 132 to 225 s at slow_cold and did not
+finish at the crossing ss, 1.32 V, -40 C, low-R.
 
-Status: the bench keeps its ramp, which passes at tt, slow and fast, and the rows that read the whole bench
-stand on the pending list for slow_cold (whole_slow_cold).
+Cause: while core_on is low (calibration, bypass and power-down) the cascode node between M1 and M2 had no DC
+path, since M2's gate is held at vss and M1 is off or nearly so. Under the kit's non-quasi-static RF model
+(rfmode=1) M2's internal states then follow numerical noise at -40 C, and the time step collapses. Only M2 on
+the plain model cleared the stall, and changes to the logic, the solver (KLU), gear, xmu and abstol did not.
+The earlier entry "Whole bench stalled at -40 C" met the same node during a fast ramp.
+
+Fix: M_HOLD in lna_core, an nMOS of 1 um by 2 um from the cascode node to M1's source, gated by core_n, the
+inverted core_on that lna_passives already made for M2's gate switch. lna_core has core_n as its sixth port.
+The device is long so that its resistance stays high, because in bypass it loads the tank through M2's off
+capacitance: at L = 0.13 um it took 0.36 dB off the bypass gain at tt, at 2 um it takes 0.04 dB. The figures
+below come from ``signoff sim signoff/mulra.toml BENCH --corner CORNER --samples 0`` on the extracted core with
+M_HOLD:
+
+================================ ======== ========== ======================
+figure                           tt       slow_cold  limit
+================================ ======== ========== ======================
+done cycles                      44.0     44.0       at most 60
+held code, code error (LSB)      13, 0    12, 0      2 to 29, at most 1
+gm error (%)                     -1.34    -3.91      within +/-10
+tone gain (dB)                   21.13    21.58      at least 14
+power after done (mW)            6.83     4.73       at most 10
+analysis time (s)                78.0     77.3
+================================ ======== ========== ======================
+
+A copy of the slow_cold deck that saved the cascode node showed it within 1.4 mV of the source from 1.2 us of
+the ramp until done. Earlier in the ramp it reached 109 mV at 0.9 us, where the supply (0.49 V) is still too
+low for core_n to turn M_HOLD on. Near 1.45 us the ramp now takes 26 time points in each 10 ns. M2's gate
+stayed below 0.2 mV from 1.2 us until done and was within 1% of vcg 0.27 us after it. At tt the figures equal
+those of the CI run of ff98f09, before M_HOLD (code 13, -1.34%, 21.13 dB, 6.83 mW).

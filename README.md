@@ -44,7 +44,7 @@ the main curves.
 
 | cell | contents | view simulated |
 |---|---|---|
-| lna_core | M1 (16 instances of 8 um, L = 0.13 um, rfmode=1), cascode M2, Ce 0.546 pF | extracted from layout/lna_core.tcl, fingers of each instance merged |
+| lna_core | M1 (16 instances of 8 um, L = 0.13 um, rfmode=1), cascode M2, Ce 0.546 pF, M_HOLD (1 um by 2 um) holding the cascode node on M1's source while the core is off | extracted from layout/lna_core.tcl, fingers of each instance merged |
 | lna_passives | Cin, R_G with its bias end switched to vss in bypass, R_SH, Cd, the switch on M2's gate and its 9.6 pF decoupling, the bypass path S_BP and C_BP | schematic |
 | bias_trim | reference, 5-bit trim with its legs cascoded, cascoded pMOS mirrors, MB under MB2, vcg, half-unit leg, tails, power-down on bias_on | schematic |
 | replica_pair | two sides of eight instances, common-centroid with dummies, R_REP | extracted from layout/replica_pair.tcl, fingers of each instance merged, idle dummies left out |
@@ -66,9 +66,11 @@ of the specification: tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C), fast (ff, 1.32 
 1.08 V, -40 C), with the passives at their own corners. doc/datasheet_rows.rst holds every row of that run, and
 the crossings are in doc/crossings.rst.
 
-The whole bench did not finish at slow_cold: it stalls near 0.8 V of its supply ramp and is cut at 5 minutes,
-so its rows have no slow_cold figure there and stand on the pending list (doc/failures.rst, "Whole bench stalls
-at -40 C during the supply ramp").
+In that run the whole bench did not finish at slow_cold, where it stalled near 0.8 V of its supply ramp, so the
+table has no slow_cold figure for it. M_HOLD in lna_core has since given the cascode node a DC path while the
+core is off. The whole bench at slow_cold then holds code 12 (code error 0) in 44 cycles, with a gm error of
+-3.91% and 21.58 dB of tone gain, in 77 s of analysis time (`signoff sim signoff/mulra.toml whole --corner
+slow_cold --samples 0`; Design failures, "Whole bench stalls at -40 C during the supply ramp").
 
 | Figure | tt | slow | fast | slow_cold | Limit |
 |---|---|---|---|---|---|
@@ -124,7 +126,7 @@ tone gain, the gm error, the supply power and the noise figure.
 | `make rules` | measures LU.b and the wide-metal spacing rules on both layouts with layout/rules.py |
 | `make sizing` | fits sg13_lv_nmos at tt and sizes the core (doc/sizing.rst) |
 | `make trim-range` | runs the trim search (ac bench) and the replica bench at the 40 combinations of process, passives, supply and temperature of signoff/trim_range.toml, two at once, logs in build/trim_range/ (doc/crossings.rst) |
-| `make crossings` | runs each block's shortest bench, the bypass bench and the modes bench at the four crossings and the whole circuit at two (doc/crossings.rst) |
+| `make crossings` | runs each block's shortest bench, the two bypass benches and the modes bench at the four crossings and the whole circuit at two (doc/crossings.rst) |
 | `make pictures` | redraws the layout pictures in doc/ |
 | `make logic-test` | runs the calibration logic's testbench around the sense path's model and the reset test in Icarus (doc/logic.rst) |
 | `make flow` | takes the calibration logic through the stock OpenROAD flow into build/flow and prints its slacks (doc/logic.rst) |
