@@ -19,7 +19,8 @@ rsource tone2 rf_in 50
 btone_level tone_level 0 v={tone_dbm}
 
 * Tight tolerance for the third-order products: 1e-5 reads them within 1 dB of 1e-6 here.
-.options method=gear reltol=1e-5
+* KLU takes about a fifth off the transient and gives the same figure to four digits.
+.options klu method=gear reltol=1e-5
 
 .control
 * Drop the trim search's copies for the transient: in bypass the RF path takes nothing from
