@@ -155,6 +155,6 @@ Two cases failed:
 - The bypass bench at ss_cold_high did not finish within 30 minutes, because the cascode node floated while the
   core was off (Design failures, "Whole bench stalls at -40 C during the supply ramp"). With M_HOLD in lna_core
   and the bench split into its small-signal part and its two-tone part, the small-signal bench finished there in
-  9 s of wall time and the two-tone bench in 89 s of analysis time. Their figures are the ss_cold_high row above
+  9 s of wall time and the two-tone bench in 58 s of analysis time. Their figures are the ss_cold_high row above
   (``signoff sim signoff/crossings.toml bypass --corner ss_cold_high --samples 0`` and the same with
   bypass_iip3), and every one meets its limit: the noise figure read 3.93 dB and the least Rollett K 1.33.
