@@ -117,8 +117,8 @@ def lna_core():
     # cascode node held on M1's source while the core is off
     sheet.mos("nmos", "M_HOLD", "cascode", "core_n", "src", "1u", "2u", 1,
               "on while core_on is low: a floating cascode node under M2's NQS model (rfmode=1) stalls "
-              "the transient at ss, -40 C; long, because its resistance loads the tank through M2 in "
-              "bypass (0.04 dB of bypass gain at tt, against 0.36 dB at L = 0.13 um)")
+              "the transient at ss, -40 C; 2 um long to keep its resistance high, since in bypass it loads "
+              "the tank through M2 (0.04 dB of bypass gain at tt, 0.36 dB at L = 0.13 um)")
 
     # Ce across gate and source
     sheet.column(1600)
