@@ -34,8 +34,8 @@ L = 2 um. The length keeps its resistance high, because in bypass it loads the t
 capacitance: at L = 0.13 um it took 0.36 dB off the bypass gain at tt, at 2 um it takes 0.04 dB. At this
 length the generator's Metal2 strips come within 0.105 um of the gate bars unless their via cover is cut to
 80% (viasrc and viadrn). Its two strips take Via2 straight onto the row's source and drain straps, which run on
-past the gate frame to reach them, so the device needs no trunk of its own. The lower gate bar is widened on
-Metal2 to meet the area rule, and the upper one carries the core_n port.
+past the gate frame to reach them, so the device needs no trunk of its own. Its upper gate bar carries the
+core_n port.
 
 replica_pair
 ------------

@@ -237,9 +237,6 @@ rect metal3 $strap_end [lindex $drain_band 0] [expr {$hold_cas + 0.1}] [lindex $
 # Tie its guard ring to M1's on Metal1
 rect metal1 [expr {$m1_end - 0.08}] [expr {$hold_y - 0.6}] [expr {$hold_x - $hold_half_w}] [expr {$hold_y - 0.4}]
 
-# Widen the lower gate bar downwards to the Metal2 area rule
-rect metal2 [expr {$hold_x - 0.285}] [expr {$hold_y - $hold_w / 2 - 0.5}] [expr {$hold_x + 0.285}] [expr {$hold_y - $hold_w / 2 - 0.3}]
-
 # core_n up from its upper gate bar
 pin core_n metal2 [expr {$hold_x - 0.15}] [expr {$hold_y + 0.6}] [expr {$hold_x + 0.15}] [expr {$hold_y + 1.7}]
 
