@@ -151,7 +151,9 @@ Two cases failed:
 - The power-down current at ff, 1.32 V, 85 C read 5.47 uA against 5 uA, through the replica pair (Design
   failures, "Power-down leakage through the replica at ff, 1.32 V, 85 C"). After the fix the same run read
   0.83 uA, and the case is kept as the row pd_current_ff_hot_high at the crossing ff_hot_high of
-  signoff/crossings.toml.
+  signoff/crossings.toml. M_HOLD, which now holds the cascode node while the core is off, lets M2's off
+  current bypass M1, and the same run reads 1.28 uA
+  (``signoff sim signoff/crossings.toml modes --corner ff_hot_high --samples 0``).
 - The bypass bench at ss_cold_high did not finish within 30 minutes, because the cascode node floated while the
   core was off (Design failures, "Whole bench stalls at -40 C during the supply ramp"). With M_HOLD in lna_core
   and the bench split into its small-signal part and its two-tone part, the small-signal bench finished there in

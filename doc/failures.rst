@@ -539,11 +539,14 @@ the plain model cleared the stall, and changes to the logic, the solver (KLU), g
 The earlier entry "Whole bench stalled at -40 C" met the same node during a fast ramp.
 
 Fix: M_HOLD in lna_core, an nMOS of 1 um by 2 um from the cascode node to M1's source, gated by core_n, the
-inverted core_on that lna_passives already made for M2's gate switch. lna_core has core_n as its sixth port.
-The device is long so that its resistance stays high, because in bypass it loads the tank through M2's off
-capacitance: at L = 0.13 um it took 0.36 dB off the bypass gain at tt, at 2 um it takes 0.04 dB. The figures
-below come from ``signoff sim signoff/mulra.toml BENCH --corner CORNER --samples 0`` on the extracted core with
-M_HOLD:
+inverted core_on that lna_passives already made for M2's gate switch. lna_core has core_n as its sixth port. The
+device is long so that its resistance stays high, because in bypass it loads the tank through M2's off capacitance:
+at L = 0.13 um it took 0.36 dB off the bypass gain at tt, at 2 um it takes 0.04 dB. In power-down M_HOLD passes
+M2's off current straight to the source instead of through M1, so the power-down current at the crossing ff, 1.32
+V, 85 C, low-R rose from 0.83 uA to 1.28 uA (limit 5 uA), and at tt from 0.0285 uA (CI run of ff98f09) to 0.0315
+uA. At ss, -40 C it reads 1.4 nA, which signoff's unit check would take for a figure without its prefix, so the
+modes bench lists pd_current_ua under as_printed. The figures below come from ``signoff sim signoff/mulra.toml
+BENCH --corner CORNER --samples 0`` on the extracted core with M_HOLD:
 
 ================================ ======== ========== ======================
 figure                           tt       slow_cold  limit
