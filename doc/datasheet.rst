@@ -174,9 +174,9 @@ mirrors, vbias, vcg, the replica's tap string and the comparator's tail are swit
 The mode changes are timed by the modes bench, which feeds a -40 dBm tone in 12 ns windows at fixed delays
 after each change and reads the gain of each window. A time in the table is the first window from which every
 later window stays within the tolerance: 1 dB of the bypass gain on entering bypass, 0.5 dB of the calibrated
-gain on leaving it and on waking. The figures below were printed by `signoff sim signoff/mulra.toml modes
---corner C --samples 0` and `signoff sim signoff/mulra.toml bypass --corner C --samples 0` on the circuit of
-this datasheet's commit, and the sign-off run's table in `Performance`_ holds every row.
+gain on leaving it and on waking. The figures below were printed by `signoff sim signoff/mulra.toml BENCH
+--corner C --samples 0` with BENCH modes, bypass and bypass_iip3 on the circuit with M_HOLD (lna_core), and the
+sign-off run's table in `Performance`_ holds every row.
 
 .. list-table::
    :header-rows: 1
@@ -189,34 +189,34 @@ this datasheet's commit, and the sign-off run's table in `Performance`_ holds ev
      - slow_cold
      - Limit
    * - Bypass gain, input pin to mixer gate (dB)
-     - 3.95
-     - 4.76
-     - 2.76
-     - 4.79
+     - 3.92
+     - 4.73
+     - 2.71
+     - 4.73
      - 0 to 6
    * - Worst bypass S11, 2.40 to 2.48 GHz (dB)
-     - -18.7
+     - -18.5
      - -12.4
      - -15.8
-     - -12.9
+     - -12.8
      - at most -10
    * - Bypass noise figure (dB)
-     - 4.65
-     - 5.38
-     - 3.94
-     - 4.02
+     - 4.67
+     - 5.40
+     - 3.96
+     - 4.04
      - at most 6
    * - Bypass IIP3 (dBm)
-     - 15.8
-     - 15.7
-     - 14.8
-     - 13.5
+     - 16.3
+     - 15.9
+     - 14.9
+     - 13.6
      - at least 5, 10 at tt
    * - Least Rollett K in bypass, 0.1 to 10 GHz
      - 1.36
      - 1.43
      - 1.34
-     - 1.38
+     - 1.39
      - at least 1
    * - Into bypass, within 1 dB (us)
      - 0.1
@@ -243,10 +243,10 @@ this datasheet's commit, and the sign-off run's table in `Performance`_ holds ev
      - 0.59
      - at most 1.5 at tt
    * - Supply current in power-down (uA)
-     - 0.029
-     - 0.073
-     - 0.016
-     - 0.002
+     - 0.032
+     - 0.075
+     - 0.018
+     - 0.001
      - at most 5, 1 at tt
 
 The curves below were drawn by ``python3 doc/plots/make_plots.py modes`` from copies of the ac, sparam, bypass
