@@ -346,3 +346,102 @@ bench at one corner on the circuit that carries this table, unless they name ano
      - pd sets a flag asynchronously, the search reads it through two stages, and done rises only if it stayed
        clear until two cycles after the last reading; done now rises 44 periods after the release.
      - the logic bench (pd at and around the done edge, pulses shorter than a period); row done
+
+Review of the modes and run-time landing
+----------------------------------------
+
+The macro with its bypass and power-down was run on a clean clone, at more crossings, and with one pd pulse during
+the search, and the stall of the whole bench at slow_cold was traced on copies of its deck (E1 to E6). The fixes
+were then reviewed by reading and hand arithmetic (E7 to E10). The figures in the fix column come from
+`signoff sim signoff/mulra.toml BENCH --corner CORNER --samples 0` on the circuit that carries this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - While the core is off, the cascode node between M1 and M2 has no DC path, and under the kit's RF model
+       M2 took 8,000 to 14,000 time points per 10 ns from about 0.78 V of the ramp at slow_cold. The whole bench
+       never finished there, and the bypass bench took 132 to 225 s at slow_cold and never finished at ss,
+       1.32 V, -40 C.
+     - serious
+     - M_HOLD in lna_core (1 um by 2 um, long so that it takes only 0.04 dB off the bypass gain) holds the node
+       on M1's source while core_on is low, through the new port core_n. The whole bench at slow_cold finishes
+       in 72 s of analysis: done 44 cycles, code 12 against 12, gm error -3.82%, 21.58 dB. The bypass
+       bench's small-signal part takes about 10 s a corner and finishes at ss, 1.32 V, -40 C.
+     - rows done, function, gm_error, code_range, code_error at slow_cold; the bypass benches at every corner
+       and at the crossing ss_cold_high
+   * - E2
+     - M_REFSW, an nMOS at the reference diode's level with its gate on bias_on, starts the bias late in every
+       ramp at ss, -40 C, and its drop adds to R_REF at 1.08 V.
+     - moderate
+     - M_REFSW is a pMOS at vref's end on bias_off. In a scratch deck of bias_trim alone in the 2 us ramp at
+       slow_cold, not committed, the bias came up near 0.65 to 0.70 V of supply, where vcg had stayed near
+       20 mV until 0.77 V. The whole bench
+       prints bias_startup_us, 0 at all four corners, because vbias and vcg settle within 1% before the ramp
+       ends with either switch (see the note under this table).
+     - row bias_startup
+   * - E3
+     - The StrongARM's tails float while the clock is low, so after pd the first decision went against
+       +5.4 mV of overdrive, and a pd of 0.3 us in the search held code 16 against 13 at tt.
+     - serious
+     - MEQ, a pMOS between tail_a and tail_b on clk low. The first-decision bench read 0 at tt and slow_cold
+       before it and reads 1 at all four corners. The restart bench holds the trim search's code at every
+       corner (13, 16, 10 and 12) with done 45 cycles after pd falls. The planted fault
+       comparator_equaliser_nmos types MEQ as an nMOS.
+     - rows first_decision_right, restart_code_error, restart_done; the fault on first_decision_right
+   * - E4
+     - The planted bypass fault reran the whole bypass bench, two-tone transient included, at every corner:
+       490 of 580 s of fault time.
+     - moderate
+     - The two-tone transient is a bench of its own (bypass_iip3), and the fault reruns only the small-signal
+       bypass bench.
+     - the faults' time printed by `.ci/run`
+   * - E5
+     - The processor time of a CI run moved from 89 to 132 minutes between machines, unevenly between the whole
+       runs and the rest.
+     - moderate
+     - CI prints the analysis time of a fixed reference deck (tests/cases/reference_ring.sp) before its own
+       times, and the README records a CI run pinned to two cores.
+     - the times printed by `.ci/run`; the README's run-time paragraph
+   * - E6
+     - The calibration curve showed 41 cycles where the logic takes 44, and `make all` built no layouts or
+       extractions.
+     - minor
+     - Every curve is redrawn from the circuit that carries this table, and `make all` builds the netlists, the
+       logic, both layouts and their extractions.
+     - reading the curves and the Makefile
+   * - E7
+     - A reference switch at the diode's ground end cannot open the branch: vref would drive about 15 uA
+       through R_REF, or the floating diode would turn M_CN on.
+     - serious
+     - Only the pMOS at vref's end (E2). The modes bench adds vref's current to the power-down current, which
+       reads 0.025 uA at tt with vref's share under 1 nA.
+     - rows pd_current, pd_current_tt, pd_current_ff_hot_high
+   * - E8
+     - Tails reset to vss while the clock is low would draw about 0.1 mA an input device in pd and after done.
+     - serious
+     - The tails are equalised, never pulled to vss (E3). Power after done reads 6.82 mW at tt, as before.
+     - rows power, pd_current
+   * - E9
+     - A restart bench started from an operating point cannot tell a wrong code from a start artefact.
+     - serious
+     - The restart bench starts as the whole bench does, from the supply ramp with uic and the reset 0.8 us
+       after it, and ends when done rises.
+     - rows restart_code_error, restart_done
+   * - E10
+     - The cuts first named could not close the budget.
+     - serious
+     - No bias bench runs at the corners (start-up from the whole bench, wake from the modes bench), the restart
+       bench ends at done, the tails' fault aims at the first-decision bench and the bypass fault at the
+       small-signal bypass bench.
+     - the 2-core CI run in the README; the run_time row on the pending list while the budget is open
+
+Note that the row bias_startup cannot tell the old reference switch from the new one in the whole bench's 2 us
+ramp: both settle before the ramp ends. The late start shows in the supply at which the bias comes up, which no
+row reads.
