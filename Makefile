@@ -130,14 +130,14 @@ test:
 CROSSINGS := ff_hot_low ss_cold_high ff_high_r ss_low_r
 crossings: all
 	@mkdir -p build/crossings
-	@for bench in ac replica comparator cm_loop bypass bypass_iip3 modes; do \
+	@for bench in ac replica comparator cm_loop first_decision bypass bypass_iip3 modes; do \
 	  ( for corner in $(CROSSINGS); do \
 	      signoff sim signoff/crossings.toml $$bench --corner $$corner --samples 0; done \
 	    >build/crossings/$$bench.log 2>&1 ) & done; \
 	  ( for corner in ff_hot_low ss_cold_high; do \
 	      signoff sim signoff/crossings.toml whole --corner $$corner --samples 0; done \
 	    >build/crossings/whole.log 2>&1 ) & wait
-	@grep -h -E "^(ac|replica|comparator|cm_loop|bypass|bypass_iip3|modes|whole) [a-z_]+:|^row " build/crossings/*.log
+	@grep -h -E "^(ac|replica|comparator|cm_loop|first_decision|bypass|bypass_iip3|modes|whole) [a-z_]+:|^row " build/crossings/*.log
 
 # Trim search and replica at every combination of process, passives, supply and temperature,
 # two runs at once; logs in build/trim_range/. CI does not run it.

@@ -160,3 +160,11 @@ Two cases failed:
   9 s of wall time and the two-tone bench in 58 s of analysis time. Their figures are the ss_cold_high row above
   (``signoff sim signoff/crossings.toml bypass --corner ss_cold_high --samples 0`` and the same with
   bypass_iip3), and every one meets its limit: the noise figure read 3.93 dB and the least Rollett K 1.33.
+
+First decision after power-down
+-------------------------------
+
+The first-decision bench, in which the comparator idles at the power-down levels and then decides 5 mV of
+overdrive each way, decided rightly at all seven crossings of signoff/crossings.toml, with the tails'
+equaliser in place (``signoff sim signoff/crossings.toml first_decision --corner CROSSING --samples 0``, one
+crossing at a time). The bench runs at the crossings in CI and in ``make crossings``.
