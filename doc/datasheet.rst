@@ -113,6 +113,45 @@ the search's last step, and M2's gate joins the cascode bias vcg. The supply cur
 for a few hundred ns while the core and its decoupling settle, and falls to its final value within about 1 us.
 You may stop clk after done. A new calibration needs rst_n to be pulsed low.
 
+Start-up and restart
+--------------------
+
+The benches ramp the supply from 0 to its full value in 2 us and release rst_n 0.8 us after the ramp ends. The
+reference switch is a pMOS at vref's end, so the bias comes up early in the ramp, and vbias and vcg are within
+1% of their final values before the ramp ends at all four corners (row bias_startup, at most 0.8 us). While the
+core is off, M_HOLD in lna_core holds the node between M1 and M2 on M1's source, so no node floats in
+calibration, bypass or power-down.
+
+A pd pulse during the search restarts it. The comparator's tails are equalised while its clock is low, so the
+first decision after pd or reset starts from the same state whatever the inputs did before. The restart bench
+pulses pd high for 0.3 us during the first bit, from the whole bench's start, and the held code equals the trim
+search's at all four corners:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Restart after a 0.3 us pd in the first bit
+     - tt
+     - slow
+     - fast
+     - slow_cold
+   * - held code (trim search's code)
+     - 13 (13)
+     - 16 (16)
+     - 10 (10)
+     - 12 (12)
+   * - clock cycles from pd's fall to done
+     - 45.0
+     - 45.0
+     - 45.0
+     - 45.0
+
+These figures come from ``signoff sim signoff/mulra.toml restart --corner CORNER --samples 0``, one corner at a
+time, on the circuit that this datasheet describes. The limit of restart_done is 60 cycles. The first-decision
+bench, in which the comparator idles 2 us at the power-down levels and then decides 5 mV of overdrive each way,
+decides rightly at all four corners and at the seven crossings (Crossings).
+
 Modes
 -----
 
