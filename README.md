@@ -46,10 +46,10 @@ the main curves.
 |---|---|---|
 | lna_core | M1 (16 instances of 8 um, L = 0.13 um, rfmode=1), cascode M2, Ce 0.546 pF, M_HOLD (1 um by 2 um) holding the cascode node on M1's source while the core is off | extracted from layout/lna_core.tcl, fingers of each instance merged |
 | lna_passives | Cin, R_G with its bias end switched to vss in bypass, R_SH, Cd, the switch on M2's gate and its 9.6 pF decoupling, the bypass path S_BP and C_BP | schematic |
-| bias_trim | reference, 5-bit trim with its legs cascoded, cascoded pMOS mirrors, MB under MB2, vcg, half-unit leg, tails, power-down on bias_on | schematic |
+| bias_trim | reference with its pMOS switch at vref's end, 5-bit trim with its legs cascoded, cascoded pMOS mirrors, MB under MB2, vcg, half-unit leg, tails, power-down on bias_on | schematic |
 | replica_pair | two sides of eight instances, common-centroid with dummies, R_REP | extracted from layout/replica_pair.tcl, fingers of each instance merged, idle dummies left out |
 | replica_bias | tail mirror, common-mode loop, tap string and its decoupling, enables that open the string and R_CM's feed with the replica off | schematic |
-| strongarm | StrongARM latch with two input pairs on their own tails, SR latch | schematic |
+| strongarm | StrongARM latch with two input pairs on their own tails, the tails equalised while the clock is low, SR latch | schematic |
 
 Every leaf cell is typed out by cells/make_schematics.py, and spice/ joins them. The lumped inductors (Q of 10),
 the mixer input model and the estimated wire loads between drawn and schematic cells stand in spice/. The layouts
@@ -110,8 +110,8 @@ routes with no violation and no negative slack, the 5 ns limit from bypass and p
 
 ## Commands
 
-You build the netlists, the logic, the layouts and the core's extraction, then run the whole circuit at the
-typical corner:
+You build every view (the netlists, the logic, both layouts and their extractions), then run the whole circuit
+at the typical corner:
 
     make all
     make run
@@ -126,7 +126,7 @@ tone gain, the gm error, the supply power and the noise figure.
 | `make rules` | measures LU.b and the wide-metal spacing rules on both layouts with layout/rules.py |
 | `make sizing` | fits sg13_lv_nmos at tt and sizes the core (doc/sizing.rst) |
 | `make trim-range` | runs the trim search (ac bench) and the replica bench at the 40 combinations of process, passives, supply and temperature of signoff/trim_range.toml, two at once, logs in build/trim_range/ (doc/crossings.rst) |
-| `make crossings` | runs each block's shortest bench, the two bypass benches and the modes bench at the four crossings and the whole circuit at two (doc/crossings.rst) |
+| `make crossings` | runs each block's shortest bench, the first-decision bench, the two bypass benches and the modes bench at the four crossings and the whole circuit at two (doc/crossings.rst) |
 | `make pictures` | redraws the layout pictures in doc/ |
 | `make logic-test` | runs the calibration logic's testbench around the sense path's model and the reset test in Icarus (doc/logic.rst) |
 | `make flow` | takes the calibration logic through the stock OpenROAD flow into build/flow and prints its slacks (doc/logic.rst) |
@@ -136,7 +136,9 @@ tone gain, the gm error, the supply power and the noise figure.
 | `make datasheet-table RUN="..."` | writes the datasheet's table of rows from the last sign-off run of signoff/mulra.toml |
 | `make test` | what CI runs (`bash .ci/run`) |
 
-`make test` prints the open items of `signoff/pending`, checks that the committed schematics are the writer's
+`make test` first prints the analysis time of a fixed reference deck (a ring oscillator of kit devices in
+tests/cases/reference_ring.sp), as a guide to the machine's speed. It then prints the open items of
+`signoff/pending`, checks that the committed schematics are the writer's
 output, runs the tests of the measurements, the sizing script, the finger merge and the rule script, runs the rule
 script on both layouts, signs off signoff/lna_core.toml, signoff/replica_pair.toml, signoff/mulra.toml and
 signoff/crossings.toml, and then lists each bench run's simulation time. Only a last line of SIGNOFF PASS is
@@ -191,4 +193,4 @@ left out.
 | benches/ | ngspice testbenches and their measurement blocks |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | design review, design failures, sizing, the Ce match note, layout, mismatch, crossings, the calibration logic, the model, the datasheet, and its curves with their script in doc/plots/ |
-| tests/ | tests of the measurements, the model bench, the sizing script, the finger merge and the rule script (cases in tests/cases/), the planted layout, circuit and logic faults in tests/faults/, and the run-time listing |
+| tests/ | tests of the measurements, the model bench, the sizing script, the finger merge and the rule script (cases in tests/cases/), the planted layout, circuit and logic faults in tests/faults/, the reference deck's runner and the run-time listing |
