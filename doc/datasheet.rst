@@ -299,10 +299,13 @@ changes at tt.
 
 .. image:: plots/mode_changes.png
 
-Note that the bypass gain read by the modes bench 2.5 us after entering bypass (4.6 dB at tt) is about 0.6 dB
-above the bypass bench's figure from the operating point in bypass. The operating points of the two differ only
-in the cascode node between M1 and M2, which floats while both are off (15 mV against 69 mV at tt), and the
-cause of the difference has not been established.
+Note that the bypass gain read by the modes bench 2.5 us after entering bypass (4.56 dB at tt) is about 0.65 dB
+above the bypass bench's figure from the operating point in bypass (3.92 dB). The cascode node between M1 and
+M2, which once floated there, is now held by M_HOLD, and the difference stayed. In a copy of the modes deck cut
+at 3.52 us, a time step held under 10 ps through that window gave 4.43 dB against 4.56 dB with the bench's own
+step, so the step accounts for about 0.13 dB of it. The cause of the rest has not been established. The row
+bypass_enter compares each window with the modes bench's own last bypass window, so it does not depend on this
+difference.
 
 .. image:: plots/calibration.png
 
