@@ -2,8 +2,8 @@ Mulra restart: power-down during the first bit of the calibration
 
 .include benches/whole_start.inc
 
-* pd high for 0.3 us from 3.2 us, in the first bit's six cycles of settling before its strobe
-.param t_pd=3.2u t_pd_width=0.3u
+* pd high for 0.3 us from 1.7 us, in the first bit's six cycles of settling before its strobe
+.param t_pd=1.7u t_pd_width=0.3u
 vpd pd_src 0 pwl(0 0 {t_pd} 0 {t_pd+1n} {vdd} {t_pd+t_pd_width} {vdd} {t_pd+t_pd_width+1n} 0)
 
 * RF port at rest
@@ -15,9 +15,8 @@ rsource rf_in 0 50
 set num_threads=1
 set reference_code = $trim_code
 
-* Drop the reference copies and join the logic
+* Drop the reference copies and join the macro and its logic
 alterparam reference_copies = 0
-alterparam cal_logic = 1
 reset
 
 * Power up, calibrate through the power-down, and stop once done has passed mid-supply at
@@ -25,7 +24,7 @@ reset
 save v(pd) v(done) v(cmp_clk) v(cmp) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(xdut.xcmp.tail_a) v(xdut.xcmp.tail_b)
 stop when v(done) > 0.8
-tran 2n 9.7u 0 10n uic
+tran 2n 8.2u 0 10n uic
 
 * Cycles from pd's fall to done
 meas tran pd_fall when v(pd)=half_supply fall=1

@@ -2,9 +2,9 @@ Mulra whole circuit: start-up, calibration, power, gm probe and 2.44 GHz tone
 
 .include benches/whole_start.inc
 
-* Timeline (us): after the start, done by 8.8 at the latest (60 cycles), power window
-* 8.9 to 9.9, 10 MHz gm probe 9.9 to 10.3, tone from 10.32 to the end at 10.36.
-.param t_probe0=9.9u t_probe1=10.3u t_tone=10.32u
+* Timeline (us): after the start, done by 7.3 at the latest (60 cycles), power window
+* 7.4 to 8.4, 10 MHz gm probe 8.4 to 8.8, tone from 8.82 to the end at 8.86.
+.param t_probe0=8.4u t_probe1=8.8u t_tone=8.82u
 
 * Amplifying mode: pd held low
 vpd pd_src 0 0
@@ -28,16 +28,15 @@ rstep step 0 1k
 set num_threads=1
 set reference_code = $trim_code
 
-* Drop the reference copies, whose figures are taken, and join the logic
+* Drop the reference copies, whose figures are taken, and join the macro and its logic
 alterparam reference_copies = 0
-alterparam cal_logic = 1
 reset
 
 * Power up and calibrate, pausing when done rises
 save v(vdd) i(vdd) v(rst_n) v(done) v(cal_sat) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(rf_in) v(gate) v(xdut.xrf.src) v(xdut.xrf.gate) i(l.xdut.xrf.xls.l1) v(xdut.vbias) v(xdut.vcg)
 stop when v(done) > 0.5
-tran 2n 10.36u 0 10n uic
+tran 2n 8.86u 0 10n uic
 
 * Stop the clock after done, as the SoC may: its pulse in progress ends and no other
 * follows. A run whose done never rises keeps its clock and fails on t_done.
@@ -66,17 +65,17 @@ let sig_pin = v(rf_in)
 let sig_gate = v(gate)
 let sig_vbias = v(xdut.vbias)
 let sig_vcg = v(xdut.vcg)
-set ramp_end = 2u
-set bias_final_at = 2.79u
-set power_from = 8.9u
-set power_to = 9.9u
-set code_at = 8.85u
-set probe_from = 9.95u
-set probe_to = 10.3u
-set tone_from = 10.345u
-set tone_to = 10.36u
+set ramp_end = 0.5u
+set bias_final_at = 1.29u
+set power_from = 7.4u
+set power_to = 8.4u
+set code_at = 7.35u
+set probe_from = 8.45u
+set probe_to = 8.8u
+set tone_from = 8.845u
+set tone_to = 8.86u
 set clock_period = 100n
-meas tran saturated find v(cal_sat) at=8.85u
+meas tran saturated find v(cal_sat) at=7.35u
 .endc
 
 .include benches/whole_measure.inc
