@@ -116,7 +116,7 @@ You may stop clk after done. A new calibration needs rst_n to be pulsed low.
 Start-up and restart
 --------------------
 
-The benches ramp the supply from 0 to its full value in 2 us and release rst_n 0.8 us after the ramp ends. The
+The benches ramp the supply from 0 to its full value in 0.5 us and release rst_n 0.8 us after the ramp ends. The
 reference switch is a pMOS at vref's end, so the bias comes up early in the ramp, and vbias and vcg are within
 1% of their final values before the ramp ends at all four corners (row bias_startup, at most 0.8 us). While the
 core is off, M_HOLD in lna_core holds the node between M1 and M2 on M1's source, so no node floats in

@@ -442,6 +442,7 @@ were then reviewed by reading and hand arithmetic (E7 to E10). The figures in th
        small-signal bypass bench.
      - the 2-core CI run in the README; the run_time row on the pending list while the budget is open
 
-Note that the row bias_startup cannot tell the old reference switch from the new one in the whole bench's 2 us
-ramp: both settle before the ramp ends. The late start shows in the supply at which the bias comes up, which no
-row reads.
+Note that the row bias_startup could not tell the old reference switch from the new one in the whole bench's
+2 us ramp, because both settled before the ramp ended. The late start shows in the supply at which the bias
+comes up, which no row reads. The bench now ramps in 0.5 us, where vbias and vcg settle 0 to 0.005 us after the
+ramp ends at the four corners. The old switch was not run in that ramp.

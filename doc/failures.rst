@@ -327,6 +327,10 @@ whole bench at slow_cold then held code 11 in 41 cycles with a gm error of -3.81
 (`signoff sim signoff/mulra.toml whole --corner slow_cold --samples 0`, 125 s of analysis), and at ss, 1.32 V,
 -40 C it held code 12 with -1.39%.
 
+Later, M_HOLD gave the cascode node a DC path while the core is off ("Whole bench stalls at -40 C during the
+supply ramp"), and the whole and restart benches went back to a 0.5 us ramp with reset 0.8 us after it. Neither
+stalled at slow_cold or fast (`signoff sim signoff/mulra.toml whole --corner C --samples 0`).
+
 Mismatch sample lost in the tone window
 ---------------------------------------
 
