@@ -30,6 +30,11 @@ VIEWS = {
     "model": "model against extracted lna_core",
     "logic": "RTL and sense model in Icarus",
     "flow": "routed logic, OpenROAD",
+    "bypass": "extracted lna_core, bypass on",
+    "bypass_iip3": "extracted lna_core, bypass on",
+    "modes": "extracted lna_core and replica_pair, controls from sources",
+    "first_decision": "strongarm and bias_trim",
+    "restart": "extracted lna_core and replica_pair, logic in Icarus",
 }
 
 
