@@ -57,51 +57,49 @@ are described in doc/layout.rst and the sizing of the core in doc/sizing.rst.
 
 ## Results
 
-Every figure below comes from the CI run of ff98f09 (`bash .ci/run` on a clean clone with an empty HOME,
-1073 s of wall time on 8 cores): the table of rows that `signoff run signoff/mulra.toml` left in
-build/signoff/mulra/spec/values.csv, and, for the whole bench, the run logs of that run. lna_core and
-replica_pair are simulated from their own extractions with the fingers of each drawn instance merged, the other
-cells as schematics with estimated wire loads. Each bench finds its own calibration code. The corners are those
-of the specification: tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C), fast (ff, 1.32 V, -40 C) and slow_cold (ss,
-1.08 V, -40 C), with the passives at their own corners. doc/datasheet_rows.rst holds every row of that run, and
-the crossings are in doc/crossings.rst.
-
-In that run the whole bench did not finish at slow_cold, where it stalled near 0.8 V of its supply ramp, so the
-table has no slow_cold figure for it. M_HOLD in lna_core has since given the cascode node a DC path while the
-core is off. The whole bench at slow_cold then holds code 12 (code error 0) in 44 cycles, with a gm error of
--3.91% and 21.58 dB of tone gain, in 77 s of analysis time (`signoff sim signoff/mulra.toml whole --corner
-slow_cold --samples 0`; Design failures, "Whole bench stalls at -40 C during the supply ramp").
+Every figure below comes from the CI run of cd0a9bb (`taskset -c 0,1 bash .ci/run` on a clean clone with an
+empty HOME, pinned to two cores): the table of rows that `signoff run signoff/mulra.toml` left in
+build/signoff/mulra/spec/values.csv. lna_core and replica_pair are simulated from their own extractions with the
+fingers of each drawn instance merged, the other cells as schematics with estimated wire loads. Each bench finds
+its own calibration code. The corners are those of the specification: tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C),
+fast (ff, 1.32 V, -40 C) and slow_cold (ss, 1.08 V, -40 C), with the passives at their own corners.
+doc/datasheet_rows.rst holds every row of that run, and the crossings are in doc/crossings.rst. Every
+configuration ended SIGNOFF PASS.
 
 | Figure | tt | slow | fast | slow_cold | Limit |
 |---|---|---|---|---|---|
 | Gain, input pin to mixer gate (dB) | 21.26 | 21.62 | 20.45 | 21.66 | at least 14 |
-| Noise figure at 2.44 GHz (dB) | 1.91 | 2.50 | 1.40 | 1.72 | at most 3.5 |
-| Worst S11, 2.40 to 2.48 GHz (dB) | -27.34 | -17.46 | -20.08 | -17.79 | at most -8 |
-| Least Rollett K, 0.1 to 10 GHz | 8.30 | 7.74 | 8.89 | 6.86 | at least 1 |
-| Cycles from reset to done (whole) | 44.0 | 44.0 | 44.0 | no run | at most 60 |
-| Tone gain after calibration (dB, whole) | 21.13 | 21.56 | 20.26 | no run | at least 14 |
-| Held code, code error (LSB, whole) | 13, 0 | 16, 0 | 10, 0 | no run | 2 to 29, at most 1 |
-| Core gm error against 4/(c R_REP) (%, whole) | -1.34 | -4.81 | -0.83 | no run | within +/-10 |
-| Supply power after done (mW) | 6.83 | | | | at most 10 at tt |
-| Supply power during calibration (mW) | 4.43 | | | | at most 10 at tt |
-| Gm-error sigma, 30 samples (%) | 3.73 | | | | at most 10 |
-| Model gain less transistor gain (dB) | 0.017 | 0.027 | 0.034 | 0.053 | at most 0.5 |
-| Model bypass gain less transistor (dB) | 0.103 | 0.126 | 0.059 | 0.144 | at most 0.5 |
-| Comparator trip error (%) | 0.124 | -0.229 | 0.078 | -0.330 | within +/-3 |
-| Kickback at the decision (mV) | 0.074 | 0.082 | 0.077 | 0.079 | at most 1 |
-| Drains' greatest offset from the taps (mV) | 10.6 | 11.6 | 13.9 | 16.5 | at most 30 |
+| Noise figure at 2.44 GHz (dB) | 1.91 | 2.51 | 1.40 | 1.72 | at most 3.5 |
+| Worst S11, 2.40 to 2.48 GHz (dB) | -27.34 | -17.44 | -20.13 | -17.79 | at most -8 |
+| Least Rollett K, 0.1 to 10 GHz | 8.27 | 7.70 | 8.86 | 6.83 | at least 1 |
+| Cycles from reset to done (whole) | 44.0 | 44.0 | 44.0 | 44.0 | at most 60 |
+| Tone gain after calibration (dB, whole) | 21.13 | 21.56 | 20.26 | 21.58 | at least 14 |
+| Held code, code error (LSB, whole) | 13, 0 | 16, 0 | 10, 0 | 12, 0 | 2 to 29, at most 1 |
+| Core gm error against 4/(c R_REP) (%, whole) | -1.44 | -4.86 | -0.93 | -3.82 | within +/-10 |
+| Bias settled after the supply ramp (us, whole) | 0 | 0.005 | 0 | 0.003 | at most 0.8 |
+| Supply power after done (mW) | 6.82 | | | | at most 10 at tt |
+| Supply power during calibration (mW) | 4.42 | | | | at most 10 at tt |
+| Gm-error sigma, 30 samples (%) | 4.06 | | | | at most 10 |
+| Code error after a pd in the first bit (LSB, restart) | 0 | 0 | 0 | 0 | at most 1 |
+| Cycles from pd's fall to done (restart) | 45.0 | 45.0 | 45.0 | 45.0 | at most 60 |
+| First decision after power-down right (first_decision) | 1 | 1 | 1 | 1 | 1 |
+| Model gain less transistor gain (dB) | 0.018 | 0.027 | 0.034 | 0.054 | at most 0.5 |
+| Model bypass gain less transistor (dB) | 0.095 | 0.119 | 0.050 | 0.129 | at most 0.5 |
+| Comparator trip error (%) | -0.028 | -0.062 | -0.102 | 0.023 | within +/-3 |
+| Kickback at the decision (mV) | 0.074 | 0.081 | 0.077 | 0.079 | at most 1 |
+| Drains' greatest offset from the taps (mV) | 10.6 | 11.5 | 13.9 | 16.6 | at most 30 |
 | Common-mode loop phase margin (deg) | 80.3 | 82.2 | 79.3 | 81.0 | at least 45 |
-| Bypass gain (dB) | 3.95 | 4.76 | 2.76 | 4.79 | 0 to 6 |
-| Worst bypass S11, 2.40 to 2.48 GHz (dB) | -18.70 | -12.41 | -15.78 | -12.87 | at most -10 |
-| Least Rollett K in bypass | 1.36 | 1.43 | 1.34 | 1.38 | at least 1 |
-| Bypass noise figure (dB) | 4.65 | 5.38 | 3.94 | 4.02 | at most 6 |
-| Bypass IIP3 (dBm) | 15.8 | 15.7 | 14.8 | 13.5 | at least 5, 10 at tt |
+| Bypass gain (dB) | 3.92 | 4.73 | 2.71 | 4.73 | 0 to 6 |
+| Worst bypass S11, 2.40 to 2.48 GHz (dB) | -18.48 | -12.35 | -15.79 | -12.83 | at most -10 |
+| Least Rollett K in bypass | 1.36 | 1.43 | 1.34 | 1.39 | at least 1 |
+| Bypass noise figure (dB) | 4.67 | 5.40 | 3.96 | 4.04 | at most 6 |
+| Bypass IIP3 (dBm) | 16.3 | 15.9 | 14.9 | 13.6 | at least 5, 10 at tt |
 | Into bypass, within 1 dB (us) | 0.1 | 0.25 | 0.1 | 0.1 | at most 0.5 |
 | Out of bypass, within 0.5 dB (us) | 1 | 1 | 0.5 | 1.5 | at most 2 |
 | Wake from power-down, within 0.5 dB (us) | 1 | 1 | 0.5 | 1 | at most 5 |
-| Supply power in bypass (mW) | 0.875 | | | | at most 1.5 at tt |
-| Supply current in power-down (uA) | 0.029 | 0.073 | 0.016 | 0.002 | at most 5, 1 at tt |
-| IIP3 (dBm) | -2.80 | | | | stretch, at least -10 at tt |
+| Supply power in bypass (mW) | 0.874 | | | | at most 1.5 at tt |
+| Supply and reference current in power-down (uA) | 0.028 | 0.074 | 0.017 | 0.002 | at most 5, 1 at tt |
+| IIP3 (dBm) | -2.74 | | | | stretch, at least -10 at tt |
 
 The gain spread over the four corners is 1.21 dB (stretch limit 2 dB). The calibration logic passes its
 testbench with no failure and its reset test with no unknown output, and through the stock OpenROAD flow it
@@ -144,23 +142,23 @@ script on both layouts, signs off signoff/lna_core.toml, signoff/replica_pair.to
 signoff/crossings.toml, and then lists each bench run's simulation time. Only a last line of SIGNOFF PASS is
 signed off; SIGNOFF OPEN means that every failure stands on the pending list.
 
-CI prints the wall, user and system time of each step and each configuration, the analysis time of every
-bench's runs, and at the end the processor time of the whole run. In the CI run of ff98f09 on 8 cores the run
-used 87.6 minutes of user and 1.3 minutes of system time (89 minutes against the budget of 110), in 1073 s of
-wall time. signoff/mulra.toml took 81.7 minutes of processor time (spec 590 s and faults 357 s of wall time),
-signoff/crossings.toml 6.1, and the builds, tests and the two drawn cells under 1. The 34 whole runs took
-1723 s of ngspice analysis time, at most 59 s a run, and the slow_cold run was cut at 5 minutes. The bypass
-bench took 35 to 40 s a run, but 132 s at slow_cold, over the 90 s set for a new bench, and the modes bench
-50 to 52 s. The two-tone bench took 61 s, against 656 s before. The planted faults took 357 s of wall time,
-287 s of it the bypass fault's four bypass runs.
+CI prints the analysis time of a fixed reference deck first, then the wall, user and system time of each step
+and each configuration, the analysis time of every bench's runs, and at the end the processor time of the whole
+run. The CI run of cd0a9bb, pinned to two cores with `taskset -c 0,1` on an 8-core machine, took 3149 s of wall
+time (52.5 minutes, against 80) and 99.2 minutes of user and 0.9 minutes of system time (100.1 minutes, against
+the budget of 110). The reference deck took 6.85 s of analysis time in that run. signoff/mulra.toml took 91.3
+minutes of processor time (spec 2356 s and faults 470 s of wall time), signoff/crossings.toml 7.0, the two
+drawn cells 1.0, and the reference deck, the builds and the tests 0.8. The 34 whole runs took 2379 s of ngspice analysis time, at most
+82 s a run. The restart bench took at most 47 s a run, the modes bench 71 s, the two-tone bypass bench 58 s and
+the small-signal bypass bench and the first-decision bench a few seconds. The planted faults took 470 s of wall
+time, and the bypass fault's five runs 2 s of analysis time in all.
 
-Started together at tt in runs of `signoff sim`, the whole bench took 37.6 s of analysis time against 61.3 s for
-the bench before the run-time changes, with the same code and done cycles: 61% of the time, short of the plan's
-half. Those changes are that the trim search, R_REP and c alter the copies' sources in place, so the circuit
-loads twice instead of 15 times, that the whole bench stops its clock after done and lets its step grow to
-10 ns outside the clock's edges, that the two-tone bench holds its step at the record's 12.5 ps, and that
-replica_pair is simulated from an extraction with the fingers of each instance merged and its idle dummies
-left out.
+Side by side at tt on one machine, the whole bench took 70.6 s of analysis time against 89.5 s for the bench of
+242838e (79%), on a circuit that has since gained the bypass path, the power-down switches, M_HOLD and the tails'
+equaliser, so the plan's half is not met (pending row run_time). Its supply ramp has since shortened from 2 to
+0.5 us, which the held cascode node allows, and the trim search's operating points leave out the macro, which
+cut each run's processor time by about a fifth (86 s against 114 s side by side at tt, same code, done cycles
+and figures).
 
 ## Tools
 
