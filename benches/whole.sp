@@ -66,7 +66,9 @@ let sig_gate = v(gate)
 let sig_vbias = v(xdut.vbias)
 let sig_vcg = v(xdut.vcg)
 set ramp_end = 0.5u
-set bias_final_at = 1.29u
+* Bias reference just before the first strobe at 2 us, the code still 10000, so that a bias
+* still settling at the reset's release reads past the row's 0.8 us
+set bias_final_at = 1.95u
 set power_from = 7.4u
 set power_to = 8.4u
 set code_at = 7.35u

@@ -63,7 +63,7 @@ let rf_gain_db = 20*log10(gate_pp/pin_pp)
 echo "rf_gain_db = $&rf_gain_db"
 
 * Bias start-up: from the ramp's end until vbias and vcg stay within 1% of their
-* values at bias_final_at, just before the reset's release on code 10000
+* values at bias_final_at, a time before the first strobe while the code is still 10000
 meas tran vbias_final find sig_vbias at=$bias_final_at
 meas tran vcg_final find sig_vcg at=$bias_final_at
 let vbias_error = abs(sig_vbias - vbias_final)/vbias_final

@@ -444,5 +444,7 @@ were then reviewed by reading and hand arithmetic (E7 to E10). The figures in th
 
 Note that the row bias_startup could not tell the old reference switch from the new one in the whole bench's
 2 us ramp, because both settled before the ramp ended. The late start shows in the supply at which the bias
-comes up, which no row reads. The bench now ramps in 0.5 us, where vbias and vcg settle 0 to 0.005 us after the
-ramp ends at the four corners. The old switch was not run in that ramp.
+comes up, which no row reads. The bench now ramps in 0.5 us, where vbias and vcg settle 0 to 0.006 us after the
+ramp ends at the four corners. The old switch was not run in that ramp. The final values are read just before
+the first strobe, while the code is still 10000, so a bias still settling at the reset's release reads past the
+row's 0.8 us.

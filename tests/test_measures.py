@@ -68,6 +68,11 @@ def bias_startup_cases(base):
         "vcg vcg 0 pwl(0 0 2u 1.0 2.2u 1.1)", "vcg vcg 0 pwl(0 0 1.5u 1.1)")
     results.append(check("both settled before the ramp's end, 0", run_deck(early)[0], {"bias_startup_us": 0}, 0.001))
 
+    late = base.replace("vbias vbias 0 pwl(0 0 2u 0.6 2.5u 0.7)", "vbias vbias 0 pwl(0 0 2u 0.6 2.9u 0.7)").replace(
+        "set bias_final_at = 2.79u", "set bias_final_at = 3.2u")
+    results.append(check("vbias still settling past the reset's release, 0.837 us", run_deck(late)[0],
+                         {"bias_startup_us": 0.837}, 0.001))
+
     # No vcg: no figure
     missing = base.replace("let sig_vcg = v(vcg)", "")
     results.append(fails_cleanly("missing vcg fails the run", missing, "bias_startup_us"))
