@@ -118,7 +118,8 @@ Start-up and restart
 
 The benches ramp the supply from 0 to its full value in 0.5 us and release rst_n 0.8 us after the ramp ends. The
 reference switch is a pMOS at vref's end, so the bias comes up early in the ramp, and vbias and vcg are within
-1% of their final values before the ramp ends at all four corners (row bias_startup, at most 0.8 us). While the
+1% of their final values less than 0.01 us after the ramp ends at all four corners (row bias_startup, at most
+0.8 us, the final values read just before the first strobe). While the
 core is off, M_HOLD in lna_core holds the node between M1 and M2 on M1's source, so no node floats in
 calibration, bypass or power-down.
 
@@ -147,8 +148,8 @@ search's at all four corners:
      - 45.0
      - 45.0
 
-These figures come from ``signoff sim signoff/mulra.toml restart --corner CORNER --samples 0``, one corner at a
-time, on the circuit that this datasheet describes. The limit of restart_done is 60 cycles. The first-decision
+These figures come from the restart runs' logs of the CI run named in `Performance`_ (the held code and the trim
+search's code are printed there beside the rows). The limit of restart_done is 60 cycles. The first-decision
 bench, in which the comparator idles 2 us at the power-down levels and then decides 5 mV of overdrive each way,
 decides rightly at all four corners and at the seven crossings (Crossings).
 
