@@ -63,8 +63,14 @@ build/signoff/mulra/spec/values.csv. lna_core and replica_pair are simulated fro
 fingers of each drawn instance merged, the other cells as schematics with estimated wire loads. Each bench finds
 its own calibration code. The corners are those of the specification: tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C),
 fast (ff, 1.32 V, -40 C) and slow_cold (ss, 1.08 V, -40 C), with the passives at their own corners.
-doc/datasheet_rows.rst holds every row of that run, and the crossings are in doc/crossings.rst. Every
-configuration ended SIGNOFF PASS.
+The crossings are in doc/crossings.rst. Every configuration ended SIGNOFF PASS.
+
+After that run the whole bench's bias start-up reference moved from just before the reset's release to just
+before the first strobe, a reason text changed and the equaliser's planted fault was regenerated. The CI run of
+97db88f (`bash .ci/run` on a clean clone with an empty HOME, not pinned, 1274 s of wall time on 8 cores, 97.0
+minutes of processor time) ended SIGNOFF PASS for every configuration again. Its figures equal those below
+except the bias start-up, which reads 0, 0.006, 0 and 0.005 us at tt, slow, fast and slow_cold.
+doc/datasheet_rows.rst holds every row of that run.
 
 | Figure | tt | slow | fast | slow_cold | Limit |
 |---|---|---|---|---|---|
