@@ -51,8 +51,9 @@ Pins
    * - rf_out
      - output
      - tank node at vdd DC. It must feed the mixer through a coupling capacitor of about 1 pF into an
-       sg13_lv nMOS gate (20 um by 0.13 um) biased at 0.55 V through 10 kohm, which is the load of every
-       figure below.
+       sg13_lv nMOS gate (20 um by 0.13 um) biased at 0.55 V through 10 kohm: the mixer input. S11 and
+       Rollett K of the amplifying mode, and Rollett K in bypass, are taken with a 50 ohm port on the mixer
+       gate. Every other figure has the mixer input as its only load.
    * - vdd, vss
      - supply
      - 1.08 to 1.32 V

@@ -76,8 +76,8 @@ doc/datasheet_rows.rst holds every row of that run.
 |---|---|---|---|---|---|
 | Gain, input pin to mixer gate (dB) | 21.26 | 21.62 | 20.45 | 21.66 | at least 14 |
 | Noise figure at 2.44 GHz (dB) | 1.91 | 2.51 | 1.40 | 1.72 | at most 3.5 |
-| Worst S11, 2.40 to 2.48 GHz (dB) | -27.34 | -17.44 | -20.13 | -17.79 | at most -8 |
-| Least Rollett K, 0.1 to 10 GHz | 8.27 | 7.70 | 8.86 | 6.83 | at least 1 |
+| Worst S11, 2.40 to 2.48 GHz, 50 ohm on the mixer gate (dB) | -27.34 | -17.44 | -20.13 | -17.79 | at most -8 |
+| Least Rollett K, 0.1 to 10 GHz, 50 ohm on the mixer gate | 8.27 | 7.70 | 8.86 | 6.83 | at least 1 |
 | Cycles from reset to done (whole) | 44.0 | 44.0 | 44.0 | 44.0 | at most 60 |
 | Tone gain after calibration (dB, whole) | 21.13 | 21.56 | 20.26 | 21.58 | at least 14 |
 | Held code, code error (LSB, whole) | 13, 0 | 16, 0 | 10, 0 | 12, 0 | 2 to 29, at most 1 |
@@ -97,7 +97,7 @@ doc/datasheet_rows.rst holds every row of that run.
 | Common-mode loop phase margin (deg) | 80.3 | 82.2 | 79.3 | 81.0 | at least 45 |
 | Bypass gain (dB) | 3.92 | 4.73 | 2.71 | 4.73 | 0 to 6 |
 | Worst bypass S11, 2.40 to 2.48 GHz (dB) | -18.48 | -12.35 | -15.79 | -12.83 | at most -10 |
-| Least Rollett K in bypass | 1.36 | 1.43 | 1.34 | 1.39 | at least 1 |
+| Least Rollett K in bypass, 50 ohm on the mixer gate | 1.36 | 1.43 | 1.34 | 1.39 | at least 1 |
 | Bypass noise figure (dB) | 4.67 | 5.40 | 3.96 | 4.04 | at most 6 |
 | Bypass IIP3 (dBm) | 16.3 | 15.9 | 14.9 | 13.6 | at least 5, 10 at tt |
 | Into bypass, within 1 dB (us) | 0.1 | 0.25 | 0.1 | 0.1 | at most 0.5 |
